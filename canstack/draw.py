@@ -1,0 +1,112 @@
+# ------------------------------------------------------------------------------
+# canstack/draw.py
+# Wires, via stacks, labels and pins
+# ------------------------------------------------------------------------------
+
+import klayout.db as db
+
+from canstack import kit
+from canstack.kit import um
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
+
+
+# ------------------------------------------------------------------------------
+# Geometry helpers
+# ------------------------------------------------------------------------------
+
+def box(x0, y0, x1, y1):
+    """Box from corner coordinates in um, in any order."""
+    return db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1)))
+
+
+def layer_index(layout, name):
+    number, datatype = kit.layer(name)
+    return layout.layer(number, datatype)
+
+
+def rect(cell, name, x0, y0, x1, y1):
+    layout = cell.layout()
+    shape_box = box(x0, y0, x1, y1)
+    if shape_box.width() <= 0 or shape_box.height() <= 0:
+        raise ValueError(f"empty {name} rectangle ({x0}, {y0}; {x1}, {y1})")
+    cell.shapes(layer_index(layout, name)).insert(shape_box)
+    return shape_box
+
+
+def wire(cell, metal, x0, y0, x1, y1, width):
+    """Straight horizontal or vertical wire of WIDTH along its centre line."""
+    half = width / 2
+    if y0 == y1:
+        return rect(cell, metal, min(x0, x1) - half, y0 - half, max(x0, x1) + half, y0 + half)
+    if x0 == x1:
+        return rect(cell, metal, x0 - half, min(y0, y1) - half, x0 + half, max(y0, y1) + half)
+    raise ValueError("wire must be horizontal or vertical")
+
+
+# ------------------------------------------------------------------------------
+# Cut arrays
+# ------------------------------------------------------------------------------
+
+def cut_rules(cut):
+    if cut == "Cont":
+        return kit.rule("Cnt_a"), kit.rule("Cnt_b")
+    if cut == "Via1":
+        return kit.rule("V1_a"), kit.rule("V1_b")
+    if cut in VIAS:
+        return kit.rule("Vn_a"), kit.rule("Vn_b")
+    raise ValueError(f"unknown cut layer {cut!r}")
+
+
+def cut_array(cell, cut, x0, y0, x1, y1, margin=0.0):
+    """Fill a box with as many cuts as fit at minimum size and space, centred."""
+    size, space = cut_rules(cut)
+    left, right = min(x0, x1) + margin, max(x0, x1) - margin
+    bottom, top = min(y0, y1) + margin, max(y0, y1) - margin
+    columns = int((right - left + space + 1e-6) // (size + space))
+    rows = int((top - bottom + space + 1e-6) // (size + space))
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no room for a {cut} cut in ({x0}, {y0}; {x1}, {y1})")
+    pitch = size + space
+    start_x = (left + right) / 2 - (columns * size + (columns - 1) * space) / 2
+    start_y = (bottom + top) / 2 - (rows * size + (rows - 1) * space) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x = _grid(start_x + column * pitch)
+            y = _grid(start_y + row * pitch)
+            rect(cell, cut, x, y, x + size, y + size)
+    return columns * rows
+
+
+def _grid(value, step=0.005):
+    return round(round(value / step) * step, 4)
+
+
+def via_stack(cell, bottom, top, x0, y0, x1, y1):
+    """Metal plates from BOTTOM to TOP over a box, with a via array at each step."""
+    lower, upper = METALS.index(bottom), METALS.index(top)
+    if upper <= lower:
+        raise ValueError(f"via stack from {bottom} to {top} goes nowhere")
+    for level in range(lower, upper + 1):
+        rect(cell, METALS[level], x0, y0, x1, y1)
+    margin = kit.rule("V1_c1")
+    for level in range(lower, upper):
+        cut_array(cell, VIAS[level], x0, y0, x1, y1, margin)
+
+
+# ------------------------------------------------------------------------------
+# Labels and pins
+# ------------------------------------------------------------------------------
+
+def label(cell, metal, text, x, y):
+    """Net label on the text layer of METAL, which the kit's LVS reads."""
+    layout = cell.layout()
+    index = layer_index(layout, metal + ".text")
+    cell.shapes(index).insert(db.Text(text, db.Trans(um(x), um(y))))
+
+
+def pin(cell, metal, text, x0, y0, x1, y1):
+    """Pin shape and its label at the centre."""
+    rect(cell, metal + ".pin", x0, y0, x1, y1)
+    label(cell, metal, text, (x0 + x1) / 2, (y0 + y1) / 2)

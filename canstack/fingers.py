@@ -1,0 +1,265 @@
+# ------------------------------------------------------------------------------
+# canstack/fingers.py
+# Multi-finger MOS array with interleaved groups
+# ------------------------------------------------------------------------------
+
+import klayout.db as db
+
+from canstack import draw, kit, spice
+from canstack.kit import um
+
+DEVICES = ("nmos", "pmos", "nmosHV", "pmosHV")
+FINGER_MIN = 5.0
+FINGER_MAX = 10.0
+DUMMY = "D"
+
+# ------------------------------------------------------------------------------
+# Layout constants (um)
+# ------------------------------------------------------------------------------
+
+GROUP_GAP    = 0.60   # active to active between groups
+BAND_SPACE   = 0.30   # between Metal2 bands over the active
+PAD_WIDTH    = 0.21   # Metal1 widened under a Via1 column
+STRAP_BOTTOM = 0.15   # poly strap above the active edge
+STRAP_HEIGHT = 0.33
+BAR_BOTTOM   = 0.20   # Metal1 gate bar above the active edge
+BAR_HEIGHT   = 0.26
+BUS_FIRST    = 0.80   # first gate bus above the active edge
+BUS_HEIGHT   = 0.50
+BUS_SPACE    = 0.30
+STUB_WIDTH   = 0.30
+
+
+def parse_pattern(pattern, letters):
+    """Group letters of PATTERN; every letter must name a net set."""
+    if not isinstance(pattern, str) or not pattern:
+        raise ValueError("finger pattern is empty")
+    unknown = sorted(set(pattern) - set(letters))
+    if unknown:
+        raise ValueError(f"pattern {pattern!r} uses unknown group(s) {unknown}")
+    if DUMMY in pattern:
+        raise ValueError(f"pattern {pattern!r} uses {DUMMY!r}, which is kept for dummies")
+    return list(pattern)
+
+
+class FingerArray:
+    """Groups of fingers in one row, each group one PCell instance.
+
+    NETS maps a pattern letter to its (gate, drain, source) nets. Sources sit
+    on the outer stripes of every group, so FINGERS must be even.
+    """
+
+    def __init__(self, device, finger_width, length, fingers, pattern, nets,
+                 bulk, dummies=0, dummy_net=None, band_order=None):
+        if device not in DEVICES:
+            raise ValueError(f"unknown device {device!r}")
+        if not FINGER_MIN <= finger_width <= FINGER_MAX:
+            raise ValueError(f"finger width {finger_width} um outside {FINGER_MIN} to {FINGER_MAX} um")
+        if fingers < 2 or fingers % 2:
+            raise ValueError(f"fingers per group must be even and 2 or more, not {fingers}")
+        if length <= 0:
+            raise ValueError(f"bad gate length {length}")
+        if dummies < 0 or (dummies and not dummy_net):
+            raise ValueError("dummies need a dummy net")
+        for letter, triple in nets.items():
+            if len(triple) != 3 or not all(triple):
+                raise ValueError(f"group {letter!r} needs gate, drain and source nets")
+        self.device = device
+        self.finger_width = finger_width
+        self.length = length
+        self.fingers = fingers
+        self.letters = parse_pattern(pattern, nets)
+        self.nets = dict(nets)
+        self.bulk = bulk
+        self.dummies = dummies
+        self.dummy_net = dummy_net
+        if dummies:
+            self.nets[DUMMY] = (dummy_net, dummy_net, dummy_net)
+        self.sequence = [DUMMY] * dummies + self.letters + [DUMMY] * dummies
+        self.band_order = band_order or self._default_band_order()
+        missing = set(self._terminal_nets()) - set(self.band_order)
+        if missing:
+            raise ValueError(f"band order lacks {sorted(missing)}")
+
+    # --------------------------------------------------------------------------
+    # Nets
+    # --------------------------------------------------------------------------
+
+    def _terminal_nets(self):
+        nets = []
+        for letter in self.sequence:
+            gate, drain, source = self.nets[letter]
+            for net in (source, drain):
+                if net not in nets:
+                    nets.append(net)
+        return nets
+
+    def _default_band_order(self):
+        return self._terminal_nets()
+
+    def gate_nets(self):
+        nets = []
+        for letter in self.sequence:
+            if self.nets[letter][0] not in nets:
+                nets.append(self.nets[letter][0])
+        return nets
+
+    @property
+    def high_voltage(self):
+        return self.device.endswith("HV")
+
+    @property
+    def p_type(self):
+        return self.device.startswith("p")
+
+    # --------------------------------------------------------------------------
+    # Netlist
+    # --------------------------------------------------------------------------
+
+    def netlist_lines(self, prefix):
+        """One device per net set; dummies are left out."""
+        lines = []
+        for letter in dict.fromkeys(self.letters):
+            count = self.letters.count(letter)
+            gate, drain, source = self.nets[letter]
+            lines.append(spice.mos(f"{prefix}{letter}", drain, gate, source, self.bulk, self.device,
+                                   self.finger_width * self.fingers * count, self.length,
+                                   self.fingers * count))
+        return lines
+
+    # --------------------------------------------------------------------------
+    # Layout
+    # --------------------------------------------------------------------------
+
+    def draw(self, cell, y=0.0, x=0.0, band_span=None):
+        """Draw the row into CELL with the active bottom at Y and its left edge at X.
+
+        BAND_SPAN (x0, x1) stretches every Metal2 band and gate bus, so that
+        several rows share one span. Returns the geometry the caller routes to.
+        """
+        layout = cell.layout()
+        params = {"w": kit.length(self.finger_width * self.fingers), "l": kit.length(self.length),
+                  "ng": str(self.fingers)}
+        group_cell = kit.pcell(layout, self.device, params)
+        stripes, polys, active, covers = _pcell_geometry(group_cell)
+        group_width = active[2] - active[0]
+        top = self.finger_width
+
+        groups = []
+        cursor = x - active[0]
+        for letter in self.sequence:
+            cell.insert(db.CellInstArray(group_cell.cell_index(), db.Trans(um(cursor), um(y))))
+            groups.append((letter, cursor))
+            cursor += group_width + GROUP_GAP
+        left = x
+        right = cursor - GROUP_GAP
+        span = band_span or (left - 0.5, right + 0.5)
+
+        # bands over the active
+        count = len(self.band_order)
+        height = (top - (count - 1) * BAND_SPACE) / count
+        if height < 0.8:
+            raise ValueError(f"{count} bands do not fit on {self.finger_width} um fingers")
+        bands = {}
+        for index, net in enumerate(self.band_order):
+            y0 = y + index * (height + BAND_SPACE)
+            bands[net] = (_snap(y0), _snap(y0 + height))
+            draw.rect(cell, "Metal2", span[0], bands[net][0], span[1], bands[net][1])
+
+        # stripes to their bands
+        for letter, origin in groups:
+            gate, drain, source = self.nets[letter]
+            for number, (sx0, sx1) in enumerate(stripes):
+                net = source if number % 2 == 0 else drain
+                centre = origin + (sx0 + sx1) / 2
+                y0, y1 = bands[net]
+                draw.rect(cell, "Metal1", centre - PAD_WIDTH / 2, y0, centre + PAD_WIDTH / 2, y1)
+                _via_column(cell, centre, y0, y1)
+
+        # gate straps and buses
+        gate_nets = self.gate_nets()
+        buses = {}
+        for index, net in enumerate(gate_nets):
+            y0 = y + top + BUS_FIRST + index * (BUS_HEIGHT + BUS_SPACE)
+            buses[net] = (_snap(y0), _snap(y0 + BUS_HEIGHT))
+            draw.rect(cell, "Metal2", span[0], buses[net][0], span[1], buses[net][1])
+        poly_left, poly_right = polys[0][0], polys[-1][1]
+        for letter, origin in groups:
+            gate = self.nets[letter][0]
+            x0, x1 = origin + poly_left, origin + poly_right
+            draw.rect(cell, "GatPoly", x0, y + top + STRAP_BOTTOM, x1, y + top + STRAP_BOTTOM + STRAP_HEIGHT)
+            draw.cut_array(cell, "Cont", x0 + 0.07, y + top + 0.25, x1 - 0.07, y + top + 0.41)
+            draw.rect(cell, "Metal1", x0, y + top + BAR_BOTTOM, x1, y + top + BAR_BOTTOM + BAR_HEIGHT)
+            centre = _snap((x0 + x1) / 2)
+            bus = buses[gate]
+            draw.rect(cell, "Metal1", centre - STUB_WIDTH / 2, y + top + BAR_BOTTOM,
+                      centre + STUB_WIDTH / 2, bus[1])
+            draw.cut_array(cell, "Via1", centre - STUB_WIDTH / 2, bus[0], centre + STUB_WIDTH / 2, bus[1],
+                           margin=kit.rule("V1_c1"))
+
+        # implants and wells over the whole row, grown from the PCell's own
+        strap_top = y + top + STRAP_BOTTOM + STRAP_HEIGHT
+        for name, cover_strap in (("ThickGateOx", True), ("pSD", False), ("NWell", True)):
+            if name not in covers:
+                continue
+            x0, y0, x1, y1 = covers[name]
+            y1 = max(y + y1, strap_top + 0.62) if cover_strap else y + y1
+            draw.rect(cell, name, left + x0, y + y0, right + x1 - group_width, y1)
+
+        self.geometry = {
+            "left": left, "right": right, "span": span, "bands": bands, "buses": buses,
+            "groups": [(letter, origin + active[0], origin + active[2]) for letter, origin in groups],
+            "bottom": y + min([c[1] for c in covers.values()] + [0.0]),
+            "top": buses[gate_nets[-1]][1],
+        }
+        return self.geometry
+
+
+def _via_column(cell, centre, y0, y1):
+    """Via1 column on a stripe pad, ends held back for the Metal1 end rule."""
+    half = PAD_WIDTH / 2
+    end = kit.rule("V1_c1")
+    draw.cut_array(cell, "Via1", centre - half + 0.01, y0 + end, centre + half - 0.01, y1 - end)
+
+
+def _snap(value, step=0.005):
+    return round(round(value / step) * step, 4)
+
+
+def _pcell_geometry(group_cell):
+    """Stripe and gate x ranges and the active box of one PCell variant, in um."""
+    layout = group_cell.layout()
+
+    def boxes(name):
+        index = draw.layer_index(layout, name)
+        found = set()
+        shapes = group_cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            found.add(shapes.shape().bbox().transformed(shapes.trans()))
+            shapes.next()
+        return found
+
+    dbu = layout.dbu
+    metal = sorted(b for b in boxes("Metal1") if b.height() > b.width())
+    stripes = [(b.left * dbu, b.right * dbu) for b in metal]
+    polys = sorted((b.left * dbu, b.right * dbu) for b in boxes("GatPoly"))
+    region = db.Region()
+    for b in boxes("Activ"):
+        region.insert(b)
+    active_box = region.bbox()
+    active = (active_box.left * dbu, active_box.bottom * dbu, active_box.right * dbu, active_box.top * dbu)
+    if len(stripes) < 3 or len(polys) < 2:
+        raise kit.KitError(f"PCell {group_cell.name} has no usable stripes")
+
+    # implant and well extents relative to the active's lower left corner
+    covers = {}
+    for name in ("ThickGateOx", "pSD", "NWell"):
+        found = boxes(name)
+        if found:
+            cover = db.Region()
+            for b in found:
+                cover.insert(b)
+            outer = cover.bbox()
+            covers[name] = (outer.left * dbu - active[0], outer.bottom * dbu - active[1],
+                            outer.right * dbu - active[0], outer.top * dbu - active[1])
+    return stripes, polys, active, covers

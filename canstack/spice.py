@@ -1,0 +1,41 @@
+# ------------------------------------------------------------------------------
+# canstack/spice.py
+# Subcircuit writer
+# ------------------------------------------------------------------------------
+
+MODELS = {
+    "nmos": "sg13_lv_nmos",
+    "pmos": "sg13_lv_pmos",
+    "nmosHV": "sg13_hv_nmos",
+    "pmosHV": "sg13_hv_pmos",
+}
+
+
+def number(value):
+    """Value in um as a SPICE length, such as '60u' or '0.13u'."""
+    text = f"{value:.4f}".rstrip("0").rstrip(".")
+    return text + "u"
+
+
+def mos(name, drain, gate, source, bulk, device, width, length, fingers):
+    if device not in MODELS:
+        raise ValueError(f"unknown device {device!r}")
+    if width <= 0 or length <= 0 or fingers < 1:
+        raise ValueError(f"bad size for {name}: w={width} l={length} ng={fingers}")
+    return (f"X{name} {drain} {gate} {source} {bulk} {MODELS[device]} "
+            f"w={number(width)} l={number(length)} ng={fingers} m=1")
+
+
+def subcircuit(name, ports, lines, comment=None):
+    """Text of one .subckt block."""
+    if not ports:
+        raise ValueError(f"subcircuit {name} has no ports")
+    if len(set(ports)) != len(ports):
+        raise ValueError(f"subcircuit {name} repeats a port")
+    text = []
+    if comment:
+        text.append(f"* {comment}")
+    text.append(f".subckt {name} {' '.join(ports)}")
+    text.extend(lines)
+    text.append(f".ends {name}")
+    return "\n".join(text) + "\n"
