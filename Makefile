@@ -1,0 +1,42 @@
+# ------------------------------------------------------------------------------
+# Makefile
+# Build, test and sign off the burst driver
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/burst_driver.toml
+CELLS   := stack_n stack_p ring_n ring_p
+
+.PHONY: all install cells test unit signoff pending clean
+
+all: install cells
+
+install:
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+cells:
+	$(PYTHON) driver/cells.py $(CELLS)
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+test: unit cells signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q
+
+signoff: cells
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

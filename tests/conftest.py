@@ -1,0 +1,9 @@
+# ------------------------------------------------------------------------------
+# tests/conftest.py
+# Import path for the repository's packages
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))

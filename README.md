@@ -1,0 +1,39 @@
+# canstack
+
+canstack is a Python library of layout primitives for the IHP SG13G2 process, written on klayout.db. Each primitive places the kit's SG13_dev PCells with string parameters, draws its own wiring and writes its own SPICE netlist from the same parameters. Its first user is `burst_driver`, a 2.4 GHz burst-mode CMOS push-pull driver for TDD radios.
+
+## 1 Commands
+
+The project is built and checked with two commands, run from the repository's root.
+
+| Command | What it does |
+|---|---|
+| `make` | installs the package and its Python dependencies, and builds every layout and netlist into build/ |
+| `make test` | runs the unit tests, builds every cell from source, runs `signoff run signoff/burst_driver.toml` and prints signoff/pending |
+
+The pout bench is not written yet, so `make` does not run it.
+
+## 2 Tools
+
+The tools below must be on PATH. CI installs the Python packages and Debian packages itself (.ci/run).
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows |
+| ngspice 45, Magic, Netgen, KLayout | simulation, extraction and the kit's rule decks, run by signoff |
+| Python 3.11 with numpy, scipy, klayout, pytest | the library, the cell build and the unit tests |
+
+The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which `make test` prints.
+
+## 3 Layout
+
+The repository is laid out as below.
+
+| Path | Content |
+|---|---|
+| canstack/ | the library (kit access, drawing, finger arrays, rings, stacks, netlists) |
+| driver/ | sizes.toml and cells.py, which builds the listed cells |
+| signoff/ | the sign-off configuration, the locked specification and the pending list |
+| benches/ | ngspice benches |
+| doc/ | design review, CI budget |
+| tests/ | unit tests, test inputs and planted faults |
