@@ -127,11 +127,33 @@ class FingerArray:
                                    self.fingers * count))
         return lines
 
+    def netlist(self, name="fingers", prefix="M"):
+        ports = list(dict.fromkeys(self.band_order + self.gate_nets() + [self.bulk]))
+        return spice.subcircuit(name, ports, self.netlist_lines(prefix))
+
     # --------------------------------------------------------------------------
     # Layout
     # --------------------------------------------------------------------------
 
-    def draw(self, cell, y=0.0, x=0.0, band_span=None):
+    def draw(self, layout, name="fingers"):
+        """The row alone in a cell of its own, every band and bus labelled."""
+        cell = layout.create_cell(name)
+        geometry = self.place(cell)
+        x = geometry["span"][0] + 0.3
+        for net, (y0, y1) in list(geometry["bands"].items()) + list(geometry["buses"].items()):
+            draw.label(cell, "Metal2", net, x, _snap((y0 + y1) / 2))
+        return cell
+
+    def width(self):
+        """Active extent of the row in um, from the PCell that it places."""
+        layout = kit.new_layout()
+        params = {"w": kit.length(self.finger_width * self.fingers), "l": kit.length(self.length),
+                  "ng": str(self.fingers)}
+        _, _, active, _ = _pcell_geometry(kit.pcell(layout, self.device, params))
+        count = len(self.sequence)
+        return count * (active[2] - active[0]) + (count - 1) * GROUP_GAP
+
+    def place(self, cell, y=0.0, x=0.0, band_span=None):
         """Draw the row into CELL with the active bottom at Y and its left edge at X.
 
         BAND_SPAN (x0, x1) stretches every Metal2 band and gate bus, so that

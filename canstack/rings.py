@@ -5,7 +5,7 @@
 
 import klayout.db as db
 
-from canstack import draw, kit
+from canstack import draw, kit, spice
 
 KINDS = ("p", "n")
 WIDTH_MIN = 0.6
@@ -43,7 +43,7 @@ class Ring:
         ox0, oy0, ox1, oy1 = self.outer
         return [(ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1)]
 
-    def draw(self, cell):
+    def place(self, cell):
         layout = cell.layout()
         inner = draw.box(*self.box)
         outer = draw.box(*self.outer)
@@ -70,8 +70,16 @@ class Ring:
             draw.cut_array(cell, "Cont", x0 + enclosure, y0 + clear, x1 - enclosure, y1 - clear)
         return band
 
-    def netlist_lines(self):
-        return []
+    def draw(self, layout, name="ring"):
+        """The ring alone in a cell of its own, labelled with its net."""
+        cell = layout.create_cell(name)
+        self.place(cell)
+        x0, y0, x1, y1 = self.outer
+        draw.label(cell, "Metal1", self.net, (x0 + self.box[0]) / 2, (y0 + y1) / 2)
+        return cell
+
+    def netlist(self, name="ring"):
+        return spice.subcircuit(name, [self.net], [])
 
 
 def _grown(box, amount):

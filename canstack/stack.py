@@ -73,14 +73,14 @@ class Stack:
 
     def draw(self, layout):
         cell = layout.create_cell(self.name)
-        switch_width = self._row_width(self.switch)
-        cascode_width = self._row_width(self.cascode)
+        switch_width = self.switch.width()
+        cascode_width = self.cascode.width()
         width = max(switch_width, cascode_width)
         span = (-0.5, width + 0.5)
 
-        low = self.switch.draw(cell, y=0.0, x=(width - switch_width) / 2, band_span=span)
+        low = self.switch.place(cell, y=0.0, x=(width - switch_width) / 2, band_span=span)
         cascode_y = low["top"] + ROW_GAP + 0.62
-        high = self.cascode.draw(cell, y=_snap(cascode_y), x=(width - cascode_width) / 2, band_span=span)
+        high = self.cascode.place(cell, y=_snap(cascode_y), x=(width - cascode_width) / 2, band_span=span)
 
         self._straps(cell, low, high)
 
@@ -88,7 +88,7 @@ class Stack:
         inner = (span[0] - RING_MARGIN, low["bottom"] - RING_MARGIN, span[1] + RING_MARGIN, high["top"] + RING_MARGIN)
         inner = tuple(_snap(v) for v in inner)
         self.ring = Ring("p" if self.polarity == "n" else "n", inner, RING_WIDTH, net=self.rail)
-        self.ring.draw(cell)
+        self.ring.place(cell)
         rail_y0, rail_y1 = low["bands"][self.rail]
         outer = self.ring.outer
         draw.rect(cell, "Metal2", outer[0], rail_y0, outer[2], rail_y1)
@@ -103,12 +103,6 @@ class Stack:
             draw.label(cell, "Metal2", net, x_label, _snap((y0 + y1) / 2))
         self.geometry = {"switch": low, "cascode": high, "ring": self.ring.outer}
         return cell
-
-    def _row_width(self, row):
-        layout = kit.new_layout()
-        probe = layout.create_cell("probe")
-        geometry = row.draw(probe)
-        return geometry["right"] - geometry["left"]
 
     def _straps(self, cell, low, high):
         """Metal3 straps joining the XA and XB bands of the two rows."""

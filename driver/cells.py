@@ -11,7 +11,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from canstack import kit, spice  # noqa: E402
+from canstack import kit  # noqa: E402
 from canstack.rings import Ring  # noqa: E402
 from canstack.stack import Device, Stack  # noqa: E402
 
@@ -49,16 +49,10 @@ def build_stack(polarity, sizes):
 def build_ring(polarity, sizes):
     """Guard ring of stack_POLARITY alone, at the size that stack uses."""
     _, _, _, item = build_stack(polarity, sizes)
-    ring = item.ring
+    ring = Ring(item.ring.kind, item.ring.box, item.ring.width, net=item.ring.net)
     layout = kit.new_layout()
-    cell = layout.create_cell(f"ring_{polarity}")
-    ring = Ring(ring.kind, ring.box, ring.width, net=ring.net)
-    ring.draw(cell)
-    x0, y0, x1, y1 = ring.outer
-    from canstack import draw
-    draw.label(cell, "Metal1", ring.net, (x0 + ring.box[0]) / 2, (y0 + y1) / 2)
-    netlist = spice.subcircuit(cell.name, [ring.net], [])
-    return layout, cell, netlist, ring
+    name = f"ring_{polarity}"
+    return layout, ring.draw(layout, name), ring.netlist(name), ring
 
 
 BUILDERS = {

@@ -80,7 +80,7 @@ def test_dummies_are_drawn_but_not_netlisted():
     row = array(dummies=1, dummy_net="VSS")
     layout = kit.new_layout()
     cell = layout.create_cell("row")
-    geometry = row.draw(cell)
+    geometry = row.place(cell)
     assert [letter for letter, *_ in geometry["groups"]] == ["D", "A", "B", "A", "B", "D"]
     assert len(row.netlist_lines("M")) == 2
 
@@ -88,7 +88,7 @@ def test_dummies_are_drawn_but_not_netlisted():
 def test_bands_cover_every_terminal_net():
     layout = kit.new_layout()
     cell = layout.create_cell("row")
-    geometry = array().draw(cell)
+    geometry = array().place(cell)
     assert set(geometry["bands"]) == {"VSS", "XA", "XB"}
     assert set(geometry["buses"]) == {"GA", "GB"}
     assert cell.child_instances() == 4
@@ -98,4 +98,19 @@ def test_too_many_bands_for_the_finger_fail():
     nets = {letter: ("G" + letter, "D" + letter, "S" + letter) for letter in "ABC"}
     with pytest.raises(ValueError, match="bands"):
         layout = kit.new_layout()
-        array(finger_width=5.0, pattern="ABC", nets=nets).draw(layout.create_cell("row"))
+        array(finger_width=5.0, pattern="ABC", nets=nets).place(layout.create_cell("row"))
+
+
+def test_width_matches_the_placed_row():
+    row = array(dummies=2, dummy_net="VSS")
+    layout = kit.new_layout()
+    geometry = row.place(layout.create_cell("row"))
+    assert row.width() == pytest.approx(geometry["right"] - geometry["left"])
+
+
+def test_row_cell_and_netlist():
+    row = array()
+    layout = kit.new_layout()
+    cell = row.draw(layout, "switch")
+    assert cell.name == "switch"
+    assert row.netlist("switch", "MN").splitlines()[0] == ".subckt switch VSS XA XB GA GB"

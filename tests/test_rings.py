@@ -16,7 +16,7 @@ def drawn(kind):
     layout = kit.new_layout()
     cell = layout.create_cell("ring")
     ring = Ring(kind, BOX, 1.0)
-    return ring, ring.draw(cell), (layout, cell)
+    return ring, ring.place(cell), (layout, cell)
 
 
 @pytest.mark.parametrize("kind", ["p", "n"])
