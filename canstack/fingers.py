@@ -19,11 +19,8 @@ DUMMY = "D"
 
 GROUP_GAP    = 0.60   # active to active between groups
 BAND_SPACE   = 0.30   # between Metal2 bands over the active
-PAD_WIDTH    = 0.21   # Metal1 widened under a Via1 column
-STRAP_BOTTOM = 0.15   # poly strap above the active edge
-STRAP_HEIGHT = 0.33
-BAR_BOTTOM   = 0.20   # Metal1 gate bar above the active edge
-BAR_HEIGHT   = 0.26
+STRAP_LAP    = 0.03   # poly strap over the finger ends
+BAR_SLACK    = 0.02   # gate bar beyond Metal1 space from the stripe ends
 BUS_FIRST    = 0.80   # first gate bus above the active edge
 BUS_HEIGHT   = 0.50
 BUS_SPACE    = 0.30
@@ -189,13 +186,14 @@ class FingerArray:
             draw.rect(cell, "Metal2", span[0], bands[net][0], span[1], bands[net][1])
 
         # stripes to their bands
+        pad = pad_width()
         for letter, origin in groups:
             gate, drain, source = self.nets[letter]
             for number, (sx0, sx1) in enumerate(stripes):
                 net = source if number % 2 == 0 else drain
                 centre = origin + (sx0 + sx1) / 2
                 y0, y1 = bands[net]
-                draw.rect(cell, "Metal1", centre - PAD_WIDTH / 2, y0, centre + PAD_WIDTH / 2, y1)
+                draw.rect(cell, "Metal1", centre - pad / 2, y0, centre + pad / 2, y1)
                 _via_column(cell, centre, y0, y1)
 
         # gate straps and buses
@@ -206,27 +204,28 @@ class FingerArray:
             buses[net] = (_snap(y0), _snap(y0 + BUS_HEIGHT))
             draw.rect(cell, "Metal2", span[0], buses[net][0], span[1], buses[net][1])
         poly_left, poly_right = polys[0][0], polys[-1][1]
+        strap = gate_strap()
+        enclosure = kit.rule("Cnt_d")
         for letter, origin in groups:
             gate = self.nets[letter][0]
             x0, x1 = origin + poly_left, origin + poly_right
-            draw.rect(cell, "GatPoly", x0, y + top + STRAP_BOTTOM, x1, y + top + STRAP_BOTTOM + STRAP_HEIGHT)
-            draw.cut_array(cell, "Cont", x0 + 0.07, y + top + 0.25, x1 - 0.07, y + top + 0.41)
-            draw.rect(cell, "Metal1", x0, y + top + BAR_BOTTOM, x1, y + top + BAR_BOTTOM + BAR_HEIGHT)
+            draw.rect(cell, "GatPoly", x0, y + top + strap["poly"][0], x1, y + top + strap["poly"][1])
+            draw.cut_array(cell, "Cont", x0 + enclosure, y + top + strap["contact"][0],
+                           x1 - enclosure, y + top + strap["contact"][1])
+            draw.rect(cell, "Metal1", x0, y + top + strap["bar"][0], x1, y + top + strap["bar"][1])
             centre = _snap((x0 + x1) / 2)
             bus = buses[gate]
-            draw.rect(cell, "Metal1", centre - STUB_WIDTH / 2, y + top + BAR_BOTTOM,
+            draw.rect(cell, "Metal1", centre - STUB_WIDTH / 2, y + top + strap["bar"][0],
                       centre + STUB_WIDTH / 2, bus[1])
             draw.cut_array(cell, "Via1", centre - STUB_WIDTH / 2, bus[0], centre + STUB_WIDTH / 2, bus[1],
                            margin=kit.rule("V1_c1"))
 
         # implants and wells over the whole row, grown from the PCell's own
-        strap_top = y + top + STRAP_BOTTOM + STRAP_HEIGHT
-        for name, cover_strap in (("ThickGateOx", True), ("pSD", False), ("NWell", True)):
-            if name not in covers:
-                continue
-            x0, y0, x1, y1 = covers[name]
-            y1 = max(y + y1, strap_top + 0.62) if cover_strap else y + y1
-            draw.rect(cell, name, left + x0, y + y0, right + x1 - group_width, y1)
+        poly_end = top + kit.rule("Gat_c")
+        for name, (x0, y0, x1, y1) in covers.items():
+            if name != "pSD":
+                y1 = max(y1, strap["poly"][1] + y1 - poly_end)
+            draw.rect(cell, name, left + x0, y + y0, right + x1 - group_width, y + y1)
 
         self.geometry = {
             "left": left, "right": right, "span": span, "bands": bands, "buses": buses,
@@ -237,11 +236,32 @@ class FingerArray:
         return self.geometry
 
 
+def gate_strap():
+    """Heights above the active edge of the poly strap, contacts and Metal1 bar, from the rules."""
+    bar_bottom = kit.rule("M1_b") + BAR_SLACK
+    contact_bottom = bar_bottom + kit.rule("M1_c1")
+    contact_top = contact_bottom + kit.rule("Cnt_a")
+    heights = {
+        "bar": (bar_bottom, contact_top + kit.rule("M1_c1")),
+        "contact": (contact_bottom, contact_top),
+        "poly": (min(contact_bottom - kit.rule("Cnt_d"), kit.rule("Gat_c") - STRAP_LAP),
+                 contact_top + kit.rule("Cnt_d")),
+    }
+    if contact_bottom < kit.rule("Cnt_e") or heights["poly"][0] < kit.rule("Gat_d"):
+        raise kit.KitError("gate strap does not fit the kit's rules")
+    return {name: (_snap(low), _snap(high)) for name, (low, high) in heights.items()}
+
+
+def pad_width():
+    """Metal1 under a Via1 column: the via and its enclosure on both sides."""
+    return kit.rule("V1_a") + 2 * kit.rule("V1_c")
+
+
 def _via_column(cell, centre, y0, y1):
     """Via1 column on a stripe pad, ends held back for the Metal1 end rule."""
-    half = PAD_WIDTH / 2
+    half = kit.rule("V1_a") / 2
     end = kit.rule("V1_c1")
-    draw.cut_array(cell, "Via1", centre - half + 0.01, y0 + end, centre + half - 0.01, y1 - end)
+    draw.cut_array(cell, "Via1", centre - half, y0 + end, centre + half, y1 - end)
 
 
 def _snap(value, step=0.005):
