@@ -114,15 +114,37 @@ class FingerArray:
     # --------------------------------------------------------------------------
 
     def netlist_lines(self, prefix):
-        """One device per net set; dummies are left out."""
+        """One device per net set, with the junctions of its drawn diffusion; dummies are left out."""
+        per_group = self.diffusion()
         lines = []
         for letter in dict.fromkeys(self.letters):
             count = self.letters.count(letter)
             gate, drain, source = self.nets[letter]
+            junctions = {key: value * count for key, value in per_group.items()}
             lines.append(spice.mos(f"{prefix}{letter}", drain, gate, source, self.bulk, self.device,
                                    self.finger_width * self.fingers * count, self.length,
-                                   self.fingers * count))
+                                   self.fingers * count, junctions))
         return lines
+
+    def diffusion(self):
+        """Drain and source area (um2) and perimeter (um) of one group, from its PCell.
+
+        Each diffusion strip between gates counts its full perimeter, as Magic
+        extracts it, so that schematic and extracted junctions agree.
+        """
+        layout = kit.new_layout()
+        params = {"w": kit.length(self.finger_width * self.fingers), "l": kit.length(self.length),
+                  "ng": str(self.fingers)}
+        _, polys, active, _ = _pcell_geometry(kit.pcell(layout, self.device, params))
+        edges = [active[0]] + [edge for poly in polys for edge in poly] + [active[2]]
+        widths = [edges[2 * k + 1] - edges[2 * k] for k in range(len(polys) + 1)]
+        height = self.finger_width
+        totals = {"ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+        for index, width in enumerate(widths):
+            kind = "s" if index % 2 == 0 else "d"
+            totals["a" + kind] += width * height
+            totals["p" + kind] += 2 * (width + height)
+        return totals
 
     def netlist(self, name="fingers", prefix="M"):
         ports = list(dict.fromkeys(self.band_order + self.gate_nets() + [self.bulk]))

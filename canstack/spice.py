@@ -17,13 +17,26 @@ def number(value):
     return text + "u"
 
 
-def mos(name, drain, gate, source, bulk, device, width, length, fingers):
+def mos(name, drain, gate, source, bulk, device, width, length, fingers, junctions=None):
+    """Kit MOS instance; JUNCTIONS gives ad and as in um2, pd and ps in um."""
     if device not in MODELS:
         raise ValueError(f"unknown device {device!r}")
     if width <= 0 or length <= 0 or fingers < 1:
         raise ValueError(f"bad size for {name}: w={width} l={length} ng={fingers}")
-    return (f"X{name} {drain} {gate} {source} {bulk} {MODELS[device]} "
+    line = (f"X{name} {drain} {gate} {source} {bulk} {MODELS[device]} "
             f"w={number(width)} l={number(length)} ng={fingers} m=1")
+    if junctions:
+        if set(junctions) != {"ad", "as", "pd", "ps"} or min(junctions.values()) <= 0:
+            raise ValueError(f"bad junctions for {name}: {junctions}")
+        line += (f" ad={area(junctions['ad'])} as={area(junctions['as'])}"
+                 f" pd={number(junctions['pd'])} ps={number(junctions['ps'])}")
+    return line
+
+
+def area(value):
+    """Area in um2 as a SPICE value in square metres, such as '3.8p'."""
+    text = f"{value:.5f}".rstrip("0").rstrip(".")
+    return text + "p"
 
 
 def subcircuit(name, ports, lines, comment=None):

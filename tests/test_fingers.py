@@ -70,10 +70,21 @@ def test_dummies_need_a_net():
 
 def test_one_device_per_net_set():
     lines = array(pattern="ABBA", fingers=4).netlist_lines("MN1")
-    assert lines == [
+    assert [line.split(" ad=")[0] for line in lines] == [
         "XMN1A XA GA VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 m=1",
         "XMN1B XB GB VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 m=1",
     ]
+
+
+def test_junctions_of_a_group():
+    # 10 um fingers of the LV nMOS PCell: outer strips 0.34 um, the inner one 0.38 um
+    junctions = array().diffusion()
+    assert junctions["as"] == pytest.approx(2 * 0.34 * 10)
+    assert junctions["ad"] == pytest.approx(0.38 * 10)
+    assert junctions["ps"] == pytest.approx(2 * 2 * (0.34 + 10))
+    assert junctions["pd"] == pytest.approx(2 * (0.38 + 10))
+    line = array().netlist_lines("M")[0]
+    assert line.endswith("ad=7.6p as=13.6p pd=41.52u ps=82.72u")
 
 
 def test_dummies_are_drawn_but_not_netlisted():

@@ -39,3 +39,15 @@ def test_subcircuit_port_faults():
         spice.subcircuit("cell", [], [])
     with pytest.raises(ValueError):
         spice.subcircuit("cell", ["A", "A"], [])
+
+
+def test_junctions_are_written():
+    line = spice.mos("M", "D", "G", "S", "B", "nmos", 10, 0.13, 2,
+                     {"ad": 3.8, "as": 6.8, "pd": 20.76, "ps": 41.36})
+    assert line.endswith("ng=2 m=1 ad=3.8p as=6.8p pd=20.76u ps=41.36u")
+
+
+@pytest.mark.parametrize("junctions", [{"ad": 1, "as": 1, "pd": 1}, {"ad": 1, "as": 0, "pd": 1, "ps": 1}])
+def test_bad_junctions_fail(junctions):
+    with pytest.raises(ValueError):
+        spice.mos("M", "D", "G", "S", "B", "nmos", 10, 0.13, 2, junctions)
