@@ -114,16 +114,19 @@ class FingerArray:
     # --------------------------------------------------------------------------
 
     def netlist_lines(self, prefix):
-        """One device per net set, with the junctions of its drawn diffusion; dummies are left out."""
-        per_group = self.diffusion()
+        """One device per net set, written finger by finger as m, with the drawn junctions.
+
+        The kit's models give a device of ng fingers other capacitances than
+        ng devices of one finger, and the extraction holds one device a finger,
+        so the schematic is written the same way. Dummies are left out.
+        """
+        per_finger = {key: value / self.fingers for key, value in self.diffusion().items()}
         lines = []
         for letter in dict.fromkeys(self.letters):
-            count = self.letters.count(letter)
+            count = self.letters.count(letter) * self.fingers
             gate, drain, source = self.nets[letter]
-            junctions = {key: value * count for key, value in per_group.items()}
             lines.append(spice.mos(f"{prefix}{letter}", drain, gate, source, self.bulk, self.device,
-                                   self.finger_width * self.fingers * count, self.length,
-                                   self.fingers * count, junctions))
+                                   self.finger_width, self.length, 1, count, per_finger))
         return lines
 
     def diffusion(self):

@@ -17,14 +17,14 @@ def number(value):
     return text + "u"
 
 
-def mos(name, drain, gate, source, bulk, device, width, length, fingers, junctions=None):
-    """Kit MOS instance; JUNCTIONS gives ad and as in um2, pd and ps in um."""
+def mos(name, drain, gate, source, bulk, device, width, length, fingers=1, multiplier=1, junctions=None):
+    """Kit MOS instance; JUNCTIONS gives ad and as in um2, pd and ps in um, of one instance."""
     if device not in MODELS:
         raise ValueError(f"unknown device {device!r}")
-    if width <= 0 or length <= 0 or fingers < 1:
-        raise ValueError(f"bad size for {name}: w={width} l={length} ng={fingers}")
+    if width <= 0 or length <= 0 or fingers < 1 or multiplier < 1:
+        raise ValueError(f"bad size for {name}: w={width} l={length} ng={fingers} m={multiplier}")
     line = (f"X{name} {drain} {gate} {source} {bulk} {MODELS[device]} "
-            f"w={number(width)} l={number(length)} ng={fingers} m=1")
+            f"w={number(width)} l={number(length)} ng={fingers} m={multiplier}")
     if junctions:
         if set(junctions) != {"ad", "as", "pd", "ps"} or min(junctions.values()) <= 0:
             raise ValueError(f"bad junctions for {name}: {junctions}")

@@ -108,8 +108,8 @@ architecture.
 3 Cases from the Second Plan Reading
 ====================================
 
-The reading recorded as Cases from a Second Review of the Plan raised three cases.
-None of the parts exist, so nothing was simulated and each case was checked by hand.
+A second reading of the plan raised three cases. None of the parts exist, so nothing
+was simulated, and the arithmetic of each case was recomputed.
 
 3.1 Final Value of the Wake Bench
 ---------------------------------
@@ -164,8 +164,8 @@ the supply current.
 3.4 Pending Rows
 ----------------
 
-The rows below are proposed for the pending list. Each stays until its part and
-bench case exist and pass.
+The rows below stand on the pending list. Each stays until its part and bench case
+exist and pass.
 
 ::
 

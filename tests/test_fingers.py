@@ -71,8 +71,8 @@ def test_dummies_need_a_net():
 def test_one_device_per_net_set():
     lines = array(pattern="ABBA", fingers=4).netlist_lines("MN1")
     assert [line.split(" ad=")[0] for line in lines] == [
-        "XMN1A XA GA VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 m=1",
-        "XMN1B XB GB VSS VSS sg13_lv_nmos w=80u l=0.13u ng=8 m=1",
+        "XMN1A XA GA VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 m=8",
+        "XMN1B XB GB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 m=8",
     ]
 
 
@@ -84,7 +84,8 @@ def test_junctions_of_a_group():
     assert junctions["ps"] == pytest.approx(2 * 2 * (0.34 + 10))
     assert junctions["pd"] == pytest.approx(2 * (0.38 + 10))
     line = array().netlist_lines("M")[0]
-    assert line.endswith("ad=7.6p as=13.6p pd=41.52u ps=82.72u")
+    # per finger, as Magic extracts it
+    assert line.endswith("m=4 ad=1.9p as=3.4p pd=10.38u ps=20.68u")
 
 
 def test_dummies_are_drawn_but_not_netlisted():

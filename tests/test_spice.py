@@ -11,6 +11,8 @@ from canstack import spice
 def test_mos_line():
     line = spice.mos("MN1A", "XA", "GA", "VSS", "VSS", "nmos", 60, 0.13, 6)
     assert line == "XMN1A XA GA VSS VSS sg13_lv_nmos w=60u l=0.13u ng=6 m=1"
+    line = spice.mos("MN1A", "XA", "GA", "VSS", "VSS", "nmos", 10, 0.13, multiplier=6)
+    assert line == "XMN1A XA GA VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 m=6"
 
 
 def test_hv_models():
@@ -18,10 +20,11 @@ def test_hv_models():
     assert " sg13_hv_nmos " in spice.mos("M", "D", "G", "S", "B", "nmosHV", 18, 0.45, 2)
 
 
-@pytest.mark.parametrize("width, length, fingers", [(0, 0.13, 1), (10, 0, 1), (10, 0.13, 0)])
-def test_bad_sizes_fail(width, length, fingers):
+@pytest.mark.parametrize("width, length, fingers, multiplier",
+                         [(0, 0.13, 1, 1), (10, 0, 1, 1), (10, 0.13, 0, 1), (10, 0.13, 1, 0)])
+def test_bad_sizes_fail(width, length, fingers, multiplier):
     with pytest.raises(ValueError):
-        spice.mos("M", "D", "G", "S", "B", "nmos", width, length, fingers)
+        spice.mos("M", "D", "G", "S", "B", "nmos", width, length, fingers, multiplier)
 
 
 def test_unknown_device_fails():
@@ -43,11 +46,11 @@ def test_subcircuit_port_faults():
 
 def test_junctions_are_written():
     line = spice.mos("M", "D", "G", "S", "B", "nmos", 10, 0.13, 2,
-                     {"ad": 3.8, "as": 6.8, "pd": 20.76, "ps": 41.36})
+                     junctions={"ad": 3.8, "as": 6.8, "pd": 20.76, "ps": 41.36})
     assert line.endswith("ng=2 m=1 ad=3.8p as=6.8p pd=20.76u ps=41.36u")
 
 
 @pytest.mark.parametrize("junctions", [{"ad": 1, "as": 1, "pd": 1}, {"ad": 1, "as": 0, "pd": 1, "ps": 1}])
 def test_bad_junctions_fail(junctions):
     with pytest.raises(ValueError):
-        spice.mos("M", "D", "G", "S", "B", "nmos", 10, 0.13, 2, junctions)
+        spice.mos("M", "D", "G", "S", "B", "nmos", 10, 0.13, 2, junctions=junctions)
