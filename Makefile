@@ -40,3 +40,12 @@ pending:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Simulation cost, outside CI
+# ------------------------------------------------------------------------------
+
+.PHONY: speed
+speed: cells
+	$(SIGNOFF) extract $(CONFIG) stack_n stack_p
+	$(PYTHON) benches/speed.py
