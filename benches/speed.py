@@ -107,12 +107,26 @@ def wait_all(runs):
         time.sleep(0.2)
 
 
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+
+def number(text, what, folder):
+    """A finite SPICE number, or SpeedError naming the run and the figure."""
+    if not NUMBER.fullmatch(text):
+        raise SpeedError(f"{folder}: {what} is not a number: {text!r}")
+    return float(text)
+
+
 def read_log(run):
-    with open(os.path.join(run["folder"], "ngspice.log")) as handle:
+    path = os.path.join(run["folder"], "ngspice.log")
+    if not os.path.isfile(path):
+        raise SpeedError(f"{run['folder']}: no ngspice.log")
+    with open(path) as handle:
         text = handle.read()
     if run["status"] != 0:
         raise SpeedError(f"{run['folder']}: ngspice exit {run['status']}")
-    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.I)]
+    errors = [line for line in text.splitlines()
+              if re.match(r"\s*error", line, re.I) or re.search(r"simulation\(s\) aborted|timestep too small", line, re.I)]
     if errors:
         raise SpeedError(f"{run['folder']}: {errors[0].strip()}")
     if run["threads"] != 1:
@@ -122,11 +136,11 @@ def read_log(run):
         match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
         if not match:
             raise SpeedError(f"{run['folder']}: no measurement {name}")
-        values[name] = float(match.group(1))
+        values[name] = number(match.group(1), name, run["folder"])
     match = re.search(r"Total analysis time \(seconds\) = (\S+)", text)
     if not match:
         raise SpeedError(f"{run['folder']}: no analysis time")
-    values["analysis"] = float(match.group(1))
+    values["analysis"] = number(match.group(1), "analysis time", run["folder"])
     values["vpp"] = values["vdmax"] - values["vdmin"]
     return values
 
@@ -137,8 +151,15 @@ def read_log(run):
 
 def agreement(reference, other):
     """Largest relative difference of the waveform figures."""
-    return max(abs(other[name] - reference[name]) / abs(reference[name])
-               for name in ("pout", "vpp", "idd"))
+    differences = []
+    for name in ("pout", "vpp", "idd"):
+        if not reference[name]:
+            raise SpeedError(f"reference {name} is zero")
+        difference = abs(other[name] - reference[name]) / abs(reference[name])
+        if difference != difference:
+            raise SpeedError(f"{name} is not a number")
+        differences.append(difference)
+    return max(differences)
 
 
 def header():
