@@ -14,8 +14,8 @@ core-seconds per simulated ns of the extracted netlist, against a target of
 The whole driver is not built yet. The figures below are for the two output stacks
 alone (stack_n and stack_p). The driver's own figure will be higher, because the
 pre-driver, bias and power-down devices add to them. The per-landing report of
-core-s/ns, CI time and core count is not yet a CI step. The measurement is run by
-hand with benches/speed.py.
+core-s/ns, CI time and core count is not yet a CI step. The measurement runs
+outside CI, with ``make speed`` (benches/speed.py).
 
 2 Testbench
 ===========
@@ -56,128 +56,163 @@ ngspice's own analysis time is printed as a second measurement and stays within
 3 Netlists
 ==========
 
-Four netlists of the stacks were timed. Their device counts, summed over both
-stacks, are given below.
+The netlists timed are listed below. Device counts are summed over both stacks.
+The stacks are signed off with ``parasitics = "rc"``, so the netlist that signoff
+simulates is the rc extraction.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 60 12 13
+   :widths: 18 58 12 12
 
    * - Netlist
      - Made by
      - MOS
-     - Capacitors
-   * - extracted
-     - ``signoff extract``, Magic, one device per finger
+     - R and C
+   * - extracted, c
+     - ``signoff extract`` with capacitance only, Magic, one device per finger
      - 92
-     - 63
+     - 63 C
+   * - extracted, rc
+     - ``signoff extract`` with wiring resistance, as signed off
+     - 92
+     - 646 R, 63 C
    * - merged
-     - canstack/merge.py from extracted, parallel fingers as one instance with m set to the finger count
-     - 8
-     - 63
+     - canstack/merge.py from an extracted netlist, parallel fingers as one instance with m set to the finger count
+     - 8 from c, 92 from rc
+     - as its source
    * - merged_ng
-     - canstack/merge.py ``--mode ng`` from extracted, w and ng summed
+     - canstack/merge.py ``--mode ng``, w and ng summed
      - 8
-     - 63
+     - 63 C
    * - schematic
-     - driver/cells.py, one instance per finger group
+     - driver/cells.py, one instance per net set
      - 8
-     - 0
+     - none
 
 Summing w and ng does not give an equal device with this PDK's models, which scale
 some parameters with ng (the outer fringe capacitance cfrw of the LV devices is
-divided by ng, for example). The merged netlist therefore keeps each finger as
-drawn and sets m, which leaves the waveform unchanged (section 4).
+divided by ng, for example). A 60 um LV nMOS written as w = 60 um, ng = 6 showed
+51.5 fF of gate capacitance at 1 GHz against 71.4 fF when written as six 10 um
+fingers (m = 6). The merged netlist therefore keeps each finger as drawn and sets
+m, and the stack schematics are written the same way. In the rc netlist every
+finger ends on its own piece of wire, so no two fingers are parallel and the merge
+leaves it as it is.
 
 4 Results
 =========
 
-Both runs were made on 2026-12-20 at commit 2aaa1ae, with only doc/design_review.rst
-modified in the working tree, with ngspice-45 on an 8-core machine. Run P
-ran each netlist twice, four runs at a time on cores 4 to 7. Run S ran each
-netlist once, one run at a time on core 4. The cost of every run is listed below.
+Two runs were made on 2026-12-20 with ngspice-45 on an 8-core machine, each run
+pinned to one core.
+
+- Run A, at commit 2aaa1ae (stacks as now, schematic then written with w and ng
+  summed), capacitance-only extraction. Each netlist ran twice, four at a time on
+  cores 4 to 7, and once alone on core 4.
+- Run B, at commit 0323ff3, rc extraction and the schematic written finger by
+  finger. Each netlist ran twice, three at a time on cores 4 to 6.
+
+The cost of every run is listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 30 14 14 14 14 14
 
    * - Netlist
-     - Run P, first (core-s/ns)
-     - Run P, second (core-s/ns)
-     - Run S (core-s/ns)
-     - Highest (core-s/ns)
-   * - extracted
+     - Run A, 1 (core-s/ns)
+     - Run A, 2 (core-s/ns)
+     - Run A, alone (core-s/ns)
+     - Run B, 1 (core-s/ns)
+     - Run B, 2 (core-s/ns)
+   * - extracted, c
      - 2.699
      - 2.376
      - 2.772
-     - 2.77
-   * - merged
+     - not run
+     - not run
+   * - extracted, rc
+     - not run
+     - not run
+     - not run
+     - 3.707
+     - 4.790
+   * - merged from c
      - 0.317
      - 0.227
      - 0.236
-     - 0.32
-   * - merged_ng
+     - not run
+     - not run
+   * - merged from rc
+     - not run
+     - not run
+     - not run
+     - 4.122
+     - 5.459
+   * - merged_ng from c
      - 0.301
      - 0.351
      - 0.237
-     - 0.35
+     - not run
+     - not run
    * - schematic
      - 0.318
      - 0.254
      - 0.235
-     - 0.32
+     - 0.203
+     - 0.325
 
-The same netlist varied by up to 48 % from run to run, so the budget uses the
-highest figure. The schematic figure agrees with the tool notes (Tool Notes,
-section 3), where eight lumped PSP devices took about 6 s for the same 20 ns run,
-or 0.3 core-s/ns.
+The same netlist varied by up to 48 % from run to run on this machine, so the budget
+uses the highest figure. The schematic figure agrees with the tool notes (Tool
+Notes, section 3), where eight lumped PSP devices took about 6 s for the same 20 ns
+run, or 0.3 core-s/ns.
 
-The output waveform of each netlist over 10 ns to 20 ns is compared with the
-extracted netlist below. The merged netlist must agree within 1 % in output power,
-peak-to-peak differential voltage and VDD current. The other two are shown for
-reference and are not checked.
+The output waveform over 10 ns to 20 ns is compared below. A merged netlist must
+agree with its source within 1 % in output power, peak-to-peak differential voltage
+and VDD current, and both merged netlists did, to below 0.001 %. The other rows are
+shown for reference and are not checked.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 28 18 18 18 18
 
    * - Netlist
      - Output power (mW)
      - OUTP - OUTN peak-to-peak (V)
      - VDD current (mA)
      - Largest difference
-   * - extracted
-     - 9.9850
-     - 3.7622
-     - 7.2946
-     - reference
-   * - merged
-     - 9.9850
-     - 3.7622
-     - 7.2946
-     - below 0.001 %, pass
-   * - merged_ng
-     - 9.1513
-     - 3.7091
-     - 6.9613
+   * - extracted, c (run A)
+     - 9.985
+     - 3.762
+     - 7.295
+     - reference of run A
+   * - merged_ng (run A)
+     - 9.151
+     - 3.709
+     - 6.961
      - 8.35 %, not checked
-   * - schematic
-     - 9.5440
-     - 3.7357
-     - 6.8655
-     - 5.88 %, not checked
+   * - extracted, rc (run B)
+     - 9.413
+     - 3.660
+     - 7.088
+     - reference of run B
+   * - schematic (run B)
+     - 10.632
+     - 3.795
+     - 7.288
+     - 12.9 %, not checked
+
+The wiring resistance of the stacks costs 5.7 % of the output power in this
+testbench (9.985 mW against 9.413 mW), which is why the stacks are signed off with it.
 
 5 Budget
 ========
 
 The 2,824 ns of one CI run are converted below with the highest measured figure of
 each netlist. Wall times assume that the runs pack evenly across the cores. The
-longest single run (260 ns) sets a floor of 12.0 min with the extracted netlist and
-1.4 min with the merged one.
+longest single run (260 ns) sets a floor of 20.8 min with the rc netlist and 1.4 min
+with a merged capacitance-only one.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 16 16 16 16 16
+   :widths: 24 15 15 15 15 16
 
    * - Netlist
      - core-s/ns
@@ -191,32 +226,36 @@ longest single run (260 ns) sets a floor of 12.0 min with the extracted netlist 
      - 94.1
      - 11.8
      - 47.1
-   * - extracted
+   * - extracted, rc
+     - 4.79
+     - 13,527
+     - 225.5
+     - 28.2
+     - 112.7
+   * - extracted, c
      - 2.77
      - 7,828
      - 130.5
      - 16.3
      - 65.2
-   * - merged
+   * - merged from c
      - 0.32
      - 895
      - 14.9
      - 1.9
      - 7.5
-   * - schematic
-     - 0.32
-     - 898
-     - 15.0
-     - 1.9
-     - 7.5
 
-The stacks alone miss the 2 core-s/ns target with Magic's per-finger netlist. The
-merged netlist meets it at about a sixth of the target.
-DRC, LVS and extraction come on top of these times.
+The stacks alone miss the 2 core-s/ns target with Magic's per-finger netlists, by a
+factor of 2.4 with wiring resistance. A merged capacitance-only netlist meets it at
+a sixth of the target, but drops the wiring resistance that the rc netlist shows to
+matter. The driver's transient benches will need a netlist that keeps that
+resistance in lumped form at the stack terminals, given to signoff through its
+``extracted`` key, or the CI time of the 2-core machine will not hold. DRC, LVS and
+extraction come on top of these times.
 
 6 Open Items
 ============
 
 - The figures are for the stacks, not the extracted driver.
-- The merged netlist is not yet passed to signoff through its ``extracted`` key.
-- benches/speed.py has no unit tests of its own yet.
+- No merged netlist is passed to signoff through its ``extracted`` key yet.
+- The per-landing report of core-s/ns is not yet a CI step.

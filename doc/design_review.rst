@@ -88,7 +88,7 @@ architecture.
      - The CI table exceeded its own cap and counted faults short. Per-finger extraction (360 devices) ran at 11 core-s/ns, 229 core-minutes in all.
      - serious
      - Cost is counted in simulated ns (2,824 per CI run) at the measured core-s/ns, with 5 to 10 um fingers and merged fingers through the extracted key if needed (section 3.6).
-     - partly, by the core-s/ns measurement on the extracted stacks (CI budget document). The report at every landing is not yet a CI step
+     - partly, by the core-s/ns measurement on the extracted stacks (Burst Driver CI Simulation Budget, section 4). The report at every landing is not yet a CI step
    * - 12
      - PRE was not gated with EN, so EN low with PRE high drew about 1 mA.
      - minor

@@ -11,7 +11,7 @@ The project is built and checked with two commands, run from the repository's ro
 | `make` | installs the package and its Python dependencies, and builds every layout and netlist into build/ |
 | `make test` | runs the unit tests, builds every cell from source, runs `signoff run signoff/burst_driver.toml` and prints signoff/pending |
 
-The pout bench is not written yet, so `make` does not run it.
+The pout bench is not written yet, so `make` does not run it. `make speed` times a transient of the extracted stacks outside CI (doc/ci_budget.rst).
 
 ## 2 Tools
 
@@ -35,5 +35,5 @@ The repository is laid out as below.
 | driver/ | sizes.toml and cells.py, which builds the listed cells |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | benches/ | ngspice benches |
-| doc/ | design review, CI budget |
+| doc/ | design review, stack characterisation, CI budget |
 | tests/ | unit tests, test inputs and planted faults |
