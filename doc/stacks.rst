@@ -88,7 +88,8 @@ The benches stack_char_n and stack_char_p run each stack at tt with ideal source
 VCN is VDDL plus one HV nMOS threshold (2.02 V) and VCP is VDD - VDDL minus one HV
 pMOS threshold (1.05 V), each threshold read at 100 nA W/L with the source at the
 level the inner node holds when the switch is off. The on-resistance is V/I with
-50 mV across one half-stack and its switch on. The output capacitance is
+50 mV across one half-stack and its switch on, the MP1 gate taken down to
+VDD - VDDL (a coupling ratio k of 1). The output capacitance is
 Im(Y)/(2 pi f) into OUTA at 2.4 GHz with that side's switch off and OUTA at VDD/2.
 Each bench runs the schematic and the extracted netlist (rc) in the same run.
 
