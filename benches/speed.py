@@ -16,6 +16,7 @@ import time
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from canstack.measure import stack  # noqa: E402
 from canstack.merge import merge_file, merge_text  # noqa: E402
 
 DECK         = os.path.join(ROOT, "benches", "speed.sp")
@@ -58,8 +59,7 @@ def prepare(case, repeat):
     folder = os.path.join(BUILD, "speed", f"{case}_{repeat}")
     shutil.rmtree(folder, ignore_errors=True)
     os.makedirs(folder)
-    init = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    shutil.copy(init, folder)
+    stack.spiceinit(folder)
     shutil.copy(DECK, folder)
     for cell in CELLS:
         source = os.path.join(BUILD, SOURCES[case], f"{cell}.spice")

@@ -136,9 +136,7 @@ class FingerArray:
         extracts it, so that schematic and extracted junctions agree.
         """
         layout = kit.new_layout()
-        params = {"w": kit.length(self.finger_width * self.fingers), "l": kit.length(self.length),
-                  "ng": str(self.fingers)}
-        _, polys, active, _ = _pcell_geometry(kit.pcell(layout, self.device, params))
+        _, polys, active, _ = _pcell_geometry(self.group(layout))
         edges = [active[0]] + [edge for poly in polys for edge in poly] + [active[2]]
         widths = [edges[2 * k + 1] - edges[2 * k] for k in range(len(polys) + 1)]
         height = self.finger_width
@@ -166,12 +164,16 @@ class FingerArray:
             draw.label(cell, "Metal2", net, x, _snap((y0 + y1) / 2))
         return cell
 
+    def group(self, layout):
+        """The PCell variant of one finger group in LAYOUT."""
+        params = {"w": kit.length(self.finger_width * self.fingers), "l": kit.length(self.length),
+                  "ng": str(self.fingers)}
+        return kit.pcell(layout, self.device, params)
+
     def width(self):
         """Active extent of the row in um, from the PCell that it places."""
         layout = kit.new_layout()
-        params = {"w": kit.length(self.finger_width * self.fingers), "l": kit.length(self.length),
-                  "ng": str(self.fingers)}
-        _, _, active, _ = _pcell_geometry(kit.pcell(layout, self.device, params))
+        _, _, active, _ = _pcell_geometry(self.group(layout))
         count = len(self.sequence)
         return count * (active[2] - active[0]) + (count - 1) * GROUP_GAP
 
@@ -182,9 +184,7 @@ class FingerArray:
         several rows share one span. Returns the geometry the caller routes to.
         """
         layout = cell.layout()
-        params = {"w": kit.length(self.finger_width * self.fingers), "l": kit.length(self.length),
-                  "ng": str(self.fingers)}
-        group_cell = kit.pcell(layout, self.device, params)
+        group_cell = self.group(layout)
         stripes, polys, active, covers = _pcell_geometry(group_cell)
         group_width = active[2] - active[0]
         top = self.finger_width

@@ -127,13 +127,21 @@ def device(part, sizes):
     return f"w={width}u l={entry['length']}u ng={fingers}"
 
 
-def test_ron_n_against_devices(tmp_path):
+@pytest.fixture(scope="module")
+def schematic_n(tmp_path_factory):
+    """The stack_n bench on the schematic, shared by the second simulations."""
+    folder = tmp_path_factory.mktemp("stack_n")
+    netlist = folder / "stack_n.spice"
+    netlist.write_text(cells.stack("n", cells.load_sizes()).netlist())
+    models = header(str(folder / "header.spice"))
+    measured = stack.characterise(DECK_N, models, str(netlist), str(folder / "stack"))
+    return models, str(netlist), measured
+
+
+def test_ron_n_against_devices(tmp_path, schematic_n):
     """Half-stack on-resistance against MN1 and MN2 simulated alone and summed."""
     sizes = cells.load_sizes()
-    netlist = tmp_path / "stack_n.spice"
-    netlist.write_text(cells.stack("n", sizes).netlist())
-    models = header(str(tmp_path / "header.spice"))
-    measured = stack.characterise(DECK_N, models, str(netlist), str(tmp_path / "stack"))
+    models, _, measured = schematic_n
 
     # devices alone
     threshold = deck_threshold()
@@ -161,13 +169,9 @@ def test_ron_n_against_devices(tmp_path):
     assert stack.agrees(total, measured["ron_ohm"], 10)
 
 
-def test_cout_n_against_ramp(tmp_path):
+def test_cout_n_against_ramp(tmp_path, schematic_n):
     """Output capacitance at 2.4 GHz against the current of a slow OUTA ramp."""
-    sizes = cells.load_sizes()
-    netlist = tmp_path / "stack_n.spice"
-    netlist.write_text(cells.stack("n", sizes).netlist())
-    models = header(str(tmp_path / "header.spice"))
-    measured = stack.characterise(DECK_N, models, str(netlist), str(tmp_path / "stack"))
+    models, netlist, measured = schematic_n
 
     # ramp of 0.2 V about VDD/2
     deck = "\n".join([
@@ -184,7 +188,7 @@ def test_cout_n_against_ramp(tmp_path):
         f"let cramp_ff = 1e15 * (-i_mid) / {SLEW}",
         "print cramp_ff",
         ".endc", ".end", ""])
-    output = stack.run(stack.with_includes(deck, [models, str(netlist)]), str(tmp_path / "ramp"))
+    output = stack.run(stack.with_includes(deck, [models, netlist]), str(tmp_path / "ramp"))
     ramp = stack.positive("cramp_ff", stack.figures(output, ("cramp_ff",))["cramp_ff"])
 
     print(f"cout_ff = {measured['cout_ff']:.3f}, ramp = {ramp:.3f}")
