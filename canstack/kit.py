@@ -7,6 +7,7 @@ import json
 import os
 import re
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -120,7 +121,15 @@ def library(kit=KIT):
             raise KitError(f"PCell folder not found: {folder}")
         if folder not in sys.path:
             sys.path.insert(0, folder)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit writes preprocessed modules under a fixed name in the temporary
+    # folder, so builds started together collide; each import gets its own folder.
+    shared_folder = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="canstack_pycells_") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared_folder
     found = db.Library.library_by_name(LIBRARY)
     if found is None:
         raise KitError(f"PCell library {LIBRARY} did not register")
