@@ -42,6 +42,17 @@ clean:
 	rm -rf build
 
 # ------------------------------------------------------------------------------
+# Sizing study, outside CI
+# ------------------------------------------------------------------------------
+# Rewrites driver/sizing_results.toml, benches/load_network.sp and the figures in
+# doc/sizing. About ten minutes on 8 cores.
+
+.PHONY: sizing
+sizing:
+	$(PYTHON) -m pip install --quiet -e '.[sizing]'
+	$(PYTHON) driver/sizing.py
+
+# ------------------------------------------------------------------------------
 # Simulation cost, outside CI
 # ------------------------------------------------------------------------------
 

@@ -11,7 +11,7 @@ The project is built and checked with two commands, run from the repository's ro
 | `make` | installs the package and its Python dependencies, and builds every layout and netlist into build/ |
 | `make test` | runs the unit tests, builds every cell from source, runs `signoff run signoff/burst_driver.toml` and prints signoff/pending |
 
-The pout bench is not written yet, so `make` does not run it. `make speed` times a transient of the extracted stacks outside CI (doc/ci_budget.rst).
+The pout bench is not written yet, so `make` does not run it. Two commands run outside CI. `make sizing` reruns the sizing study (doc/sizing.rst) and rewrites driver/sizing_results.toml, benches/load_network.sp and the figures in doc/sizing, in about 20 minutes on 8 cores. `make speed` times a transient of the extracted stacks (doc/ci_budget.rst).
 
 ## 2 Tools
 
@@ -22,6 +22,7 @@ The tools below must be on PATH. CI installs the Python packages and Debian pack
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's rows |
 | ngspice 45, Magic, Netgen, KLayout | simulation, extraction and the kit's rule decks, run by signoff |
 | Python 3.11 with numpy, scipy, klayout, pytest | the library, the cell build and the unit tests |
+| matplotlib | the figures of the sizing study, installed by `make sizing` |
 
 The process kit is read from `$PDK_ROOT/ihp-sg13g2`. Only a last line of `SIGNOFF PASS` from `signoff run` means the design is signed off. `SIGNOFF OPEN` means that every failure is on the pending list, signoff/pending, which `make test` prints.
 
@@ -31,9 +32,9 @@ The repository is laid out as below.
 
 | Path | Content |
 |---|---|
-| canstack/ | the library (kit access, drawing, finger arrays, rings, stacks, netlists) |
-| driver/ | sizes.toml and cells.py, which builds the listed cells |
+| canstack/ | the library (kit access, drawing, finger arrays, rings, stacks, netlists, sizing, measurements) |
+| driver/ | sizes.toml, cells.py, which builds the listed cells, and sizing.py with its results |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | benches/ | ngspice benches |
-| doc/ | design review, stack characterisation, CI budget |
+| doc/ | design review, stack characterisation, sizing study, CI budget |
 | tests/ | unit tests, test inputs and planted faults |
