@@ -14,8 +14,10 @@ holds the shutdown current under 2 uA.
 The plan was reviewed against the specification before any part was built, and no
 limit was eased. Built so far are the skeleton, the canstack layout library, the
 cells stack_n, stack_p, ring_n and ring_p, a stack characterisation bench
-(on-resistance and output capacitance, schematic and extracted) and a measurement
-of core-seconds per simulated ns. Most runs named below do not exist yet.
+(on-resistance and output capacitance, schematic and extracted), a measurement
+of core-seconds per simulated ns and the sizing study (Burst Driver Sizing Study).
+Most runs named below do not exist yet. The changes that the sizing study made to
+the plan were read by one more reviewer (section 4).
 
 2 Findings
 ==========
@@ -58,7 +60,7 @@ architecture.
      - A half-width nMOS switch raises H2 to only about -34 dBc, so the fault may never fail spec:h2 (limit -25 dBc).
      - serious
      - No design change. The fault is run on the schematic and, if missed, stays in as a listed miss with its analysis (section 7.4).
-     - half_width_nmos patch on the schematic pout bench, not built yet
+     - run early on the sizing bench at tt: -27.1 dBc against -91.6 dBc for the symmetric driver, inside the row (Burst Driver Sizing Study, section 7). The half_width_nmos patch on the pout bench is not built yet
    * - 6
      - The open-gate fault probes nets inside subcells, which signoff cannot reach under a layout fault. A cut that also removes RB leaves the operating point singular.
      - serious
@@ -83,7 +85,7 @@ architecture.
      - With hard switching no point met 10 dBm and 30 % together at ss_hot. The best gave 9.5 dBm and 28 %.
      - serious
      - Zero-voltage switching is the baseline, the power budget was rewritten at M = 3, and the sizing study settles the row before the driver is drawn (sections 1, 3.1, 4).
-     - sizing study knee sweep at ss_hot, not built yet
+     - sizing study: at M = 2, 10.63 dBm and 30.29 % at ss_hot, and both rows met at the other three corners, on a bench that leaves out the non-overlap logic (Burst Driver Sizing Study, section 6)
    * - 11
      - The CI table exceeded its own cap and counted faults short. Per-finger extraction (360 devices) ran at 11 core-s/ns, 229 core-minutes in all.
      - serious
@@ -172,3 +174,58 @@ exist and pass.
    plan:case:wake_final_value                wake final value taken from pout bench, not built yet
    plan:case:vbp_duty                        VBP set from pMOS on-fraction replica, not built yet
    plan:case:carrier_stop                    carrier-stop mute and bench case, not built yet
+
+4 Review of the Sizing Changes
+==============================
+
+The sizing study changed the plan in six places: the bench network (a transformer
+balun with a centre-tapped primary as the shunt inductance), series resistance in
+the VDD decoupling, the gated-VDDL device scaled with M, a two-stage pre-driver,
+the sizes (M = 2, MP1 150 um and MP2 225 um a unit) and the early half-width run.
+One reviewer read only the specification and a description of these changes and
+stopped at five findings, numbered S1 to S5 below. S1 and parts of S2, S3 and S5
+were worked by hand, S2 to S4 with short ngspice runs of kit devices, and the
+mismatch spreads of S4 and S5 and the shutdown state of the bias in S2 were
+reasoned without numbers. S1 and S4 were then recomputed against the study's
+runs. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - The description gave 29.1 % at ff_hot from an earlier ranking at ss_hot alone. The ideal drive sources take about 0.15 mW, while real non-overlap logic is estimated at 0.5 to 0.7 mW, which the 0.4 mW allowance does not name.
+     - serious
+     - The sweep now runs every point at ss_hot and ff_hot, and the chosen point gives 30.78 % at ff_hot and 30.29 % at ss_hot. The non-overlap logic's power is not in the bench, and 0.5 mW of it brings ss_hot to 29.9 %, so the efficiency row stays pending.
+     - pout bench of the driver at every corner with the non-overlap logic drawn, not built yet
+   * - S2
+     - The 1 Gohm that holds the MP1 gate at VDD sets its level only by the starting state. From a true shutdown the gate swings 3.21 to 4.28 V and MP1 never turns on. After a disable from a driving state it sits near 2.3 V, MP1 conducts, and MN1 leaks 2.0 to 2.3 uA at ff_hot.
+     - serious
+     - No change to the study, where the 1 Gohm stands in for the clamp and VBP of the architecture (section 2.2), which set the level in every mode. The shutdown state of VCN, VCP and VBP is set by the power-down path (section 2.5).
+     - enable bench from a true shutdown at every corner, and the shutdown bench after a disable, not built yet
+   * - S3
+     - Switching on the gated VDDL abruptly draws about 54 mA through the 1 nH bond wire at ss_hot and can pull the always-on VDDL down to 0.35 V with 1 pF local decoupling.
+     - serious
+     - The gate device must turn on over a few ns, and the always-on VDDL needs its own decoupling. The study models the device as a fixed resistor.
+     - enable bench with the drawn gate device at ss_hot and ff_cold, not built yet
+   * - S4
+     - A dead time made from gate delays spreads 1.87 times over the corners (fanout-3 delay 43 to 86 ps). The study shows the opposite need: at the chosen sizes 15, 25 and 35 ps give 30.29, 29.09 and 26.67 % at ss_hot but 30.78, 31.77 and 32.52 % at ff_hot.
+     - serious
+     - The pre-driver must make a dead time that is short at ss_hot and longer at ff_hot, or the efficiency row fails at one of them. Listed as plan:sizing:dead_time.
+     - pout bench with the drawn pre-driver at every corner and over mismatch, not built yet
+   * - S5
+     - The balun is symmetric and shorts the even mode at 2 f0, so driver asymmetry of the size of mismatch hardly reaches the load, and the half-width fault reads -27 dBc.
+     - minor
+     - No change to the network, which the architecture sets (section 2.7). The half-width fault stays and a miss is listed with its analysis. Even-mode 2 f0 at the outputs is to be printed by the pout bench as a diagnostic.
+     - pout bench, half_width_nmos fault, not built yet
+
+Two gaps were reasoned without numbers. The study's stress figure leaves out |Vgb|
+and every LV device outside the switches (the pout and enable benches count them
+all). When both stacks turn off at a disable, the shunt current can only flow into
+the load and the output capacitance, so the outputs may swing past the rails (the
+enable bench's hv_stress_wake row holds it).

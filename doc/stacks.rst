@@ -15,8 +15,9 @@ XB of the two rows. A closed guard ring surrounds each cell, a p+ substrate ring
 tied to VSS around stack_n and an n+ ring in an n-well that covers the whole cell,
 tied to VDD, around stack_p. ring_n and ring_p are these rings drawn alone.
 
-The sizes below are the starting sizes of one multiplier unit (M = 1), per side.
-Every finger is a kit PCell instance.
+The stacks are drawn at M = 2, with the unit sizes that the sizing study chose
+(Burst Driver Sizing Study, section 1). The sizes below are per side, and every
+finger is a kit PCell instance.
 
 .. list-table::
    :header-rows: 1
@@ -29,28 +30,28 @@ Every finger is a kit PCell instance.
      - Fingers
    * - MN1
      - sg13_lv_nmos
-     - 60
-     - 0.13
-     - 10
-     - 6
-   * - MN2
-     - sg13_hv_nmos
-     - 90
-     - 0.45
-     - 9
-     - 10
-   * - MP1
-     - sg13_lv_pmos
      - 120
      - 0.13
      - 10
      - 12
+   * - MN2
+     - sg13_hv_nmos
+     - 180
+     - 0.45
+     - 9
+     - 20
+   * - MP1
+     - sg13_lv_pmos
+     - 300
+     - 0.13
+     - 7.5
+     - 40
    * - MP2
      - sg13_hv_pmos
-     - 180
+     - 450
      - 0.40
-     - 10
-     - 18
+     - 7.5
+     - 60
 
 The netlists write each side's device as one finger with m set to the finger count,
 and with the junction areas and perimeters of the drawn diffusion. A device written
@@ -94,51 +95,61 @@ Im(Y)/(2 pi f) into OUTA at 2.4 GHz with that side's switch off and OUTA at VDD/
 Each bench runs the schematic and the extracted netlist (rc) in the same run.
 
 The figures below come from ``signoff run signoff/burst_driver.toml`` at commit
-a31f251, signoff 1.6c, on 2026-12-20. The rows are stretch rows of the project's
-configuration and gate nothing.
+b9322d6 (stacks at M = 2), signoff 1.6c, on 2026-12-20, with the figures of the
+starting sizes at M = 1 (commit a31f251) beside them. The rows are stretch rows of
+the project's configuration and gate nothing. Their limits were set for M = 1 and
+are kept.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Schematic
-     - Extracted
-     - Gap (%)
+     - M = 2 schematic
+     - M = 2 extracted
+     - M = 2 gap (%)
+     - M = 1 extracted, gap (%)
      - Row limits
    * - Ron, nMOS half (ohm)
-     - 33.13
-     - 36.62
-     - 10.5
+     - 16.56
+     - 19.61
+     - 18.4, missed
+     - 36.62, 10.5
      - 50, gap 15
    * - Ron, pMOS half (ohm)
-     - 52.99
-     - 55.85
-     - 5.4
+     - 21.07
+     - 26.44
+     - 25.5, missed
+     - 55.85, 5.4
      - 81, gap 15
    * - Cout, stack_n (fF)
-     - 47.82
-     - 51.73
-     - 8.2
+     - 95.64
+     - 103.04
+     - 7.7
+     - 51.73, 8.2
      - 125, gap 15
    * - Cout, stack_p (fF)
-     - 53.57
-     - 67.65
-     - 26.3, missed
+     - 134.18
+     - 179.35, missed
+     - 33.7, missed
+     - 67.65, 26.3 missed
      - 125, gap 15
 
-The wiring resistance adds 3.5 ohm to the nMOS half, mostly in the Metal2 bands
-and the Metal3 straps of the inner node. The pMOS output capacitance misses its gap
-row because the wiring on OUTA (about 35 fF, from the OUTA band crossing the XA and
-XB stripes and running beside the OUTB band over 18 groups) exceeds the allowance
-that the schematic's pre-layout model adds (about 21 fF). The row stays in as a
-listed miss. The total of both stacks, 119 fF a side at M = 1, is within the
-architecture's estimate of 0.5 pF a side at M = 2.
+Doubling M halves the devices' resistance but not the wiring's. The Metal2 bands
+run twice as far, so the wiring adds 3.0 ohm to the nMOS half and 5.4 ohm to the
+pMOS half, which now holds 450 um of 7.5 um cascode fingers. The gaps miss their
+15 % rows. A trial with six Metal3 straps per inner node in place of three, run
+once outside CI, brought them only to 15.9 % and 22.9 %, so most of the resistance
+lies in the bands and the rail, not in the straps. The pMOS output capacitance
+misses its absolute row by the design size (it was set for M = 1) and its gap row,
+as at M = 1, by the wiring on OUTA. The sizing study ran on the schematic, so its
+efficiency figures do not include this wiring.
 
 4 Second Simulations
 ====================
 
 The unit tests of the bench hold two figures against a second simulation of the
-schematic at tt, each within 10 %.
+schematic at tt, each within 10 %. The figures below are from the unit tests at
+commit b9322d6 (M = 2).
 
 .. list-table::
    :header-rows: 1
@@ -147,11 +158,11 @@ schematic at tt, each within 10 %.
      - Bench
      - Second simulation
    * - Ron, nMOS half
-     - 33.13 ohm
-     - 33.13 ohm, MN1 alone (10.04 ohm) plus MN2 alone (23.09 ohm) at the stack's inner node voltage
+     - 16.56 ohm
+     - 16.56 ohm, MN1 alone (5.02 ohm) plus MN2 alone (11.54 ohm) at the stack's inner node voltage
    * - Cout, stack_n
-     - 47.82 fF
-     - 47.83 fF, the current of a 1 V/ns ramp on OUTA
+     - 95.64 fF
+     - 95.66 fF, the current of a 1 V/ns ramp on OUTA
 
 The cascode carries 70 % of the nMOS half's on-resistance at these sizes. The pMOS
 figures have no second simulation yet.
