@@ -45,7 +45,7 @@ clean:
 # Sizing study, outside CI
 # ------------------------------------------------------------------------------
 # Rewrites driver/sizing_results.toml, benches/load_network.sp and the figures in
-# doc/sizing. About ten minutes on 8 cores.
+# doc/sizing. About 26 minutes on 8 cores.
 
 .PHONY: sizing
 sizing:

@@ -4,11 +4,13 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
 
 import numpy as np
 import pytest
 
 from canstack import kit
+from canstack.measure import stack as ngspice
 from canstack.sizing import knee
 
 LIMITS = """
@@ -165,6 +167,8 @@ def test_figures_by_hand():
     assert figures["p_vdd_mw"] == pytest.approx(33.0, rel=1e-3)
     assert figures["p_vddl_mw"] == pytest.approx(2.4, rel=1e-3)
     assert figures["p_gate_mw"] == pytest.approx(1.2 * 0.1 * 1.0, rel=0.02)
+    # 33 mW into the stacks' supply pin, less what leaves their outputs
+    assert figures["stack_loss_mw"] == pytest.approx(33.0 - figures["p_net_mw"], rel=1e-3)
     # square voltage in phase with a square current: (3.0 - 0.2) / 2 x 4 mA on each side
     assert figures["p_net_mw"] == pytest.approx(2 * (3.3 - KNEE_HIGH - KNEE_LOW) / 2 * 4.0, rel=0.01)
     # each side rests at a knee with 4 mA through it the whole time
@@ -200,3 +204,36 @@ def test_no_supply_power_fails():
     table["i(vvdd)"] = np.zeros_like(table["time"])
     with pytest.raises(knee.SizingError):
         knee.figures(table, {"vdd": 3.3, "vddl": 1.2})
+
+
+# ------------------------------------------------------------------------------
+# Output capacitance against a second simulation
+# ------------------------------------------------------------------------------
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+COUT_DECK = os.path.join(ROOT, "benches", "sizing_cout.sp")
+SLEW = 1e9    # V/s
+
+
+def test_cout_against_ramp(tmp_path):
+    """Cout of the capacitance deck at f0 against the current of a slow ramp on OUTA."""
+    corner = {"process": "tt", "temp": 27.0, "vdd": 3.3, "vddl": 1.2}
+    folder = str(tmp_path / "point")
+    knee.prepare(knee.Point(1, 1.0, 2.0, 30, 400, 20), corner, kit.kit_root(), folder)
+    measured = knee.output_capacitance(folder, COUT_DECK)
+
+    # same circuit, OUTA ramped 0.2 V about VDD/2
+    with open(COUT_DECK) as handle:
+        circuit = handle.read().split(".control")[0]
+    circuit = circuit.replace("VOUTA OUTA 0 dc {vdd/2} ac 1",
+                              f"VOUTA OUTA 0 pwl(0 {{vdd/2 - 0.1}} {0.2 / SLEW} {{vdd/2 + 0.1}})")
+    assert "pwl" in circuit
+    deck = circuit + "\n".join([
+        ".control", f"tran 1p {0.2 / SLEW}",
+        f"meas tran i_mid avg i(vouta) from={0.05 / SLEW} to={0.15 / SLEW}",
+        f"let cramp_ff = 1e15 * (-i_mid) / {SLEW}", "print cramp_ff", ".endc", ".end", ""])
+    output = ngspice.run(deck, folder, "ramp")
+    ramp = ngspice.figures(output, ("cramp_ff",))["cramp_ff"]
+
+    print(f"cout_ff = {measured['cout_ff']:.3f}, ramp = {ramp:.3f}")
+    assert ngspice.agrees(ramp, measured["cout_ff"], 10)

@@ -11,7 +11,7 @@ The project is built and checked with two commands, run from the repository's ro
 | `make` | installs the package and its Python dependencies, and builds every layout and netlist into build/ |
 | `make test` | runs the unit tests, builds every cell from source, runs `signoff run signoff/burst_driver.toml` and prints signoff/pending |
 
-The pout bench is not written yet, so `make` does not run it. Two commands run outside CI. `make sizing` reruns the sizing study (doc/sizing.rst) and rewrites driver/sizing_results.toml, benches/load_network.sp and the figures in doc/sizing, in about 20 minutes on 8 cores. `make speed` times a transient of the extracted stacks (doc/ci_budget.rst).
+The pout bench is not written yet, so `make` does not run it. Two commands run outside CI. `make sizing` reruns the sizing study (doc/sizing.rst) and rewrites driver/sizing_results.toml, benches/load_network.sp and the figures in doc/sizing, in about 26 minutes on 8 cores. `make speed` times a transient of the extracted stacks (doc/ci_budget.rst).
 
 ## 2 Tools
 
