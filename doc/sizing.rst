@@ -94,7 +94,7 @@ Ideal parts stand for the parts of the driver that are not designed yet.
 The output capacitance of each size set is read by an AC run at f0 into OUTA with
 both switches of that side off and OUTA at VDD/2 (benches/sizing_cout.sp). A unit
 test holds it against the current of a 1 V/ns ramp on OUTA, within 10 %; at M = 1
-and tt it gave 90.37 fF against 90.74 fF at commit fce58e1.
+and tt it gave 90.37 fF against 90.74 fF in the unit test added at commit efb2821.
 
 The figures are taken over the second window. The powers are means of the sources'
 voltage times current, integrated over the raw time points. Pout is also taken
