@@ -184,7 +184,8 @@ differential ones.
      - 79.1 %, a loss of 1.02 dB
 
 The unit tests hold these impedances against a nodal analysis of the same elements
-in numpy, within 1 %. On the two networks tested the gaps were below 5e-5.
+in numpy, within 1 %. On the two networks tested (unit tests at commit 5c7b77a)
+the gaps were below 5e-5.
 
 The paper's linear-mode set (Pushpull Power Amplifiers for Handsets, section X),
 with the 3 f0 tanks replaced by a branch across the outputs resonant at 2.85 f0 so
@@ -243,8 +244,8 @@ load, with each output taken as a square wave from Vknee to VDD - Vknee (thesis,
 section 2.3.1). The differential fundamental is 2 (4/pi)(VDD/2 - Vknee), and the
 power at the stack outputs is the load power raised by the network loss.
 
-The unit tests hold the load line against a transient of ideal switches into RL.
-Rail to rail (0.5 ohm switches) the fundamental power was 0.45 % below the 20 mW
+The unit tests hold the load line against a transient of ideal switches into RL
+(unit tests at commit 5c7b77a). Rail to rail (0.5 ohm switches) the fundamental power was 0.45 % below the 20 mW
 that RL was chosen for. With 50 ohm switches the measured knee of 0.3048 V put
 the load line's RL within 0.002 % of the RL simulated.
 
@@ -347,7 +348,7 @@ shows.
    form of the thesis's figure 2.14.
 
 The outputs are rounded rather than square. A chain of kit LV inverters at ss_hot,
-run apart from the study, gave fanout-3 delays of 66 to 84 ps and edges near
+in a probe run on 2026-12-20 outside the study, gave fanout-3 delays of 66 to 84 ps and edges near
 100 ps (51 to 57 ps and 70 ps at tt), so the switch gates spend a
 large part of each 208 ps half-period in transition, and the pMOS side, whose gate
 swings only k VDDL, reaches VDD later than the nMOS side reaches VSS.
