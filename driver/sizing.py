@@ -187,11 +187,10 @@ def study(processes):
         try:
             knee.Point(**point)
         except network.NetworkError as error:
-            failed.append((point, f"no network: {error}"))
+            failed.append((key_of_arguments(point), "every", f"no network: {error}"))
             continue
         runs += [(point, c) for c in SWEEP_CORNERS]
     table.update(check(runs, corners, kit_root, processes))
-    failed += [(p, table[(key_of(p), c)]["error"]) for p, c in runs if "error" in table[(key_of(p), c)]]
 
     def worst_of(point, names):
         results = [table.get((key_of(point), c), {"error": "not run"}) for c in names]
@@ -239,6 +238,9 @@ def study(processes):
         raise StudyError("no candidate ran at every corner")
     chosen = candidates[choice.best([worst(p) for p in candidates], pout_min, efficiency_min)]
 
+    failed += [(key, corner_name, result["error"]) for (key, corner_name), result in sorted(table.items())
+               if "error" in result]
+
     # half-width case of the design review, at tt
     half = run_all([(chosen, corners["tt"], kit_root, folder_of("tt", chosen, "half_width"), "half_width")],
                    _point_job, 1)[0]
@@ -259,6 +261,11 @@ def network_of(point):
 
 def key_of(point):
     return knee.Point(**point).key()
+
+
+def key_of_arguments(point):
+    """The key a point would have, for a point whose network cannot be built."""
+    return "_".join(f"{name}{value}" for name, value in point.items())
 
 
 def write_outputs(outcome):
@@ -297,7 +304,8 @@ def write_outputs(outcome):
              f"worst_efficiency_total_pct = {rounded(worst['efficiency_total_pct'])}",
              f"vknee_v      = {rounded(vknee)}",
              f"network_loss_db = {rounded(loss)}",
-             f"rl_loadline_ohm = {rounded(rl_line)}", ""]
+             f"rl_loadline_ohm = {rounded(rl_line)}",
+             f"failed_runs  = {len(outcome['failed'])}", ""]
     for name in ("MN1", "MN2", "MP1", "MP2"):
         lines += [f"[unit.{name}]", f"width        = {units[name]['width']:g}",
                   f"finger_width = {units[name]['finger_width']:g}", ""]
@@ -323,6 +331,10 @@ def write_outputs(outcome):
             result = table[(key_of(point), corner_name)]
             lines.append(f"{corner_name:<12} = [{rounded(result['pout_dbm'])}, "
                          f"{rounded(result['efficiency_total_pct'])}]")
+        lines.append("")
+    if outcome["failed"]:
+        lines.append("[failed]")
+        lines += [f"\"{key} at {corner_name}\" = \"{error}\"" for key, corner_name, error in outcome["failed"]]
         lines.append("")
     half = outcome["half_width"]
     nominal_tt = table[(key_of(chosen), "tt")]
@@ -415,9 +427,9 @@ def main(argv=None):
     outcome = study(args.jobs)
     write_outputs(outcome)
     plot(outcome)
-    print(f"sizing: chosen {outcome['chosen']}; {len(outcome['failed'])} sweep points failed")
-    for point, error in outcome["failed"]:
-        print(f"  failed {knee.Point(**point).key()}: {error}")
+    print(f"sizing: chosen {outcome['chosen']}; {len(outcome['failed'])} runs failed")
+    for key, corner_name, error in outcome["failed"]:
+        print(f"  failed {key} at {corner_name}: {error}")
 
 
 if __name__ == "__main__":
