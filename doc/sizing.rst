@@ -18,7 +18,9 @@ benches/load_network.sp and the figures in doc/sizing, each generated.
 Every figure below comes from ``make sizing`` on a clean clone of commit b9322d6,
 on 2026-12-20, with ngspice-45 and the ihp-sg13g2 0.3.0 models, eight processes
 of one ngspice thread each, 26 minutes in all. That run reproduced the committed
-driver/sizing_results.toml and benches/load_network.sp byte for byte.
+driver/sizing_results.toml and benches/load_network.sp byte for byte. A second
+run on a clean clone of commit a95fa36, which adds the count of failed runs to the
+results, gave the same files and figures with that count at 0, in 23 minutes.
 
 The chosen point is M = 2 with the unit sizes below, a dead time of 15 ps, RL of
 250 ohm and a class-F network. In the study's bench it meets the Pout row
@@ -294,7 +296,8 @@ The cascode ratio scales MN2 and MP2 from 90 um a unit, and the p to n ratio
 scales MP1 from 60 um and MP2 from the cascode width. Every width is rounded to
 whole two-finger groups with fingers of 7.5 to 10 um. The coarse grid showed short
 dead times, narrow cascodes and more shunt current than resonance needs to be best,
-and the fine grid was placed there. All 896 runs of the grids completed.
+and the fine grid was placed there. All 896 runs of the grids and every later run
+completed.
 
 The best point of each M is listed below as Pout (dBm) and total efficiency (%).
 
