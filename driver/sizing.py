@@ -182,23 +182,30 @@ def study(processes):
     # the sweep, every point at each corner where a row binds
     points = sweep_points(lsh_of)
     print(f"sizing: {len(points)} points at {', '.join(SWEEP_CORNERS)} on {processes} processes", flush=True)
-    table, runs, failed = {}, [], []
-    for point in points:
+    failed = []
+
+    def buildable(point):
         try:
             knee.Point(**point)
         except network.NetworkError as error:
             failed.append((key_of_arguments(point), "every", f"no network: {error}"))
-            continue
-        runs += [(point, c) for c in SWEEP_CORNERS]
-    table.update(check(runs, corners, kit_root, processes))
+            return False
+        return True
+
+    points_run = [p for p in points if buildable(p)]
+    table = check([(p, c) for p in points_run for c in SWEEP_CORNERS], corners, kit_root, processes)
 
     def worst_of(point, names):
-        results = [table.get((key_of(point), c), {"error": "not run"}) for c in names]
+        try:
+            key = key_of(point)
+        except network.NetworkError:
+            return None
+        results = [table.get((key, c), {"error": "not run"}) for c in names]
         if any("error" in r for r in results):
             return None
         return choice.worst_corner(results)
 
-    scored = [(p, worst_of(p, SWEEP_CORNERS)) for p in points]
+    scored = [(p, worst_of(p, SWEEP_CORNERS)) for p in points_run]
     valid = [(p, w) for p, w in scored if w is not None]
     if not valid:
         raise StudyError("no point of the sweep ran")
@@ -227,9 +234,9 @@ def study(processes):
         raise StudyError("no leading point ran at every corner")
 
     # the other termination set at each M's best point
-    others = [(dict(p, termination=t), c) for p in best_of.values() for t in TERMINATIONS
-              if t != p["termination"] for c in CHECK_CORNERS]
-    table.update(check(others, corners, kit_root, processes))
+    others = [dict(p, termination=t) for p in best_of.values() for t in TERMINATIONS if t != p["termination"]]
+    others = [p for p in others if buildable(p)]
+    table.update(check([(p, c) for p in others for c in CHECK_CORNERS], corners, kit_root, processes))
 
     # chosen point: best worst corner over M and both termination sets
     candidates = [dict(p, termination=t) for p in best_of.values() for t in TERMINATIONS]
