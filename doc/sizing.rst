@@ -20,7 +20,8 @@ on 2026-12-20, with ngspice-45 and the ihp-sg13g2 0.3.0 models, eight processes
 of one ngspice thread each, 26 minutes in all. That run reproduced the committed
 driver/sizing_results.toml and benches/load_network.sp byte for byte. A second
 run on a clean clone of commit a95fa36, which adds the count of failed runs to the
-results, gave the same files and figures with that count at 0, in 23 minutes.
+results, gave the same files and figures with that count at 0, in 23 minutes,
+and so did a third on a clean clone of commit e95c0f8, in 25 minutes.
 
 The chosen point is M = 2 with the unit sizes below, a dead time of 15 ps, RL of
 250 ohm and a class-F network. In the study's bench it meets the Pout row
