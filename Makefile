@@ -6,7 +6,7 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/burst_driver.toml
-CELLS   := stack_n stack_p ring_n ring_p
+CELLS   := stack_n stack_p ring_n ring_p bias_mirror
 
 .PHONY: all install cells test unit signoff pending clean
 

@@ -12,6 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from canstack import kit  # noqa: E402
+from canstack.mirror import Mirror  # noqa: E402
 from canstack.rings import Ring  # noqa: E402
 from canstack.stack import Device, Stack  # noqa: E402
 
@@ -55,11 +56,20 @@ def build_ring(polarity, sizes):
     return layout, ring.draw(layout, name), ring.netlist(name), ring
 
 
+def build_mirror(sizes):
+    table = sizes["bias_mirror"]
+    mirror = Mirror("bias_mirror", table["device"], table["finger_width"], table["length"], table["fingers"],
+                    [(net, int(ratio)) for net, ratio in table["branches"]])
+    layout = kit.new_layout()
+    return layout, mirror.draw(layout), mirror.netlist(), mirror
+
+
 BUILDERS = {
     "stack_n": lambda sizes: build_stack("n", sizes),
     "stack_p": lambda sizes: build_stack("p", sizes),
     "ring_n": lambda sizes: build_ring("n", sizes),
     "ring_p": lambda sizes: build_ring("p", sizes),
+    "bias_mirror": build_mirror,
 }
 
 
