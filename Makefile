@@ -7,8 +7,10 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/burst_driver.toml
 CELLS   := stack_n stack_p ring_n ring_p bias_mirror
+RINGED  := stack_n stack_p bias_mirror
+MIRRORS := bias_mirror
 
-.PHONY: all install cells test unit signoff pending clean
+.PHONY: all install cells test unit rules signoff pending clean
 
 all: install cells
 
@@ -26,10 +28,13 @@ cells:
 # Checks
 # ------------------------------------------------------------------------------
 
-test: unit cells signoff pending
+test: unit cells rules signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q
+
+rules: cells
+	$(PYTHON) -m rules.check --rings $(RINGED:%=build/gds/%.gds) --dummies $(MIRRORS:%=build/gds/%.gds)
 
 signoff: cells
 	$(SIGNOFF) run $(CONFIG)

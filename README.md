@@ -9,7 +9,7 @@ The project is built and checked with two commands, run from the repository's ro
 | Command | What it does |
 |---|---|
 | `make` | installs the package and its Python dependencies, and builds every layout and netlist into build/ |
-| `make test` | runs the unit tests, builds every cell from source, runs `signoff run signoff/burst_driver.toml` and prints signoff/pending |
+| `make test` | runs the unit tests, builds every cell from source, runs the project's own layout rule check (`make rules`), runs `signoff run signoff/burst_driver.toml` and prints signoff/pending |
 
 The pout bench is not written yet, so `make` does not run it. Two commands run outside CI. `make sizing` reruns the sizing study (doc/sizing.rst) and rewrites driver/sizing_results.toml, benches/load_network.sp and the figures in doc/sizing, in about 26 minutes on 8 cores. `make speed` times a transient of the extracted stacks (doc/ci_budget.rst).
 
@@ -32,7 +32,8 @@ The repository is laid out as below.
 
 | Path | Content |
 |---|---|
-| canstack/ | the library (kit access, drawing, finger arrays, rings, stacks, netlists, sizing, measurements) |
+| canstack/ | the library (kit access, drawing, finger arrays, rings, stacks, mirrors, capacitor and resistor arrays, netlists, sizing, measurements) |
+| rules/ | the project's own layout rule check of guard rings and mirror dummies, read from the GDS |
 | driver/ | sizes.toml, cells.py, which builds the listed cells, and sizing.py with its results |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | benches/ | ngspice benches |
