@@ -56,6 +56,8 @@ def cut_rules(cut):
         return kit.rule("V1_a"), kit.rule("V1_b")
     if cut in VIAS:
         return kit.rule("Vn_a"), kit.rule("Vn_b")
+    if cut == "TopVia1":
+        return kit.rule("TV1_a"), kit.rule("TV1_b")
     raise ValueError(f"unknown cut layer {cut!r}")
 
 

@@ -105,6 +105,109 @@ def rule(name, kit=KIT):
 
 
 # ------------------------------------------------------------------------------
+# PCell parameters
+# ------------------------------------------------------------------------------
+
+_tech_params = {}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def tech_params(kit=KIT):
+    """Technology parameters that the kit's PCells are drawn from."""
+    if kit in _tech_params:
+        return _tech_params[kit]
+    path = os.path.join(klayout_folder(kit), "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+    if not os.path.isfile(path):
+        raise KitError(f"PCell technology parameters not found: {path}")
+    with open(path) as handle:
+        table = json.load(handle).get("techParams")
+    if not table:
+        raise KitError(f"no techParams section in {path}")
+    _tech_params[kit] = table
+    return table
+
+
+def si_value(text):
+    """Number from an SI string such as '0.50u', '1m' or '5625.0'."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([fpnumk]?)\s*", str(text))
+    if not match:
+        raise KitError(f"not a value: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def tech_param(name, kit=KIT):
+    """PCell technology parameter NAME as a number in SI units."""
+    table = tech_params(kit)
+    if name not in table:
+        raise KitError(f"unknown technology parameter {name!r}")
+    return si_value(table[name])
+
+
+# ------------------------------------------------------------------------------
+# Passive models
+# ------------------------------------------------------------------------------
+
+def model_text(file, kit=KIT):
+    path = os.path.join(kit_root(kit), "libs.tech", "ngspice", "models", file)
+    if not os.path.isfile(path):
+        raise KitError(f"model file not found: {path}")
+    with open(path) as handle:
+        return handle.read()
+
+
+def _section(text, name, file):
+    name = re.escape(name)
+    match = re.search(rf"^\.LIB\s+{name}\s*$(.*?)^\.ENDL\s+{name}\s*$", text, re.M | re.S | re.I)
+    if not match:
+        raise KitError(f"no section {name} in {file}")
+    return match.group(1)
+
+
+def _number(text, pattern, what, file):
+    found = re.findall(pattern, text, re.M | re.I)
+    if len(found) != 1:
+        raise KitError(f"{what} is given {len(found)} times in {file}, not once")
+    return found[0]
+
+
+def eval_product(text):
+    """Value of a model parameter written as a number or a product such as 0.9*1.5E-15."""
+    value = 1.0
+    for factor in text.split("*"):
+        value *= si_value(factor)
+    return value
+
+
+def cmim_density(section="cap_typ", kit=KIT):
+    """cap_cmim capacitance per um2 and per um of perimeter, in F.
+
+    The kit's subcircuit passes w and l in um to cmim_core, so CJ is read per
+    um2 and CJSW per um.
+    """
+    corner = _section(model_text("cornerCAP.lib", kit), section, "cornerCAP.lib")
+    area = eval_product(_number(corner, r"^\s*\.param\s+cap_carea\s*=\s*(\S+)", "cap_carea", "cornerCAP.lib"))
+    model = _number(model_text("capacitors_mod.lib", kit), r"^\.model\s+cmim_core\s+C\s*\((.*)\)",
+                    "cmim_core", "capacitors_mod.lib")
+    perimeter = re.search(r"\bCJSW\s*=\s*(\S+)", model, re.I)
+    if not perimeter:
+        raise KitError("cmim_core has no CJSW in capacitors_mod.lib")
+    return {"area": area, "perimeter": si_value(perimeter.group(1))}
+
+
+def rppd_model(section="res_typ", kit=KIT):
+    """rppd sheet resistance (ohm), width offset (um) and head resistance (ohm um)."""
+    corner = _section(model_text("cornerRES.lib", kit), section, "cornerRES.lib")
+    sheet = si_value(_number(corner, r"^\s*\.param\s+rsh_rppd\s*=\s*(\S+)", "rsh_rppd", "cornerRES.lib"))
+    text = model_text("resistors_mod.lib", kit)
+    body = re.search(r"^\.subckt\s+rppd\b(.*?)^\.ends\s+rppd", text, re.M | re.S | re.I)
+    if not body:
+        raise KitError("no rppd subcircuit in resistors_mod.lib")
+    offset = _number(body.group(1), r"^\+\s*weff\s*=\s*w\s*\+\s*(\S+)", "weff", "resistors_mod.lib")
+    head = _number(body.group(1), r"^\+\s*rzspec\s*=\s*(\S+)", "rzspec", "resistors_mod.lib")
+    return {"sheet": sheet, "width_offset": si_value(offset) * 1e6, "head": si_value(head) * 1e6}
+
+
+# ------------------------------------------------------------------------------
 # PCells
 # ------------------------------------------------------------------------------
 

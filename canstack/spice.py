@@ -33,6 +33,24 @@ def mos(name, drain, gate, source, bulk, device, width, length, fingers=1, multi
     return line
 
 
+def cap_cmim(name, top, bottom, width, length, multiplier=1):
+    """Kit MIM capacitor, top plate first; only m multiplies."""
+    if width <= 0 or length <= 0 or multiplier < 1:
+        raise ValueError(f"bad size for {name}: w={width} l={length} m={multiplier}")
+    if not top or not bottom or top == bottom:
+        raise ValueError(f"{name} needs two distinct plate nets, not {top!r} and {bottom!r}")
+    return f"X{name} {top} {bottom} cap_cmim w={number(width)} l={number(length)} m={multiplier}"
+
+
+def rppd(name, plus, minus, body, width, length, multiplier=1):
+    """Kit p+ poly resistor without bends; BODY is its substrate terminal."""
+    if width <= 0 or length <= 0 or multiplier < 1:
+        raise ValueError(f"bad size for {name}: w={width} l={length} m={multiplier}")
+    if not plus or not minus or not body:
+        raise ValueError(f"{name} needs both ends and a body net")
+    return f"X{name} {plus} {minus} {body} rppd w={number(width)} l={number(length)} b=0 m={multiplier}"
+
+
 def area(value):
     """Area in um2 as a SPICE value in square metres, such as '3.8p'."""
     text = f"{value:.5f}".rstrip("0").rstrip(".")

@@ -64,3 +64,7 @@ def test_pin_and_label_layers(cell):
     assert count(cell, "Metal2.pin") == 1
     texts = list(cell.shapes(draw.layer_index(cell.layout(), "Metal2.text")).each())
     assert [text.text_string for text in texts] == ["OUTA"]
+
+
+def test_top_via_rules_come_from_the_kit():
+    assert draw.cut_rules("TopVia1") == (pytest.approx(0.42), pytest.approx(0.42))

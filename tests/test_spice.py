@@ -54,3 +54,22 @@ def test_junctions_are_written():
 def test_bad_junctions_fail(junctions):
     with pytest.raises(ValueError):
         spice.mos("M", "D", "G", "S", "B", "nmos", 10, 0.13, 2, junctions=junctions)
+
+
+def test_cap_cmim_line_top_plate_first():
+    assert spice.cap_cmim("C1", "GATE", "DRIVE", 28.23, 28.23, 2) == "XC1 GATE DRIVE cap_cmim w=28.23u l=28.23u m=2"
+
+
+@pytest.mark.parametrize("top, bottom, width, multiplier", [("A", "A", 10, 1), ("", "B", 10, 1),
+                                                             ("A", "B", 0, 1), ("A", "B", 10, 0)])
+def test_bad_cap_cmim_fails(top, bottom, width, multiplier):
+    with pytest.raises(ValueError):
+        spice.cap_cmim("C1", top, bottom, width, 10, multiplier)
+
+
+def test_rppd_line():
+    assert spice.rppd("R1", "A", "B", "0", 0.5, 20) == "XR1 A B 0 rppd w=0.5u l=20u b=0 m=1"
+    with pytest.raises(ValueError):
+        spice.rppd("R1", "A", "B", "", 0.5, 20)
+    with pytest.raises(ValueError):
+        spice.rppd("R1", "A", "B", "0", 0.5, -1)
