@@ -6,7 +6,8 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/burst_driver.toml
-CELLS   := stack_n stack_p ring_n ring_p
+CELLS   := stack_n stack_p ring_n ring_p decap_bias decap_vddl decap_vdd coupling_cap \
+           gate_bias_resistor reference_resistor
 
 .PHONY: all install cells test unit signoff pending clean
 

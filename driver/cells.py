@@ -8,11 +8,15 @@ import os
 import sys
 import tomllib
 
+import klayout.db as db
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from canstack import kit  # noqa: E402
+from canstack import draw, kit, spice  # noqa: E402
+from canstack.mim import MimArray  # noqa: E402
 from canstack.rings import Ring  # noqa: E402
+from canstack.rppd import RppdArray  # noqa: E402
 from canstack.stack import Device, Stack  # noqa: E402
 
 SIZES = os.path.join(ROOT, "driver", "sizes.toml")
@@ -55,11 +59,119 @@ def build_ring(polarity, sizes):
     return layout, ring.draw(layout, name), ring.netlist(name), ring
 
 
+# ------------------------------------------------------------------------------
+# Passives
+# ------------------------------------------------------------------------------
+
+CAPACITORS = {
+    "decap_bias":   ("BIAS", "VSS"),
+    "decap_vddl":   ("VDDL", "VSS"),
+    "coupling_cap": ("GATE", "DRIVE"),
+}
+
+RESISTORS = {
+    "gate_bias_resistor": ("GATE", "BIAS"),
+    "reference_resistor": ("VDD", "REF"),
+}
+
+DAMPED_GAP = 2.0   # um, decap_vdd's resistor row below its MIM array
+
+
+def scaled(table, key, sizes):
+    """TABLE[KEY], or TABLE[KEY_per_m] times the multiplier."""
+    if key in table:
+        return table[key]
+    return table[f"{key}_per_m"] * int(sizes.get("multiplier", 1))
+
+
+def mim_array(table, sizes, top, bottom):
+    return MimArray(table["unit_width"], table["unit_length"], table["rows"],
+                    scaled(table, "columns", sizes), top, bottom)
+
+
+def rppd_array(table, sizes, ends, body="0"):
+    return RppdArray(table["width"], table["length"], scaled(table, "units", sizes),
+                     table["mode"], ends, table["dummy"], body=body)
+
+
+class DampedDecap:
+    """decap_vdd: MIM array from DAMP to VSS, rppd units from VDD to DAMP."""
+
+    ports = ["VDD", "VSS"]
+
+    def __init__(self, sizes):
+        table = sizes["decap_vdd"]
+        self.capacitor = mim_array(table["capacitor"], sizes, "DAMP", "VSS")
+        self.resistor = rppd_array(table["resistor"], sizes, ("VDD", "DAMP"), body="VSS")
+        if self.resistor.mode != "parallel":
+            raise ValueError("decap_vdd needs its rppd units in parallel, so DAMP lies along the row's top")
+
+    def netlist(self, name):
+        return spice.subcircuit(name, self.ports, self.capacitor.lines() + self.resistor.lines())
+
+    def draw(self, layout, name):
+        cell = layout.create_cell(name)
+        mim = self.capacitor.place(cell)
+        row_cell = layout.create_cell(f"{name}_resistor")
+        row = self.resistor.place(row_cell)
+        x = _snap(mim["outline"][0] - row["outline"][0])
+        y = _snap(mim["outline"][1] - DAMPED_GAP - row["outline"][3])
+        cell.insert(db.CellInstArray(row_cell.cell_index(), db.Trans(kit.um(x), kit.um(y))))
+        row = {key: _shift(row[key], x, y) for key in ("outline", "rail")} | {
+            "pads": {net: _shift(box, x, y) for net, box in row["pads"].items()}}
+
+        # DAMP pad over to the top-plate tab, down through a via stack
+        pad = row["pads"]["DAMP"]
+        tab = mim["top"]
+        margin = kit.rule("TV1_c")
+        draw.rect(cell, "Metal2", pad[0], pad[1], tab[2], pad[3])
+        draw.via_stack(cell, "Metal2", "Metal5", tab[0] + margin, pad[1], tab[2] - margin, pad[3])
+        draw.rect(cell, "Metal5", tab[0], pad[1], tab[2], tab[1])
+
+        supply = row["pads"]["VDD"]
+        draw.label(cell, "Metal2", "VDD", _snap((supply[0] + supply[2]) / 2), _snap((supply[1] + supply[3]) / 2))
+        apron = mim["bottom"]
+        draw.label(cell, "Metal5", "VSS", _snap((apron[0] + apron[2]) / 2), _snap((apron[1] + apron[3]) / 2))
+        self.geometry = {"capacitor": mim, "resistor": row}
+        return cell
+
+
+def passive(name, sizes):
+    """The passive cell NAME, not drawn."""
+    if name in CAPACITORS:
+        return mim_array(sizes[name], sizes, *CAPACITORS[name])
+    if name in RESISTORS:
+        return rppd_array(sizes[name], sizes, RESISTORS[name])
+    if name == "decap_vdd":
+        return DampedDecap(sizes)
+    raise ValueError(f"{name} is not a passive cell")
+
+
+def build_passive(name, sizes):
+    layout = kit.new_layout()
+    item = passive(name, sizes)
+    return layout, item.draw(layout, name), item.netlist(name), item
+
+
+def _snap(value, step=0.005):
+    return round(round(value / step) * step, 4)
+
+
+def _shift(box, x, y):
+    return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
+
+
 BUILDERS = {
     "stack_n": lambda sizes: build_stack("n", sizes),
     "stack_p": lambda sizes: build_stack("p", sizes),
     "ring_n": lambda sizes: build_ring("n", sizes),
     "ring_p": lambda sizes: build_ring("p", sizes),
+    "decap_bias": lambda sizes: build_passive("decap_bias", sizes),
+    "decap_vddl": lambda sizes: build_passive("decap_vddl", sizes),
+    "decap_vdd": lambda sizes: build_passive("decap_vdd", sizes),
+    "coupling_cap": lambda sizes: build_passive("coupling_cap", sizes),
+    "gate_bias_resistor": lambda sizes: build_passive("gate_bias_resistor", sizes),
+    "reference_resistor": lambda sizes: build_passive("reference_resistor", sizes),
 }
 
 
