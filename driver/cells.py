@@ -105,6 +105,10 @@ class DampedDecap:
         self.resistor = rppd_array(table["resistor"], sizes, ("VDD", "DAMP"), body="VSS")
         if self.resistor.mode != "parallel":
             raise ValueError("decap_vdd needs its rppd units in parallel, so DAMP lies along the row's top")
+        # The DAMP wire crosses the far dummy on Metal2, so the dummies must sit
+        # on VDD, whose rail lies below the row.
+        if self.resistor.dummy != "VDD":
+            raise ValueError(f"decap_vdd needs its rppd dummies on VDD, not {self.resistor.dummy!r}")
 
     def netlist(self, name):
         return spice.subcircuit(name, self.ports, self.capacitor.lines() + self.resistor.lines())

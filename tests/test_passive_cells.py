@@ -86,9 +86,11 @@ def test_per_m_keys_scale(sizes):
     assert cells.passive("decap_bias", scaled).count == cells.passive("decap_bias", sizes).count
 
 
-def test_decap_vdd_needs_parallel_units(sizes):
-    table = dict(sizes["decap_vdd"], resistor=dict(sizes["decap_vdd"]["resistor"], mode="series"))
-    with pytest.raises(ValueError, match="parallel"):
+@pytest.mark.parametrize("key, value, message", [("mode", "series", "parallel"), ("dummy", "VSS", "on VDD"),
+                                                 ("dummy", "DAMP", "on VDD")])
+def test_decap_vdd_resistor_layout_limits(sizes, key, value, message):
+    table = dict(sizes["decap_vdd"], resistor=dict(sizes["decap_vdd"]["resistor"], **{key: value}))
+    with pytest.raises(ValueError, match=message):
         cells.DampedDecap(dict(sizes, decap_vdd=table))
 
 
