@@ -36,7 +36,8 @@ class RppdArray:
             smallest = kit.tech_param(f"rppd_min{side}") * 1e6
             largest = kit.tech_param(f"rppd_max{side}") * 1e6
             if not smallest - 1e-9 <= value <= largest + 1e-9:
-                raise ValueError(f"rppd {side.lower()} {value} um outside the kit's {smallest:g} to {largest:g} um")
+                raise ValueError(f"rppd {side.lower()} {value} um outside the kit's "
+                                 f"{smallest:g} to {largest:g} um")
             if abs(value / GRID - round(value / GRID)) > 1e-6:
                 raise ValueError(f"rppd {side.lower()} {value} um is off the {GRID} um grid")
         if not isinstance(units, int) or isinstance(units, bool) or units < 1:
@@ -153,10 +154,13 @@ class RppdArray:
         # dummies, shorted and tied to a rail on the side of their own net
         side = pads[self.dummy][1] if self.dummy in pads else "high"
         low, high = head(0, "low"), head(0, "high")
+        far = head(count - 1, "low")[2]
         if side == "low":
-            rail = (low[0], low[1] - PAD - RAIL_SPACE - RAIL, head(count - 1, "low")[2], low[1] - PAD - RAIL_SPACE)
+            edge = low[1] - PAD - RAIL_SPACE
+            rail = (low[0], edge - RAIL, far, edge)
         else:
-            rail = (low[0], high[3] + PAD + RAIL_SPACE, head(count - 1, "high")[2], high[3] + PAD + RAIL_SPACE + RAIL)
+            edge = high[3] + PAD + RAIL_SPACE
+            rail = (low[0], edge, far, edge + RAIL)
         draw.rect(cell, "Metal2", *rail)
         for index in (0, count - 1):
             bottom, top = head(index, "low"), head(index, "high")

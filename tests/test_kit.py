@@ -83,7 +83,8 @@ CAP_MODEL = ".model cmim_core C (TC1=3.6E-6 {perimeter})\n"
 @pytest.mark.parametrize("area, perimeter", [("1.5E-15x", "CJSW=40E-18"), ("", "CJSW=40E-18"),
                                              ("1.5E-15", ""), ("1.5E-15", "CJSW=forty")])
 def test_garbled_cap_model_fails(monkeypatch, area, perimeter):
-    files = {"cornerCAP.lib": CAP_CORNER.format(area=area), "capacitors_mod.lib": CAP_MODEL.format(perimeter=perimeter)}
+    files = {"cornerCAP.lib": CAP_CORNER.format(area=area),
+             "capacitors_mod.lib": CAP_MODEL.format(perimeter=perimeter)}
     monkeypatch.setattr(kit, "model_text", lambda file, kit=kit.KIT: files[file])
     with pytest.raises(kit.KitError):
         kit.cmim_density()
