@@ -141,7 +141,49 @@ but the cell grows from 2,457 um2 to 4,076 um2, more than the whole bias
 allowance of the area budget (Burst Driver Architecture, section 3.5). The
 reference resistor's own spread is larger than either sigma, so 2 um was kept.
 
-4 Open Items
+4 Reference Current
+===================
+
+The bench bias_reference runs reference_resistor from VDD into the IREF diode
+with the branch drains at the diode's voltage, at the four corners of the
+specification. The current follows the rppd sheet resistance of the corner,
+which the kit moves by 10 % each way, and the diode voltage. The stretch row
+holds it between 8.5 uA and 11.5 uA. The fast-charge sections take 30 times the
+reference current (Burst Driver Architecture, section 2.4), and 8.5 uA still
+charges 5.5 pF to 2.1 V in 45 ns, inside the 75 ns PRE pulse.
+
+The hand value is (VDD - Vdiode) / R, with R the extracted 267.7 kohm at tt
+scaled by the corner's sheet resistance (234 or 286 ohm against 260 ohm). The
+figures below come from the same run as section 3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - IREF (uA)
+     - Diode (V)
+     - Hand IREF (uA)
+   * - tt
+     - 9.886
+     - 0.653
+     - 9.886
+   * - ss_hot
+     - 8.950
+     - 0.640
+     - 9.032
+   * - ff_cold
+     - 11.028
+     - 0.662
+     - 10.951
+   * - ff_hot
+     - 11.221
+     - 0.565
+     - 11.353
+
+The simulated current lies within 1.2 % of the hand value at every corner. The
+rest is the temperature coefficient of rppd, which the hand value leaves out.
+
+5 Open Items
 ============
 
 - The pMOS mirror that turns ICN into a current from VDD, the replicas and the

@@ -37,5 +37,5 @@ The repository is laid out as below.
 | driver/ | sizes.toml, cells.py, which builds the listed cells, and sizing.py with its results |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | benches/ | ngspice benches |
-| doc/ | design review, stack characterisation, sizing study, CI budget |
+| doc/ | design review, stack characterisation, bias mirror, passive cells, own layout rules, sizing study, CI budget |
 | tests/ | unit tests, test inputs and planted faults |
