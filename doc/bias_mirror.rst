@@ -97,7 +97,7 @@ sigma of the diode voltage, which is one branch's threshold sigma, is a second
 check on the model.
 
 The figures below come from ``signoff run signoff/burst_driver.toml`` on commit
-COMMIT with signoff 1.6c, on 2026-12-20, and from ``signoff sim
+ae5aa5a with signoff 1.6c, on 2026-12-20, and from ``signoff sim
 signoff/burst_driver.toml mirror_ratio --corner tt`` on the same commit for the
 sigmas, each on the extracted netlist.
 

@@ -72,7 +72,7 @@ layouts and `make rules` must fail with the text given.
      - ``must hold dummies only``
 
 Both faults were caught in ``signoff run signoff/burst_driver.toml`` on commit
-COMMIT with signoff 1.6c, on 2026-12-20. Under no_mirror_dummies only two rows
+ae5aa5a with signoff 1.6c, on 2026-12-20. Under no_mirror_dummies only two rows
 remain, so both are reported as the lowest and highest rows. The end-dummy
 finding is exercised by the unit tests.
 

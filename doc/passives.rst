@@ -118,8 +118,8 @@ alone. The MP1 gate capacitance adds to CC in the real time constant.
 4 Results
 =========
 
-The figures below come from `signoff run signoff/burst_driver.toml --only
-drc,lvs,pex,spec` on commit 700f0f4 with signoff 1.6c, on 2026-12-20. Every
+The figures below come from ``signoff run signoff/burst_driver.toml`` in .ci/run
+on a clean clone of commit ae5aa5a, with signoff 1.6c, on 2026-12-20. Every
 cell passed drc, lvs and pex. Capacitance is Im(Y)/(2 pi f) at 10 MHz and series
 resistance Re(1/Y) there, resistance is V/I at 0.1 V, each on the extracted
 netlist at tt, and each gap is taken to the hand value of section 3.
@@ -158,8 +158,8 @@ netlist at tt, and each gap is taken to the hand value of section 3.
      - 4.678 kohm
      - 0.56
    * - reference_resistor
-     - AREA_REF
-     - WIRE_REF
+     - 849
+     - 80.3
      - 267.7 kohm
      - 1.16
 
