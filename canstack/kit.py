@@ -82,19 +82,23 @@ def layer(name, kit=KIT):
 _rules = {}
 
 
+def _json_section(path, section, what):
+    """SECTION of the kit's JSON file at PATH, which must hold it."""
+    if not os.path.isfile(path):
+        raise KitError(f"{what} not found: {path}")
+    with open(path) as handle:
+        table = json.load(handle).get(section)
+    if not table:
+        raise KitError(f"no {section} section in {path}")
+    return table
+
+
 def rules(kit=KIT):
     """Rule values in um, from the kit's own DRC deck settings."""
-    if kit in _rules:
-        return _rules[kit]
-    path = os.path.join(klayout_folder(kit), "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
-    if not os.path.isfile(path):
-        raise KitError(f"rule values not found: {path}")
-    with open(path) as handle:
-        table = json.load(handle).get("drc_rules")
-    if not table:
-        raise KitError(f"no drc_rules section in {path}")
-    _rules[kit] = table
-    return table
+    if kit not in _rules:
+        path = os.path.join(klayout_folder(kit), "tech", "drc", "rule_decks", "sg13g2_tech_default.json")
+        _rules[kit] = _json_section(path, "drc_rules", "rule values")
+    return _rules[kit]
 
 
 def rule(name, kit=KIT):
@@ -114,17 +118,10 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 def tech_params(kit=KIT):
     """Technology parameters that the kit's PCells are drawn from."""
-    if kit in _tech_params:
-        return _tech_params[kit]
-    path = os.path.join(klayout_folder(kit), "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
-    if not os.path.isfile(path):
-        raise KitError(f"PCell technology parameters not found: {path}")
-    with open(path) as handle:
-        table = json.load(handle).get("techParams")
-    if not table:
-        raise KitError(f"no techParams section in {path}")
-    _tech_params[kit] = table
-    return table
+    if kit not in _tech_params:
+        path = os.path.join(klayout_folder(kit), "python", "sg13g2_pycell_lib", "sg13g2_tech.json")
+        _tech_params[kit] = _json_section(path, "techParams", "PCell technology parameters")
+    return _tech_params[kit]
 
 
 def si_value(text):
