@@ -75,13 +75,14 @@ def cut_array(cell, cut, x0, y0, x1, y1, margin=0.0):
     start_y = (bottom + top) / 2 - (rows * size + (rows - 1) * space) / 2
     for column in range(columns):
         for row in range(rows):
-            x = _grid(start_x + column * pitch)
-            y = _grid(start_y + row * pitch)
+            x = snap(start_x + column * pitch)
+            y = snap(start_y + row * pitch)
             rect(cell, cut, x, y, x + size, y + size)
     return columns * rows
 
 
-def _grid(value, step=0.005):
+def snap(value, step=0.005):
+    """VALUE in um on the kit's 5 nm grid."""
     return round(round(value / step) * step, 4)
 
 

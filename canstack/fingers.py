@@ -161,7 +161,7 @@ class FingerArray:
         geometry = self.place(cell)
         x = geometry["span"][0] + 0.3
         for net, (y0, y1) in list(geometry["bands"].items()) + list(geometry["buses"].items()):
-            draw.label(cell, "Metal2", net, x, _snap((y0 + y1) / 2))
+            draw.label(cell, "Metal2", net, x, draw.snap((y0 + y1) / 2))
         return cell
 
     def group(self, layout):
@@ -207,7 +207,7 @@ class FingerArray:
         bands = {}
         for index, net in enumerate(self.band_order):
             y0 = y + index * (height + BAND_SPACE)
-            bands[net] = (_snap(y0), _snap(y0 + height))
+            bands[net] = (draw.snap(y0), draw.snap(y0 + height))
             draw.rect(cell, "Metal2", span[0], bands[net][0], span[1], bands[net][1])
 
         # stripes to their bands
@@ -226,7 +226,7 @@ class FingerArray:
         buses = {}
         for index, net in enumerate(gate_nets):
             y0 = y + top + BUS_FIRST + index * (BUS_HEIGHT + BUS_SPACE)
-            buses[net] = (_snap(y0), _snap(y0 + BUS_HEIGHT))
+            buses[net] = (draw.snap(y0), draw.snap(y0 + BUS_HEIGHT))
             draw.rect(cell, "Metal2", span[0], buses[net][0], span[1], buses[net][1])
         poly_left, poly_right = polys[0][0], polys[-1][1]
         strap = gate_strap()
@@ -238,7 +238,7 @@ class FingerArray:
             draw.cut_array(cell, "Cont", x0 + enclosure, y + top + strap["contact"][0],
                            x1 - enclosure, y + top + strap["contact"][1])
             draw.rect(cell, "Metal1", x0, y + top + strap["bar"][0], x1, y + top + strap["bar"][1])
-            centre = _snap((x0 + x1) / 2)
+            centre = draw.snap((x0 + x1) / 2)
             bus = buses[gate]
             draw.rect(cell, "Metal1", centre - STUB_WIDTH / 2, y + top + strap["bar"][0],
                       centre + STUB_WIDTH / 2, bus[1])
@@ -274,7 +274,7 @@ def gate_strap():
     }
     if contact_bottom < kit.rule("Cnt_e") or heights["poly"][0] < kit.rule("Gat_d"):
         raise kit.KitError("gate strap does not fit the kit's rules")
-    return {name: (_snap(low), _snap(high)) for name, (low, high) in heights.items()}
+    return {name: (draw.snap(low), draw.snap(high)) for name, (low, high) in heights.items()}
 
 
 def pad_width():
@@ -288,9 +288,6 @@ def _via_column(cell, centre, y0, y1):
     end = kit.rule("V1_c1")
     draw.cut_array(cell, "Via1", centre - half, y0 + end, centre + half, y1 - end)
 
-
-def _snap(value, step=0.005):
-    return round(round(value / step) * step, 4)
 
 
 def _pcell_geometry(group_cell):

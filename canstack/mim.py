@@ -85,9 +85,9 @@ class MimArray:
         self.place(cell)
         apron = self.geometry["bottom"]
         tab = self.geometry["top"]
-        middle = _snap((apron[1] + apron[3]) / 2)
-        draw.label(cell, "Metal5", self.bottom, _snap((apron[0] + apron[2]) / 2), middle)
-        draw.label(cell, "TopMetal1", self.top, _snap((tab[0] + tab[2]) / 2), middle)
+        middle = draw.snap((apron[1] + apron[3]) / 2)
+        draw.label(cell, "Metal5", self.bottom, draw.snap((apron[0] + apron[2]) / 2), middle)
+        draw.label(cell, "TopMetal1", self.top, draw.snap((tab[0] + tab[2]) / 2), middle)
         return cell
 
     def place(self, cell, x=0.0, y=0.0):
@@ -128,7 +128,3 @@ class MimArray:
             "outline": (x - border - APRON, y0, tab[2], y1),
         }
         return self.geometry
-
-
-def _snap(value, step=GRID):
-    return round(round(value / step) * step, 4)

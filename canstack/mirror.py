@@ -109,11 +109,11 @@ class Mirror:
         for array in [self.dummy_row] + self.rows + [self.dummy_row]:
             geometry = array.place(cell, y=y, x=0.0, band_span=span)
             placed.append(geometry)
-            y = _snap(geometry["top"] + ROW_GAP + 0.62)
+            y = draw.snap(geometry["top"] + ROW_GAP + 0.62)
 
         inner = (span[0] - RING_MARGIN, placed[0]["bottom"] - RING_MARGIN,
                  span[1] + RING_MARGIN, placed[-1]["top"] + RING_MARGIN)
-        inner = tuple(_snap(v) for v in inner)
+        inner = tuple(draw.snap(v) for v in inner)
         self.ring = Ring("n" if self.p_type else "p", inner, RING_WIDTH, net=self.rail)
         self.ring.place(cell)
 
@@ -124,22 +124,16 @@ class Mirror:
         first = placed[1]
         for net in self.ports:
             y0, y1 = first["bands"][net]
-            draw.label(cell, "Metal2", net, x_label, _snap((y0 + y1) / 2))
+            draw.label(cell, "Metal2", net, x_label, draw.snap((y0 + y1) / 2))
         self.geometry = {"rows": placed, "ring": self.ring.outer}
         return cell
 
     def _rail_ties(self, cell, placed):
         """Every rail band and dummy gate bus runs out over the ring and drops onto it."""
-        inner, outer = self.ring.box, self.ring.outer
-        margin = kit.rule("V1_c1")
         for geometry in placed:
-            shapes = [geometry["bands"][self.rail]]
+            self.ring.tie(cell, *geometry["bands"][self.rail])
             if self.rail in geometry["buses"]:
-                shapes.append(geometry["buses"][self.rail])
-            for y0, y1 in shapes:
-                draw.rect(cell, "Metal2", outer[0], y0, outer[2], y1)
-                for x0, x1 in ((outer[0], inner[0]), (inner[2], outer[2])):
-                    draw.cut_array(cell, "Via1", x0, y0, x1, y1, margin=margin)
+                self.ring.tie(cell, *geometry["buses"][self.rail])
 
     def _straps(self, cell, rows, span):
         """Metal3 straps joining each branch's bands, and the gate bus to the reference drain.
@@ -154,7 +148,7 @@ class Mirror:
         right = span[1] - 1.0
         for index, net in enumerate(nets):
             for centre in (left + index * pitch + STRAP_WIDTH / 2, right - index * pitch - STRAP_WIDTH / 2):
-                centre = _snap(centre)
+                centre = draw.snap(centre)
                 x0, x1 = centre - STRAP_WIDTH / 2, centre + STRAP_WIDTH / 2
                 stops = [row["bands"][net] for row in rows]
                 if net == self.gate:
@@ -164,7 +158,3 @@ class Mirror:
                 draw.rect(cell, "Metal3", x0, bottom, x1, top)
                 for y0, y1 in stops:
                     draw.cut_array(cell, "Via2", x0, y0, x1, y1, margin=margin)
-
-
-def _snap(value, step=0.005):
-    return round(round(value / step) * step, 4)

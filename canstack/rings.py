@@ -70,6 +70,13 @@ class Ring:
             draw.cut_array(cell, "Cont", x0 + enclosure, y0 + clear, x1 - enclosure, y1 - clear)
         return band
 
+    def tie(self, cell, y0, y1):
+        """A Metal2 band from Y0 to Y1 run across the ring and dropped onto both sides through Via1."""
+        x0, _, x1, _ = self.outer
+        draw.rect(cell, "Metal2", x0, y0, x1, y1)
+        for left, right in ((x0, self.box[0]), (self.box[2], x1)):
+            draw.cut_array(cell, "Via1", left, y0, right, y1, margin=kit.rule("V1_c1"))
+
     def draw(self, layout, name="ring"):
         """The ring alone in a cell of its own, labelled with its net."""
         cell = layout.create_cell(name)

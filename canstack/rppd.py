@@ -102,7 +102,7 @@ class RppdArray:
         cell = layout.create_cell(name)
         self.place(cell)
         for net, box in self.geometry["labels"].items():
-            draw.label(cell, "Metal2", net, _snap((box[0] + box[2]) / 2), _snap((box[1] + box[3]) / 2))
+            draw.label(cell, "Metal2", net, draw.snap((box[0] + box[2]) / 2), draw.snap((box[1] + box[3]) / 2))
         return cell
 
     def place(self, cell, x=0.0, y=0.0):
@@ -114,7 +114,7 @@ class RppdArray:
                         for box in (polygon.bbox() for polygon in metal.each())), key=lambda box: box[1])
         if len(heads) != 2:
             raise kit.KitError(f"rppd PCell gave {len(heads)} Metal1 heads, not 2")
-        pitch = _snap(self.width + kit.rule("Sal_b") + 2 * kit.rule("Sal_c"))
+        pitch = draw.snap(self.width + kit.rule("Sal_b") + 2 * kit.rule("Sal_c"))
         count = self.units + 2
         for index in range(count):
             cell.insert(db.CellInstArray(unit.cell_index(), db.Trans(um(x + index * pitch), um(y))))
@@ -183,7 +183,3 @@ class RppdArray:
                          "labels": labels, "outline": outline,
                          "heads": [(head(index, "low"), head(index, "high")) for index in range(count)]}
         return self.geometry
-
-
-def _snap(value, step=GRID):
-    return round(round(value / step) * step, 4)

@@ -80,27 +80,23 @@ class Stack:
 
         low = self.switch.place(cell, y=0.0, x=(width - switch_width) / 2, band_span=span)
         cascode_y = low["top"] + ROW_GAP + 0.62
-        high = self.cascode.place(cell, y=_snap(cascode_y), x=(width - cascode_width) / 2, band_span=span)
+        high = self.cascode.place(cell, y=draw.snap(cascode_y), x=(width - cascode_width) / 2, band_span=span)
 
         self._straps(cell, low, high)
 
         # ring, tied to the rail band on both sides
         inner = (span[0] - RING_MARGIN, low["bottom"] - RING_MARGIN, span[1] + RING_MARGIN, high["top"] + RING_MARGIN)
-        inner = tuple(_snap(v) for v in inner)
+        inner = tuple(draw.snap(v) for v in inner)
         self.ring = Ring("p" if self.polarity == "n" else "n", inner, RING_WIDTH, net=self.rail)
         self.ring.place(cell)
-        rail_y0, rail_y1 = low["bands"][self.rail]
-        outer = self.ring.outer
-        draw.rect(cell, "Metal2", outer[0], rail_y0, outer[2], rail_y1)
-        for x0, x1 in ((outer[0], inner[0]), (inner[2], outer[2])):
-            draw.cut_array(cell, "Via1", x0, rail_y0, x1, rail_y1, margin=kit.rule("V1_c1"))
+        self.ring.tie(cell, *low["bands"][self.rail])
 
         # port labels on the bands and buses
         x_label = span[0] + 0.3
         for net, (y0, y1) in ((self.rail, low["bands"][self.rail]), ("OUTA", high["bands"]["OUTA"]),
                               ("OUTB", high["bands"]["OUTB"]), ("GA", low["buses"]["GA"]),
                               ("GB", low["buses"]["GB"]), (self.bias, high["buses"][self.bias])):
-            draw.label(cell, "Metal2", net, x_label, _snap((y0 + y1) / 2))
+            draw.label(cell, "Metal2", net, x_label, draw.snap((y0 + y1) / 2))
         self.geometry = {"switch": low, "cascode": high, "ring": self.ring.outer}
         return cell
 
@@ -113,13 +109,9 @@ class Stack:
         margin = kit.rule("V1_c1")
         for index in range(count):
             net = "XA" if index % 2 == 0 else "XB"
-            centre = _snap(left + (index + 0.5) * pitch)
+            centre = draw.snap(left + (index + 0.5) * pitch)
             x0, x1 = centre - STRAP_WIDTH / 2, centre + STRAP_WIDTH / 2
             bottom, top = low["bands"][net], high["bands"][net]
             draw.rect(cell, "Metal3", x0, bottom[0], x1, top[1])
             for y0, y1 in (bottom, top):
                 draw.cut_array(cell, "Via2", x0, y0, x1, y1, margin=margin)
-
-
-def _snap(value, step=0.005):
-    return round(round(value / step) * step, 4)

@@ -127,8 +127,8 @@ class DampedDecap:
         mim = self.capacitor.place(cell)
         row_cell = layout.create_cell(f"{name}_resistor")
         row = self.resistor.place(row_cell)
-        x = _snap(mim["outline"][0] - row["outline"][0])
-        y = _snap(mim["outline"][1] - DAMPED_GAP - row["outline"][3])
+        x = draw.snap(mim["outline"][0] - row["outline"][0])
+        y = draw.snap(mim["outline"][1] - DAMPED_GAP - row["outline"][3])
         cell.insert(db.CellInstArray(row_cell.cell_index(), db.Trans(kit.um(x), kit.um(y))))
         row = {key: _shift(row[key], x, y) for key in ("outline", "rail")} | {
             "pads": {net: _shift(box, x, y) for net, box in row["pads"].items()}}
@@ -142,9 +142,9 @@ class DampedDecap:
         draw.rect(cell, "Metal5", tab[0], pad[1], tab[2], tab[1])
 
         supply = row["pads"]["VDD"]
-        draw.label(cell, "Metal2", "VDD", _snap((supply[0] + supply[2]) / 2), _snap((supply[1] + supply[3]) / 2))
+        draw.label(cell, "Metal2", "VDD", draw.snap((supply[0] + supply[2]) / 2), draw.snap((supply[1] + supply[3]) / 2))
         apron = mim["bottom"]
-        draw.label(cell, "Metal5", "VSS", _snap((apron[0] + apron[2]) / 2), _snap((apron[1] + apron[3]) / 2))
+        draw.label(cell, "Metal5", "VSS", draw.snap((apron[0] + apron[2]) / 2), draw.snap((apron[1] + apron[3]) / 2))
         self.geometry = {"capacitor": mim, "resistor": row}
         return cell
 
@@ -164,10 +164,6 @@ def build_passive(name, sizes):
     layout = kit.new_layout()
     item = passive(name, sizes)
     return layout, item.draw(layout, name), item.netlist(name), item
-
-
-def _snap(value, step=0.005):
-    return round(round(value / step) * step, 4)
 
 
 def _shift(box, x, y):

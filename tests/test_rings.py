@@ -59,3 +59,14 @@ def test_bad_rings_fail(kind, box, width):
 
 def test_ring_width_at_limit():
     Ring("p", BOX, 0.6)
+
+
+def test_tie_reaches_both_sides_of_the_ring():
+    ring, _, (layout, cell) = drawn("p")
+    ring.tie(cell, 4.0, 5.0)
+    metal = db.Region(cell.begin_shapes_rec(draw.layer_index(layout, "Metal2"))).merged()
+    assert metal.bbox() == draw.box(-1.0, 4.0, 21.0, 5.0)
+    vias = db.Region(cell.begin_shapes_rec(draw.layer_index(layout, "Via1")))
+    assert not (vias & db.Region(draw.box(-1.0, 4.0, 0.0, 5.0))).is_empty()
+    assert not (vias & db.Region(draw.box(20.0, 4.0, 21.0, 5.0))).is_empty()
+    assert (vias & db.Region(draw.box(0.0, 4.0, 20.0, 5.0))).is_empty()
