@@ -25,8 +25,8 @@ VGPA  GPA 0 {vdd}
 VGPB  GPB 0 {vdd}
 VOUTA OUTA 0 dc {vdd/2} ac 1
 VOUTB OUTB 0 {vdd/2}
-XN    OUTA OUTB GNA GNB VCN 0   stack_n
-XP    OUTA OUTB GPA GPB VCP VDD stack_p
+XN    OUTA OUTB GNA GNB VCN 0   XNA XNB stack_n
+XP    OUTA OUTB GPA GPB VCP VDD XPA XPB stack_p
 
 .control
 op

@@ -84,8 +84,8 @@ RBB  GPB  VDD 1G
 * ------------------------------------------------------------------------------
 * Stacks and load
 * ------------------------------------------------------------------------------
-XN    DRAINP DRAINN GNA GNB VCN SSTACK stack_n
-XP    DRAINP DRAINN GPA GPB VCP DSTACK stack_p
+XN    DRAINP DRAINN GNA GNB VCN SSTACK XNA XNB stack_n
+XP    DRAINP DRAINN GPA GPB VCP DSTACK XPA XPB stack_p
 VSTKD VDD    DSTACK 0
 VSTKS SSTACK VSS    0
 VOUTP DRAINP OUTP 0
@@ -95,7 +95,7 @@ RLOAD RFOUT  0    50
 
 .control
 save v(outp) v(outn) v(rfout) v(vdd) v(vss) v(vddlg) v(vcn) v(vcp)
-+ v(gna) v(gnb) v(gpa) v(gpb) v(xn.xa) v(xn.xb) v(xp.xa) v(xp.xb)
++ v(gna) v(gnb) v(gpa) v(gpb) v(xna) v(xnb) v(xpa) v(xpb)
 + i(vvdd) i(vvddl) i(voutp) i(voutn) i(vinpa) i(vinna) i(vinpb) i(vinnb)
 + v(inpa) v(inna) v(inpb) v(innb)
 + i(vgna) i(vgnb) i(vdpa) i(vdpb) i(vstkd) i(vstks)
@@ -104,7 +104,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=8
 wrdata waves.txt v(outp) v(outn) v(rfout) v(vdd) v(vss) v(vddlg) v(vcn) v(vcp)
-+ v(gna) v(gnb) v(gpa) v(gpb) v(xn.xa) v(xn.xb) v(xp.xa) v(xp.xb)
++ v(gna) v(gnb) v(gpa) v(gpb) v(xna) v(xnb) v(xpa) v(xpb)
 + i(vvdd) i(vvddl) i(voutp) i(voutn) i(vinpa) i(vinna) i(vinpb) i(vinnb)
 + v(inpa) v(inna) v(inpb) v(innb)
 + i(vgna) i(vgnb) i(vdpa) i(vdpb) i(vstkd) i(vstks)

@@ -36,8 +36,8 @@ VGNA GNA 0 PULSE(0     {vddl}     {period/2+delay} {edge} {edge} {flat} {period}
 VGPB GPB 0 PULSE({vdd} {vdd-vddl} {period/2+delay} {edge} {edge} {flat} {period})
 
 * Stacks
-XN OUTP OUTN GNA GNB VCN 0   stack_n
-XP OUTP OUTN GPA GPB VCP VDD stack_p
+XN OUTP OUTN GNA GNB VCN 0   XNA XNB stack_n
+XP OUTP OUTN GPA GPB VCP VDD XPA XPB stack_p
 
 * Load
 RL  OUTP OUTN {rload}

@@ -18,7 +18,7 @@
 * ------------------------------------------------------------------------------
 * On-resistance: MN1A on, OUTA just above VSS
 * ------------------------------------------------------------------------------
-Xon      on_outa on_outb on_ga on_gb on_vcn 0 stack_n
+Xon      on_outa on_outb on_ga on_gb on_vcn 0 on_xa on_xb stack_n
 Von_ga   on_ga   0 {vddl}
 Von_gb   on_gb   0 0
 Von_vcn  on_vcn  0 {vcn}
@@ -28,7 +28,7 @@ Von_outb on_outb 0 {vdd/2}
 * ------------------------------------------------------------------------------
 * Output capacitance: MN1A off, OUTA at VDD/2
 * ------------------------------------------------------------------------------
-Xoff      off_outa off_outb off_ga off_gb off_vcn 0 stack_n
+Xoff      off_outa off_outb off_ga off_gb off_vcn 0 off_xa off_xb stack_n
 Voff_ga   off_ga   0 0
 Voff_gb   off_gb   0 0
 Voff_vcn  off_vcn  0 {vcn}
@@ -38,7 +38,7 @@ Voff_outb off_outb 0 {vdd/2}
 .control
 op
 let ron_ohm = v(on_outa) / (-i(von_outa))
-let xa_v = v(xon.xa)
+let xa_v = v(on_xa)
 print ron_ohm
 print xa_v
 

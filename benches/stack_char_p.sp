@@ -20,7 +20,7 @@
 * ------------------------------------------------------------------------------
 * On-resistance: MP1A on, OUTA just below VDD
 * ------------------------------------------------------------------------------
-Xon      on_outa on_outb on_ga on_gb on_vcp on_vdd stack_p
+Xon      on_outa on_outb on_ga on_gb on_vcp on_vdd on_xa on_xb stack_p
 Von_vdd  on_vdd  0 {vdd}
 Von_ga   on_ga   0 {vdd - vddl}
 Von_gb   on_gb   0 {vdd}
@@ -31,7 +31,7 @@ Von_outb on_outb 0 {vdd/2}
 * ------------------------------------------------------------------------------
 * Output capacitance: MP1A off, OUTA at VDD/2
 * ------------------------------------------------------------------------------
-Xoff      off_outa off_outb off_ga off_gb off_vcp off_vdd stack_p
+Xoff      off_outa off_outb off_ga off_gb off_vcp off_vdd off_xa off_xb stack_p
 Voff_vdd  off_vdd  0 {vdd}
 Voff_ga   off_ga   0 {vdd}
 Voff_gb   off_gb   0 {vdd}
@@ -42,7 +42,7 @@ Voff_outb off_outb 0 {vdd/2}
 .control
 op
 let ron_ohm = (v(on_vdd) - v(on_outa)) / i(von_outa)
-let xa_v = v(xon.xa)
+let xa_v = v(on_xa)
 print ron_ohm
 print xa_v
 

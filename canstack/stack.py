@@ -47,7 +47,7 @@ class Stack:
         self.name = name or f"stack_{polarity}"
         self.rail = "VSS" if polarity == "n" else "VDD"
         self.bias = "VCN" if polarity == "n" else "VCP"
-        self.ports = ["OUTA", "OUTB", "GA", "GB", self.bias, self.rail]
+        self.ports = ["OUTA", "OUTB", "GA", "GB", self.bias, self.rail, "XA", "XB"]
         self.switch = FingerArray(
             switch.device, switch.finger_width, switch.length, switch.fingers, "AB" * switch.groups,
             {"A": ("GA", "XA", self.rail), "B": ("GB", "XB", self.rail)}, bulk=self.rail,
@@ -95,7 +95,8 @@ class Stack:
         x_label = span[0] + 0.3
         for net, (y0, y1) in ((self.rail, low["bands"][self.rail]), ("OUTA", high["bands"]["OUTA"]),
                               ("OUTB", high["bands"]["OUTB"]), ("GA", low["buses"]["GA"]),
-                              ("GB", low["buses"]["GB"]), (self.bias, high["buses"][self.bias])):
+                              ("GB", low["buses"]["GB"]), (self.bias, high["buses"][self.bias]),
+                              ("XA", low["bands"]["XA"]), ("XB", low["bands"]["XB"])):
             draw.label(cell, "Metal2", net, x_label, draw.snap((y0 + y1) / 2))
         self.geometry = {"switch": low, "cascode": high, "ring": self.ring.outer}
         return cell

@@ -151,8 +151,8 @@ def made_up_run():
     table["v(gna)"] = 1.2 * (square < 0)
     table["v(gpa)"] = 3.3 - 1.0 * (square > 0)
     table["v(gpb)"] += 3.3
-    table["v(xp.xa)"] += 3.3
-    table["v(xp.xb)"] += 3.3
+    table["v(xpa)"] += 3.3
+    table["v(xpb)"] += 3.3
     table["v(vcn)"] += 2.0
     table["v(vcp)"] += 1.3
     return table

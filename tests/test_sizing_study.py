@@ -54,7 +54,7 @@ def test_points_follow_the_grids(monkeypatch):
 # Half-width case
 # ------------------------------------------------------------------------------
 
-STACKS = """.subckt stack_n OUTA OUTB GA GB VCN VSS
+STACKS = """.subckt stack_n OUTA OUTB GA GB VCN VSS XA XB
 XMN1A XA GA VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 m=12
 XMN1B XB GB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 m=12
 .ends stack_n

@@ -44,12 +44,12 @@ def test_ring_types(built):
 
 def test_netlists(built):
     text = built["n"][2]
-    assert text.splitlines()[0] == ".subckt stack_n OUTA OUTB GA GB VCN VSS"
+    assert text.splitlines()[0] == ".subckt stack_n OUTA OUTB GA GB VCN VSS XA XB"
     # M = 2: MN1 2 x 60 um in 10 um fingers, MN2 2 x 90 um in 9 um fingers
     assert "XMN1A XA GA VSS VSS sg13_lv_nmos w=10u l=0.13u ng=1 m=12 ad=" in text
     assert "XMN2B OUTB VCN XB VSS sg13_hv_nmos w=9u l=0.45u ng=1 m=20 ad=" in text
     text = built["p"][2]
-    assert text.splitlines()[0] == ".subckt stack_p OUTA OUTB GA GB VCP VDD"
+    assert text.splitlines()[0] == ".subckt stack_p OUTA OUTB GA GB VCP VDD XA XB"
     assert "XMP1B XB GB VDD VDD sg13_lv_pmos w=7.5u l=0.13u ng=1 m=40 ad=" in text
 
 

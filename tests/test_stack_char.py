@@ -176,7 +176,7 @@ def test_cout_n_against_ramp(tmp_path, schematic_n):
     # ramp of 0.2 V about VDD/2
     deck = "\n".join([
         "* stack_n off, OUTA ramped",
-        "Xoff outa outb ga gb vcn 0 stack_n",
+        "Xoff outa outb ga gb vcn 0 xa xb stack_n",
         "Vga ga 0 0",
         "Vgb gb 0 0",
         f"Vvcn vcn 0 {{vddl + {deck_threshold()}}}",

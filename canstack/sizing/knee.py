@@ -43,7 +43,7 @@ K_NOMINAL    = 0.8    # coupling ratio the pMOS chain is sized for
 
 MODELS  = ("cornerMOSlv.lib", "cornerMOShv.lib")
 VECTORS = ("v(outp)", "v(outn)", "v(rfout)", "v(vdd)", "v(vss)", "v(vddlg)", "v(vcn)", "v(vcp)",
-           "v(gna)", "v(gnb)", "v(gpa)", "v(gpb)", "v(xn.xa)", "v(xn.xb)", "v(xp.xa)", "v(xp.xb)",
+           "v(gna)", "v(gnb)", "v(gpa)", "v(gpb)", "v(xna)", "v(xnb)", "v(xpa)", "v(xpb)",
            "i(vvdd)", "i(vvddl)", "i(voutp)", "i(voutn)", "i(vinpa)", "i(vinna)", "i(vinpb)",
            "i(vinnb)", "v(inpa)", "v(inna)", "v(inpb)", "v(innb)", "i(vgna)", "i(vgnb)", "i(vdpa)",
            "i(vdpb)", "i(vstkd)", "i(vstks)")
@@ -318,7 +318,7 @@ def stress(table, start, stop):
     lv, hv = [], []
     for side, out in (("a", "v(outp)"), ("b", "v(outn)")):
         gn, gp = v[f"v(gn{side})"], v[f"v(gp{side})"]
-        xn, xp = v[f"v(xn.x{side})"], v[f"v(xp.x{side})"]
+        xn, xp = v[f"v(xn{side})"], v[f"v(xp{side})"]
         lv += [gn - v["v(vss)"], xn - v["v(vss)"], gn - xn,
                v["v(vdd)"] - gp, v["v(vdd)"] - xp, gp - xp]
         hv += [v["v(vcn)"] - xn, v["v(vcn)"] - v[out], v[out] - xn, v["v(vcn)"] - v["v(vss)"],
