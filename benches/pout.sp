@@ -1,0 +1,60 @@
+* pout.sp, burst_driver in Transmit into the bench load
+* ------------------------------------------------------------------------------
+* benches/pout.sp
+* Output power, efficiency, harmonics and stress in Transmit
+* ------------------------------------------------------------------------------
+* The driver starts from the Settle operating point: MUTE high, so the drives are
+* parked, RB is clamped to VDD and the bleeders are on. RFIN runs from t = 0, and
+* MUTE falls after a pre-roll of 12 carrier periods (5 ns) in which VBP settles
+* (Burst Driver Architecture, sections 2.2 and 7.1). Twelve more periods let RB CC
+* and the load network settle, then two windows of 8 periods each are written out
+* for benches/pout.py.
+*
+* The load network and the bond wires are those of benches/load_network.sp,
+* written by the sizing study. EN is held high and PRE low, so the block stays in
+* Settle until MUTE falls. Every source's power counts in the efficiency.
+* The logic inputs swing from 0 to VDDL with 30 ps edges, RFIN_P and RFIN_N in
+* antiphase.
+
+.include benches/load_network.sp
+
+.param f0      = 2.4e9
+.param period  = {1/f0}
+.param edge    = 30p
+.param release = {12*period}
+.param tstop   = {40*period + 10p}
+.csparam tstop = {tstop}
+
+* ------------------------------------------------------------------------------
+* Supplies through bond wires
+* ------------------------------------------------------------------------------
+VVDD   VDDPAD  0 {vdd}
+XBVDD  VDDPAD  VDD bond_wire
+VVDDL  VDDLPAD 0 {vddl}
+XBVDDL VDDLPAD VDDL bond_wire
+XBVSS  0       VSS bond_wire
+
+* ------------------------------------------------------------------------------
+* Logic inputs
+* ------------------------------------------------------------------------------
+VRFP   RFIN_P 0 PULSE(0 {vddl} {period/2 - edge/2} {edge} {edge} {period/2 - edge} {period})
+VRFN   RFIN_N 0 PULSE({vddl} 0 {period/2 - edge/2} {edge} {edge} {period/2 - edge} {period})
+VEN    EN     0 {vddl}
+VPRE   PRE    0 0
+VMUTE  MUTE   0 PWL(0 {vddl} {release - edge/2} {vddl} {release + edge/2} 0)
+
+* ------------------------------------------------------------------------------
+* Driver and load
+* ------------------------------------------------------------------------------
+XDUT   VDD VDDL VSS RFIN_P RFIN_N EN PRE MUTE OUTP OUTN burst_driver
+XNET   OUTP OUTN RFOUT load_network
+RLOAD  RFOUT 0 50
+
+.control
+tran 1p $&tstop 0 1p
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+echo "pout transient done"
+.endc
+.end
