@@ -75,7 +75,7 @@ architecture.
      - Pout read at 10 ns while RB CC was up to 20 ns gave 1.5 dB too little power, unequal sides and a false 1.73 V stress.
      - serious
      - The bench starts in Settle, releases MUTE at t = 0 and fails unless two consecutive 8-period windows agree within 0.05 dB (section 7.1).
-     - measure unit tests with a drifting waveform and pout bench window_gap_db, not built yet
+     - measure unit tests with a drifting waveform (tests/test_power.py, 0.051 dB fails and 0.049 dB passes); pout bench window_gap_db not built yet
    * - 9
      - The HV stress rows counted bulk junctions. MP2 bulk-drain reaches 3.39 V, which fails any design at 3.3 V.
      - serious

@@ -47,6 +47,15 @@ def test_table_repeated_time_keeps_last(tmp_path):
     assert list(table["v"]) == [1, 3, 4]
 
 
+def test_table_drops_the_scale_that_wrdata_all_repeats(tmp_path):
+    path = write(tmp_path, " time  v(out)  time  i(vdd)\n"
+                           " 0.0   1.0    0.0   -2.0\n"
+                           " 1e-9  1.5    1e-9  -2.5\n")
+    table = waveform.read_table(path, ["v(out)", "i(vdd)"])
+    assert list(table["time"]) == [0.0, 1e-9]
+    assert list(table["i(vdd)"]) == [-2.0, -2.5]
+
+
 def test_table_missing_file_fails(tmp_path):
     with pytest.raises(WaveformError):
         waveform.read_table(tmp_path / "absent.data", ["v"])
@@ -57,6 +66,8 @@ def test_table_missing_file_fails(tmp_path):
     "0 1\n1 2\n",
     "v time\n1 0\n2 1\n",
     "time v v\n0 1 1\n1 2 2\n",
+    "time v time\n0 1 0\n1 2 2\n",
+    "time v\n0 1\n1 2 # 3\n",
     "time v\n0 1\n1\n",
     "time v\n0 1\n1 2 3\n",
     "time v\n0 1\n1 abc\n",

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import warnings
 
 import numpy as np
 
@@ -21,22 +22,34 @@ def read_table(path, names):
     try:
         with open(path) as handle:
             header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
+            if not header or header[0].lower() != "time":
+                raise WaveformError(f"{path} has no vector names, or its first column is not time")
+            # an empty body is refused below, so loadtxt's warning about it is dropped
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore")
+                data = np.loadtxt(handle, ndmin=2, comments=None)
     except OSError as error:
         raise WaveformError(f"cannot read {path}: {error}")
-    if not header or header[0].lower() != "time":
-        raise WaveformError(f"{path} has no vector names, or its first column is not time")
-    header = [name.lower() for name in header]
-    if len(set(header)) != len(header):
-        raise WaveformError(f"{path} repeats a vector name")
-    if any(len(row) != len(header) for row in rows):
-        raise WaveformError(f"{path} has a row of the wrong length")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise WaveformError(f"{path} holds a value that is not a number")
+    except ValueError as error:
+        raise WaveformError(f"{path} holds a row of the wrong length or a value "
+                            f"that is not a number: {error}")
     if data.shape[0] < 2 or not np.all(np.isfinite(data)):
         raise WaveformError(f"{path} is too short or holds a non-finite value")
+    if data.shape[1] != len(header):
+        raise WaveformError(f"{path} has rows of the wrong length")
+    header = [name.lower() for name in header]
+
+    # wrdata all writes the scale a second time among the vectors
+    extra = [index for index, name in enumerate(header) if name == "time" and index > 0]
+    for index in extra:
+        if not np.array_equal(data[:, index], data[:, 0]):
+            raise WaveformError(f"{path} has a second time column that differs from the first")
+    keep_columns = [index for index in range(len(header)) if index not in extra]
+    header = [header[index] for index in keep_columns]
+    data = data[:, keep_columns]
+    if len(set(header)) != len(header):
+        raise WaveformError(f"{path} repeats a vector name")
+
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise WaveformError(f"{path}: time goes backwards")
@@ -55,7 +68,7 @@ def read_table(path, names):
 # Trapezoidal integration of the raw time points
 # ------------------------------------------------------------------------------
 
-def _clip(time, values, start, stop):
+def clip(time, values, start, stop):
     """The points inside START to STOP, with values interpolated at both ends."""
     if not (np.all(np.isfinite([start, stop])) and stop > start):
         raise WaveformError(f"empty window {start} to {stop}")
@@ -71,7 +84,7 @@ def _clip(time, values, start, stop):
 
 def mean(time, values, start, stop):
     """Time average of VALUES over START to STOP."""
-    t, v = _clip(time, values, start, stop)
+    t, v = clip(time, values, start, stop)
     return float(np.trapezoid(v, t) / (stop - start))
 
 
@@ -80,7 +93,7 @@ def harmonic(time, values, frequency, order, start, stop):
 
     The phase is taken against START, as the FFT of the same window takes it.
     """
-    t, v = _clip(time, values, start, stop)
+    t, v = clip(time, values, start, stop)
     omega = 2 * math.pi * frequency * order
     return complex(2 * np.trapezoid(v * np.exp(-1j * omega * (t - start)), t) / (stop - start))
 
@@ -95,7 +108,7 @@ def resample(time, values, frequency, start, periods, per_period=256):
         raise WaveformError(f"bad sampling: {periods} periods, {per_period} points each")
     count = int(periods * per_period)
     stop = start + periods / frequency
-    _clip(time, values, start, stop)
+    clip(time, values, start, stop)
     grid = start + np.arange(count) / (frequency * per_period)
     return np.interp(grid, time, values)
 
