@@ -93,7 +93,7 @@ def windows():
 
 
 def bench_text(multiplier):
-    stop = windows()[1][1] + 0.1e-9
+    stop = windows()[1][1] + 0.3e-9
     values = {"f0": F0, "edge": EDGE, "tlead": LEAD, "trel": RELEASE, "tstop": stop, "tmax": MAX_STEP,
               "mult": multiplier, "kest": K_ESTIMATE, "dest": D_ESTIMATE}
     return "".join(f".param {name}={value:.6g}\n" for name, value in values.items())

@@ -19,6 +19,8 @@
 * MUTE is high and steps to VDD - k D VDDL at TREL, with k and D the bench's
 * estimates KEST and DEST, so the MP1 gates start from the high level that the
 * clamp leaves them at.
+* DREP and DREPB each drive one 2 um / 0.45 um sg13_hv_nmos gate, the load of
+* the VBP generator's switches.
 
 .param period = {1/f0}
 .param half   = {period/2 - edge}
@@ -67,6 +69,8 @@ XCCB  GPB   DPB   coupling_cap
 XRBA  GPA   BIAS  gate_bias_resistor
 XRBB  GPB   BIAS  gate_bias_resistor
 VBIAS BIAS  0     PWL(0 {vdd} {trel} {vdd} {trel+edge} {vbp})
+XVBPR VSS   DREP  VSS VSS sg13_hv_nmos w=2u l=0.45u
+XVBPC VSS   DREPB VSS VSS sg13_hv_nmos w=2u l=0.45u
 
 * ------------------------------------------------------------------------------
 * Stacks and load

@@ -67,10 +67,7 @@ class Logic:
                   for index, net in enumerate(inputs)]
         return lines
 
-    def pass_gate(self, name, node_a, node_b, width_n, width_p):
-        """Transmission gate held on, used as a matched non-inverting delay."""
-        _check(name, [node_a, node_b])
-        if node_a == node_b:
-            raise ValueError(f"{name} has both ends on {node_a}")
-        return [_device(f"{name}N", node_b, self.supply, node_a, self.ground, "nmos", width_n),
-                _device(f"{name}P", node_b, self.ground, node_a, self.supply, "pmos", width_p)]
+    def gate_load(self, name, node, width):
+        """pMOS gate on NODE as a load, its channel and bulk on the supply."""
+        _check(name, [node])
+        return [_device(f"{name}P", self.supply, node, self.supply, self.supply, "pmos", width)]

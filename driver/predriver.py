@@ -58,7 +58,6 @@ class Predriver:
         if not table["scale"] >= 1:
             raise ValueError(f"replica scale must be 1 or more, not {table['scale']}")
         widths = {key: value / table["scale"] for key, value in self.widths["p"].items()}
-        widths.update(pass_n=table["pass_n"], pass_p=table["pass_p"])
         return widths
 
     # --------------------------------------------------------------------------
@@ -93,8 +92,11 @@ class Predriver:
         replica, table = self.replica, self.table["replica"]
         lines += logic.nor("NORR", ["RFINP", "VSS"], "YR", replica["first_n"], replica["first_p"])
         lines += logic.inverter("LASTR", "YR", "DREP", replica["last_n"], replica["last_p"])
-        lines += logic.pass_gate("PASSR", "YR", "DREPB", replica["pass_n"], replica["pass_p"])
-        lines.append(spice.cap_cmim("LOADR", "DREP", "VSS", table["load_width"], table["load_length"]))
+        lines += logic.gate_load("LOADR", "DREP", table["load_pmos"])
+
+        # complement of DREP
+        lines += logic.inverter("COMPR1", "YR", "YRB", table["complement_first_n"], table["complement_first_p"])
+        lines += logic.inverter("COMPR2", "YRB", "DREPB", table["complement_last_n"], table["complement_last_p"])
         return lines
 
     def netlist(self):
