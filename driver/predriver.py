@@ -58,6 +58,7 @@ class Predriver:
         if not table["scale"] >= 1:
             raise ValueError(f"replica scale must be 1 or more, not {table['scale']}")
         widths = {key: value / table["scale"] for key, value in self.widths["p"].items()}
+        widths["first_p"] *= table["series_trim"]
         return widths
 
     # --------------------------------------------------------------------------
@@ -92,11 +93,17 @@ class Predriver:
         replica, table = self.replica, self.table["replica"]
         lines += logic.nor("NORR", ["RFINP", "VSS"], "YR", replica["first_n"], replica["first_p"])
         lines += logic.inverter("LASTR", "YR", "DREP", replica["last_n"], replica["last_p"])
-        lines += logic.gate_load("LOADR", "DREP", table["load_pmos"])
+        lines += logic.gate_load("LOADR", "DREP", table["load_pmos_per_m"] * self.multiplier)
+        lines += logic.gate_load("LOADRY", "YR", table["inner_load_pmos_per_m"] * self.multiplier)
 
-        # complement of DREP
-        lines += logic.inverter("COMPR1", "YR", "YRB", table["complement_first_n"], table["complement_first_p"])
-        lines += logic.inverter("COMPR2", "YRB", "DREPB", table["complement_last_n"], table["complement_last_p"])
+        # complement of DREP, a mirror of the replica behind one light inverter,
+        # its NAND2 slowing the edge that the replica's NOR2 slows
+        mirror = {key.removesuffix("_per_m"): value * self.multiplier
+                  for key, value in self.table["complement"].items()}
+        lines += logic.inverter("COMPI", "RFINP", "RFINPB", mirror["first_n"], mirror["first_p"])
+        lines += logic.nand("COMPG", ["RFINPB", "VDDLG"], "YC", mirror["gate_n"], mirror["gate_p"])
+        lines += logic.inverter("COMPL", "YC", "DREPB", mirror["last_n"], mirror["last_p"])
+        lines += logic.gate_load("COMPLOAD", "DREPB", mirror["load_pmos"])
         return lines
 
     def netlist(self):

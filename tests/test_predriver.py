@@ -74,7 +74,7 @@ def test_mute_gates_drives_and_never_the_replica():
         assert {parts[f"XNOR{side}P0"]["g"], parts[f"XNOR{side}P1"]["g"]} == {source, "MUTE"}
         assert parts[f"XLASTN{side}N"]["d"] == f"GN{side}"
         assert parts[f"XLASTP{side}N"]["d"] == f"DP{side}"
-    replica = [d for name, d in parts.items() if name.startswith(("XNORR", "XLASTR", "XCOMPR", "XLOADR"))]
+    replica = [d for name, d in parts.items() if name.startswith(("XNORR", "XLASTR", "XCOMP", "XLOADR"))]
     assert replica
     for d in replica:
         assert "MUTE" not in d.values() and "MUTEB" not in d.values()
@@ -103,7 +103,7 @@ def test_widths_scale_with_multiplier():
     doubled = copy.deepcopy(table)
     doubled["multiplier"] = 2 * table["multiplier"]
     base, wide = devices(Predriver(table).netlist()), devices(Predriver(doubled).netlist())
-    for name in ("XLASTNAN", "XLASTPAP", "XNANDBN0", "XNORBP1", "XGATE", "XLASTRN"):
+    for name in ("XLASTNAN", "XLASTPAP", "XNANDBN0", "XNORBP1", "XGATE", "XLASTRN", "XLOADRP", "XCOMPLN"):
         assert wide[name]["w"] == pytest.approx(2 * base[name]["w"], rel=2e-3), name
     assert wide["XMUTEN"]["w"] == base["XMUTEN"]["w"]
 
