@@ -75,8 +75,8 @@ XVBPC VSS   DREPB VSS VSS sg13_hv_nmos w=2u l=0.45u
 * ------------------------------------------------------------------------------
 * Stacks and load
 * ------------------------------------------------------------------------------
-XN    OUTP   OUTN GNA GNB VCN VSS stack_n
-XP    OUTP   OUTN GPA GPB VCP VDD stack_p
+XN    OUTP   OUTN GNA GNB VCN VSS XNA XNB stack_n
+XP    OUTP   OUTN GPA GPB VCP VDD XPA XPB stack_p
 XNET  OUTP   OUTN RFOUT load_network
 RLOAD RFOUT  0    50
 
