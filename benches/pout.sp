@@ -24,6 +24,8 @@
 .param release = {12*period}
 .param tstop   = {40*period + 10p}
 .csparam tstop = {tstop}
+.csparam late  = {32*period}
+.csparam end   = {40*period}
 
 * ------------------------------------------------------------------------------
 * Supplies through bond wires
@@ -50,11 +52,21 @@ XDUT   VDD VDDL VSS RFIN_P RFIN_N EN PRE MUTE OUTP OUTN burst_driver
 XNET   OUTP OUTN RFOUT load_network
 RLOAD  RFOUT 0 50
 
+* circuit nodes and branch currents only, for the stress of every device
+.save nointernals
+
 .control
 tran 1p $&tstop 0 1p
+
+* VDD power over the second window, for the post script's second method
+let vdd_power = -v(vddpad) * i(vvdd)
+meas tran vdd_mean avg vdd_power from=$&late to=$&end
+let p_vdd_meas_mw = 1e3 * vdd_mean
+print p_vdd_meas_mw
+
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-echo "pout transient done"
+wrdata pout.data all
 .endc
 .end
