@@ -24,9 +24,9 @@ WAVES    = "pout.data"
 DUT      = "XDUT"
 
 LOAD    = power.Load(50.0, "rfout")
-SOURCES = [power.Source(name, f"{name}#branch", plus) for name, plus in (
-    ("vvdd", "vddpad"), ("vvddl", "vddlpad"), ("vrfp", "rfin_p"), ("vrfn", "rfin_n"),
-    ("ven", "en"), ("vpre", "pre"), ("vmute", "mute"))]
+SOURCES = [power.Source(name, f"{name}#branch", plus, minus) for name, plus, minus in (
+    ("vvdd", "vddpad", None), ("vvddl", "vddlpad", None), ("vrfp", "rfin_p", "vss"),
+    ("vrfn", "rfin_n", "vss"), ("ven", "en", "vss"), ("vpre", "pre", "vss"), ("vmute", "mute", "vss"))]
 
 # nets of the driver read for the diagnostics
 GATES   = ("xdut.gpa", "xdut.gpb")
@@ -78,7 +78,10 @@ def supply_check(folder, figures):
     found = re.findall(r"^p_vdd_meas_mw\s*=\s*(\S+)", log, re.MULTILINE)
     if len(found) != 1:
         raise waveform.WaveformError(f"the deck's log holds {len(found)} values of p_vdd_meas_mw, not one")
-    deck = float(found[0])
+    try:
+        deck = float(found[0])
+    except ValueError:
+        raise waveform.WaveformError(f"the deck's VDD power is not a number: {found[0]}")
     if not deck > 0:
         raise waveform.WaveformError(f"the deck's VDD power is not positive: {deck}")
     return 100 * abs(figures["p_vvdd_mw"] - deck) / deck

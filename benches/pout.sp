@@ -13,8 +13,9 @@
 * The load network and the bond wires are those of benches/load_network.sp,
 * written by the sizing study. EN is held high and PRE low, so the block stays in
 * Settle until MUTE falls. Every source's power counts in the efficiency.
-* The logic inputs swing from 0 to VDDL with 30 ps edges, RFIN_P and RFIN_N in
-* antiphase.
+* The logic inputs swing from VSS to VDDL above it with 30 ps edges, RFIN_P and
+* RFIN_N in antiphase, as from logic on the same die. Referred to the bench
+* ground, they would add the bounce of VSS on its bond wire to every gate.
 
 .include benches/load_network.sp
 
@@ -39,11 +40,11 @@ XBVSS  0       VSS bond_wire
 * ------------------------------------------------------------------------------
 * Logic inputs
 * ------------------------------------------------------------------------------
-VRFP   RFIN_P 0 PULSE(0 {vddl} {period/2 - edge/2} {edge} {edge} {period/2 - edge} {period})
-VRFN   RFIN_N 0 PULSE({vddl} 0 {period/2 - edge/2} {edge} {edge} {period/2 - edge} {period})
-VEN    EN     0 {vddl}
-VPRE   PRE    0 0
-VMUTE  MUTE   0 PWL(0 {vddl} {release - edge/2} {vddl} {release + edge/2} 0)
+VRFP   RFIN_P VSS PULSE(0 {vddl} {period/2 - edge/2} {edge} {edge} {period/2 - edge} {period})
+VRFN   RFIN_N VSS PULSE({vddl} 0 {period/2 - edge/2} {edge} {edge} {period/2 - edge} {period})
+VEN    EN     VSS {vddl}
+VPRE   PRE    VSS 0
+VMUTE  MUTE   VSS PWL(0 {vddl} {release - edge/2} {vddl} {release + edge/2} 0)
 
 * ------------------------------------------------------------------------------
 * Driver and load
