@@ -1,0 +1,298 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# benches/bias_char.py
+# Replica bias characterisation at the specification's corners
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from canstack import kit  # noqa: E402
+from canstack.measure import bias as measure  # noqa: E402
+from canstack.measure.stack import MeasureError, figures, run, with_includes  # noqa: E402
+from canstack.measure.waveform import WaveformError, mean, read_table  # noqa: E402
+from canstack.mirror import Mirror  # noqa: E402
+from driver import bias, cells  # noqa: E402
+
+LIMITS  = os.path.join(ROOT, "signoff", "burst_driver.limits.toml")
+BENCHES = os.path.join(ROOT, "benches")
+OUT     = os.path.join(ROOT, "build", "bias_char")
+
+FREQUENCY = 2.4e9
+PERIOD    = 1 / FREQUENCY
+EDGE      = 30e-12
+START     = PERIOD       # DREP starts toggling
+PREROLL   = 5e-9         # muted, as in the pout bench
+WINDOW    = 20           # periods of each measurement window
+DUTIES    = (0.2, 0.3, 0.4)
+SETTLE_DUTY = 0.3
+BAND      = 0.010        # V, settling band of VBP
+JOBS      = 2
+
+DC_NAMES = ("vcn_v", "vcp_v", "vbp_v", "xna_v", "xnb_v", "xpa_v", "xpb_v", "gpa_v", "sp_v",
+            "bleed_na_ua", "bleed_nb_ua", "bleed_pa_ua", "bleed_pb_ua", "replica_n_ua",
+            "replica_p_ua", "vdd_ua", "vddlg_ua", "vddl_ua")
+SHIFTER_NAMES = tuple(f"static_{index}_na" for index in range(1, 5)) + \
+    tuple(f"muteh_{index}_v" for index in range(1, 5)) + tuple(f"mutehb_{index}_v" for index in range(1, 5))
+SHIFTER_STATES = ((1, 1), (1, 0), (0, 1), (0, 0))   # EN, MUTE of copies 1 to 4
+
+
+# ------------------------------------------------------------------------------
+# Corners and netlists
+# ------------------------------------------------------------------------------
+
+def load_corners(path=LIMITS):
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    corners = {}
+    for entry in table.get("corner", []):
+        corners[entry["name"]] = {
+            "process": entry["process"], "temp": float(entry["temp"]), "vdd": float(entry["vdd"]),
+            "vddl": float(entry["params"]["vddl"]), "res": entry.get("res", "typ"),
+            "cap": entry.get("cap", "typ")}
+    if not corners:
+        raise MeasureError(f"{path} names no corner")
+    return corners
+
+
+def corner_text(corner):
+    models = os.path.join(kit.kit_root(), "libs.tech", "ngspice", "models")
+    lines = [f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+             f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
+             f".lib {models}/cornerRES.lib res_{corner['res']}",
+             f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
+             f".temp {corner['temp']:g}",
+             f".param vdd={corner['vdd']:g}",
+             f".param vddl={corner['vddl']:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def with_switch_drains(netlist):
+    """Stack netlist with XA and XB as ports, unless it has them already."""
+    match = re.search(r"^\.subckt\s+(stack_[np])\s+(.*)$", netlist, re.M)
+    if not match:
+        raise MeasureError("no stack subcircuit in the netlist")
+    ports = match.group(2).split()
+    if "XA" in ports and "XB" in ports:
+        return netlist
+    line = f".subckt {match.group(1)} {' '.join(ports + ['XA', 'XB'])}"
+    return netlist[:match.start()] + line + netlist[match.end():]
+
+
+def cells_text(sizes):
+    """Every netlist that the decks instantiate, written from SIZES."""
+    table = sizes["bias_mirror"]
+    mirror = Mirror("bias_mirror", table["device"], table["finger_width"], table["length"],
+                    table["fingers"], [(net, int(ratio)) for net, ratio in table["branches"]])
+    parts = [with_switch_drains(cells.stack(polarity, sizes).netlist()) for polarity in ("n", "p")]
+    parts.append(mirror.netlist())
+    for name in ("reference_resistor", "gate_bias_resistor", "coupling_cap", "decap_bias"):
+        parts.append(cells.passive(name, sizes).netlist(name))
+    parts += [cell(sizes).netlist() for cell in bias.CELLS.values()]
+    return "".join(parts)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def deck(name, folder, extra=None):
+    """Bench NAME with the corner, the cells and EXTRA (file name to text) included."""
+    includes = [os.path.join(folder, "..", "corner.spice"), os.path.join(folder, "..", "cells.spice")]
+    os.makedirs(folder, exist_ok=True)
+    for file, text in (extra or {}).items():
+        path = os.path.join(folder, file)
+        with open(path, "w") as handle:
+            handle.write(text)
+        includes.append(path)
+    with open(os.path.join(BENCHES, name)) as handle:
+        return with_includes(handle.read(), [os.path.abspath(path) for path in includes])
+
+
+def drives(corner, duty, release, tstop, start_low=False):
+    """Ideal sources of bias_vbp.sp: DREP from START, pMOS drives and outputs from RELEASE."""
+    vddl, vdd = corner["vddl"], corner["vdd"]
+    low = duty * PERIOD - EDGE
+    high = (1 - duty) * PERIOD - EDGE
+    if low <= 0 or high <= 0:
+        raise MeasureError(f"on-fraction {duty} leaves no flat part at {EDGE * 1e12:g} ps edges")
+    # DREP low for D of each period; a start from D = 1 rests low before START
+    if start_low:
+        drep = f"PULSE(0 {vddl} {START:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})"
+        drepb = f"PULSE({vddl} 0 {START:.6e} {EDGE:.3e} {EDGE:.3e} {high:.6e} {PERIOD:.6e})"
+    else:
+        drep = f"PULSE({vddl} 0 {START:.6e} {EDGE:.3e} {EDGE:.3e} {low:.6e} {PERIOD:.6e})"
+        drepb = f"PULSE(0 {vddl} {START:.6e} {EDGE:.3e} {EDGE:.3e} {low:.6e} {PERIOD:.6e})"
+    first = START + math.ceil((release - START) / PERIOD) * PERIOD
+    lines = [f".param tstop = {tstop:.6e}",
+             f"VDREP  DREP  0 {drep}",
+             f"VDREPB DREPB 0 {drepb}",
+             f"VMUTE  MUTE  0 PWL(0 {vddl} {release:.6e} {vddl} {release + EDGE:.6e} 0)"]
+    for side, delay in (("A", first), ("B", first + PERIOD / 2)):
+        lines += [f"VD{side} D{side} 0 PULSE({vddl} 0 {delay:.6e} {EDGE:.3e} {EDGE:.3e} {low:.6e} {PERIOD:.6e})",
+                  f"VOP{side} OP{side} 0 PULSE(0 {vdd} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {low:.6e} {PERIOD:.6e})"]
+    return "\n".join(lines) + "\n", first
+
+
+VBP_COLUMNS = ("v(vbp)", "v(gpa)", "v(gpb)", "v(da)", "v(db)", "i(vblk)")
+
+
+def vbp_transmit(corner, folder, duty):
+    """VBP, the coupling ratio and the MP1 gate high levels in Transmit at DUTY."""
+    release = START + PREROLL
+    tstop = release + 3 * WINDOW * PERIOD + PERIOD
+    text, first = drives(corner, duty, release, tstop)
+    run(deck("bias_vbp.sp", folder, {"drives.spice": text}), folder)
+    table = read_table(os.path.join(folder, "waves.txt"), VBP_COLUMNS)
+    time = table["time"]
+    vdd, vddl = corner["vdd"], corner["vddl"]
+
+    # first window after release, last window at the end
+    early = (first, first + WINDOW * PERIOD)
+    late = (first + 2 * WINDOW * PERIOD, first + 3 * WINDOW * PERIOD)
+    values = {}
+    k = measure.coupling(time, table["v(gpa)"], table["v(da)"], FREQUENCY, *late)
+    vbp = mean(time, table["v(vbp)"], *late)
+    values["k"] = k
+    values["vbp_v"] = vbp
+    values["vbp_hand_v"] = vdd - k * duty * vddl
+    values["vbp_gap_mv"] = 1e3 * (vbp - values["vbp_hand_v"])
+    # high plateau: the last 40 % of each off time, clear of the edges
+    phases = (duty + 0.6 * (1 - duty), 1 - 0.02)
+    for side, offset in (("a", 0.0), ("b", 0.5)):
+        gate = table[f"v(gp{side})"]
+        for label, window in (("early", early), ("late", late)):
+            start = window[0] + offset * PERIOD
+            level = measure.plateau(time, gate, start, start + WINDOW * PERIOD, PERIOD, *phases)
+            values[f"gate_{side}_high_{label}_mv"] = 1e3 * (level - vdd)
+    values["gate_a_mean_v"] = mean(time, table["v(gpa)"], *late)
+    return values
+
+
+def vbp_settle(corner, folder, start_low):
+    """Settling time of VBP, muted, once DREP starts toggling from a static start."""
+    tstop = START + 24 * PERIOD
+    text, _ = drives(corner, SETTLE_DUTY, tstop + PERIOD, tstop, start_low)
+    run(deck("bias_vbp.sp", folder, {"drives.spice": text}), folder)
+    table = read_table(os.path.join(folder, "waves.txt"), VBP_COLUMNS)
+    settle, final = measure.settle_time(table["time"], table["v(vbp)"], START, PERIOD, BAND)
+    return settle, final
+
+
+def shifter(corner, folder):
+    output = run(deck("bias_shifter.sp", folder), folder)
+    values = figures(output, SHIFTER_NAMES)
+    vdd, vddl = corner["vdd"], corner["vddl"]
+
+    # logic levels at rest
+    for index, (enable, mute) in enumerate(SHIFTER_STATES, start=1):
+        muted = mute or not enable
+        high, high_bar = values[f"muteh_{index}_v"], values[f"mutehb_{index}_v"]
+        if abs(high - (vdd if muted else 0)) > 0.05 or abs(high_bar - (0 if muted else vdd)) > 0.05:
+            raise MeasureError(f"level shifter at EN={enable} MUTE={mute}: MUTEH {high:.3f} V, "
+                               f"MUTEHB {high_bar:.3f} V")
+
+    table = read_table(os.path.join(folder, "waves.txt"), ("v(mute)", "v(en)", "v(muteh)", "v(mutehb)"))
+    time = table["time"]
+    edges = {
+        "release_muteh": ("v(mute)", False, 0.5e-9, "v(muteh)", False),
+        "release_mutehb": ("v(mute)", False, 0.5e-9, "v(mutehb)", True),
+        "mute_muteh": ("v(mute)", True, 5.5e-9, "v(muteh)", True),
+        "mute_mutehb": ("v(mute)", True, 5.5e-9, "v(mutehb)", False),
+        "disable_muteh": ("v(en)", False, 15.5e-9, "v(muteh)", True),
+        "disable_mutehb": ("v(en)", False, 15.5e-9, "v(mutehb)", False),
+    }
+    delays = {}
+    for name, (data, rising_in, after, output_name, rising_out) in edges.items():
+        delays[name] = measure.delay(time, table[data], table[output_name], vddl / 2, vdd / 2,
+                                     after, rising_in, rising_out)
+    return {"static_na": max(values[f"static_{index}_na"] for index in range(1, 5)),
+            **{f"delay_{name}_ps": 1e12 * value for name, value in delays.items()}}
+
+
+def characterise(name, corner, sizes, root=OUT):
+    """Every figure of one corner, in its own folder."""
+    folder = os.path.join(root, name)
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "corner.spice"), "w") as handle:
+        handle.write(corner_text(corner))
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        handle.write(cells_text(sizes))
+    replica = bias.ReplicaBias(sizes)
+    widths = {polarity: bias.stack_width(sizes, polarity, "cascode") for polarity in ("n", "p")}
+    result = {}
+
+    # DC points, Settle and Transmit
+    for label, muted in (("settle", 1), ("transmit", 0)):
+        subfolder = os.path.join(folder, f"dc_{label}")
+        output = run(deck("bias_dc.sp", subfolder, {"point.spice": f".param muted = {muted}\n"}), subfolder)
+        values = figures(output, DC_NAMES)
+        if label == "settle":
+            result.update({key: values[key] for key in DC_NAMES if key not in ("vdd_ua", "vddlg_ua", "vddl_ua")})
+            result["bleed_n_hand_ua"] = values["replica_n_ua"] / replica.width_n * widths["n"]
+            result["bleed_p_hand_ua"] = values["replica_p_ua"] / replica.width_p * widths["p"]
+        result[f"{label}_vdd_ua"] = values["vdd_ua"]
+        result[f"{label}_vddlg_ua"] = values["vddlg_ua"]
+        result[f"{label}_power_uw"] = corner["vdd"] * values["vdd_ua"] + corner["vddl"] * values["vddlg_ua"]
+
+    # VBP in Transmit at each on-fraction
+    for duty in DUTIES:
+        values = vbp_transmit(corner, os.path.join(folder, f"vbp_{duty:g}"), duty)
+        result.update({f"{key}_d{round(duty * 100)}": value for key, value in values.items()})
+
+    # VBP settling from either static start
+    for label, start_low in (("d0", False), ("d1", True)):
+        settle, final = vbp_settle(corner, os.path.join(folder, f"settle_{label}"), start_low)
+        result[f"vbp_settle_from_{label}_ns"] = 1e9 * settle
+        result[f"vbp_settled_from_{label}_v"] = final
+
+    # level shifter
+    result.update({f"shifter_{key}": value for key, value in shifter(corner, os.path.join(folder, "shifter")).items()})
+    return result
+
+
+def safe(name, corner, sizes, root):
+    try:
+        return name, characterise(name, corner, sizes, root), None
+    except (MeasureError, WaveformError, kit.KitError, KeyError, OSError, ValueError) as error:
+        return name, None, str(error)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="replica bias characterisation")
+    parser.add_argument("corners", nargs="*", help="corner names, default all of the specification's")
+    parser.add_argument("--out", default=OUT)
+    args = parser.parse_args(argv)
+    corners = load_corners()
+    names = args.corners or list(corners)
+    unknown = [name for name in names if name not in corners]
+    if unknown:
+        sys.exit(f"bias_char: unknown corner(s) {unknown}")
+    sizes = cells.load_sizes()
+
+    with ProcessPoolExecutor(max_workers=JOBS) as pool:
+        results = list(pool.map(safe, names, [corners[name] for name in names],
+                                [sizes] * len(names), [args.out] * len(names)))
+
+    failed = False
+    for name, values, error in results:
+        if error:
+            print(f"bias_char: {name}: {error}", file=sys.stderr)
+            failed = True
+            continue
+        for key, value in values.items():
+            print(f"{name}.{key} = {value:.6g}")
+    if failed:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,59 @@
+* bias_vbp.sp, VBP and the MP1 gates from a muted start
+* ------------------------------------------------------------------------------
+* benches/bias_vbp.sp
+* VBP generator, level shifter and RB clamps on stack_p
+* ------------------------------------------------------------------------------
+* benches/bias_char.py includes the corner, the cell netlists and drives.spice
+* ahead of this text. drives.spice holds the ideal sources of DREP, DREPB, MUTE,
+* the pMOS drives DA and DB, the output waveforms OPA and OPB, and {tstop}.
+*
+* The block starts from a DC point with DREP static, muted, so RB is clamped to
+* VDD and the pMOS drives rest at VDDL. DREP toggles from the first period with
+* the on-fraction D of the run, as the replica path does once RFIN runs. MUTE
+* falls after the pre-roll, and the pMOS drives then toggle with the same D,
+* side B half a period after side A. Each output follows its own drive between
+* VSS and VDD, as the load network holds it in Transmit. A settling run keeps
+* MUTE high throughout.
+
+.csparam tstop = {tstop}
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+VVDD   VDD   0    {vdd}
+VBLK   VDD   VDDB 0
+VVDDLG VDDLG 0    {vddl}
+VVDDL  VDDL  0    {vddl}
+VEN    EN    0    {vddl}
+
+* ------------------------------------------------------------------------------
+* Bias block, clamps and gate networks
+* ------------------------------------------------------------------------------
+XLS  EN MUTE MUTEH MUTEHB VDDB VDDL 0 level_shifter
+XRB  VDDB VDDLG 0 MUTE MUTEHB EN 0 DREP DREPB VCN VCP VBP XNA XNB XPA XPB replica_bias
+XDCN VCN 0 decap_bias
+XDCP VCP 0 decap_bias
+XKA  VDDB VBP RBFA MUTEH MUTEHB gate_clamp
+XKB  VDDB VBP RBFB MUTEH MUTEHB gate_clamp
+XRBA GPA RBFA gate_bias_resistor
+XRBB GPB RBFB gate_bias_resistor
+XCCA GPA DA coupling_cap
+XCCB GPB DB coupling_cap
+
+* ------------------------------------------------------------------------------
+* Stacks
+* ------------------------------------------------------------------------------
+XP   OPA OPB GPA GPB VCP VDD XPA XPB stack_p
+XN   ONA ONB 0 0 VCN 0 XNA XNB stack_n
+VONA ONA 0 {vdd/2}
+VONB ONB 0 {vdd/2}
+
+.control
+tran 1p $&tstop 0 2p
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata waves.txt v(vbp) v(gpa) v(gpb) v(da) v(db) v(drep) v(mute) v(muteh) v(mutehb) i(vblk)
+echo "vbp run done"
+.endc
+.end
