@@ -31,6 +31,10 @@ PERIOD    = 1 / FREQUENCY
 EDGE      = 30e-12
 START     = PERIOD       # DREP starts toggling
 PREROLL   = 5e-9         # muted, as in the pout bench
+# MUTE falls a quarter period ahead of the drives' first edge: with the edges of
+# MUTE, DREP and the drives at one time point, ngspice stopped at ff_hot with
+# "timestep too small".
+LEAD      = PERIOD / 4
 WINDOW    = 20           # periods of each measurement window
 DUTIES    = (0.2, 0.3, 0.4)
 SETTLE_DUTY = 0.3
@@ -147,7 +151,7 @@ VBP_COLUMNS = ("v(vbp)", "v(gpa)", "v(gpb)", "v(da)", "v(db)", "i(vblk)")
 
 def vbp_transmit(corner, folder, duty):
     """VBP, the coupling ratio and the MP1 gate high levels in Transmit at DUTY."""
-    release = START + PREROLL
+    release = START + PREROLL - LEAD
     tstop = release + 3 * WINDOW * PERIOD + PERIOD
     text, first = drives(corner, duty, release, tstop)
     run(deck("bias_vbp.sp", folder, {"drives.spice": text}), folder)
@@ -241,7 +245,7 @@ def characterise(name, corner, sizes, root=OUT):
             result["bleed_p_hand_ua"] = values["replica_p_ua"] / replica.width_p * widths["p"]
         result[f"{label}_vdd_ua"] = values["vdd_ua"]
         result[f"{label}_vddlg_ua"] = values["vddlg_ua"]
-        result[f"{label}_power_uw"] = corner["vdd"] * values["vdd_ua"] + corner["vddl"] * values["vddlg_ua"]
+        result[f"{label}_vdd_uw"] = corner["vdd"] * values["vdd_ua"]
 
     # VBP in Transmit at each on-fraction
     for duty in DUTIES:

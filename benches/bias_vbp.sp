@@ -49,6 +49,9 @@ VONA ONA 0 {vdd/2}
 VONB ONB 0 {vdd/2}
 
 .control
+* trapezoidal integration stopped at ff_hot on the first drive edge with
+* "timestep too small", so the run uses gear
+option method=gear
 tran 1p $&tstop 0 2p
 set wr_singlescale
 set wr_vecnames

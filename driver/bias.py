@@ -120,7 +120,6 @@ class ReplicaBias:
             spice.mos("MVOFF", "VDD", "DREP", "TAIL", "VSS", "nmosHV", vbp["pair_width"], vbp["pair_length"]),
         ]
         lines += rppd_chain("RV", "VDD", "VBP", "VSS", vbp["load_width"], vbp["load_length"], vbp["load_units"])
-        lines.append(spice.cap_cmim("CV", "VBP", "VDD", vbp["cap_width"], vbp["cap_length"]))
         return lines
 
     def netlist(self):

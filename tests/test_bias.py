@@ -96,6 +96,12 @@ def test_lv_devices_stay_on_vddl_nets():
 
 def test_device_counts():
     sizes = cells.load_sizes()
+    models = [[field for field in fields if "=" not in field][-1]
+              for fields in devices(bias.ReplicaBias(sizes).netlist())]
+    assert models.count("rppd") == 17
+    assert sum(model.startswith("sg13_hv") for model in models) == 14
+    assert models.count("reference_resistor") == models.count("bias_mirror") == 1
+    assert len(models) == 33
     assert len(devices(bias.GateClamp(sizes).netlist())) == 2
     assert len(devices(bias.LevelShifter(sizes).netlist())) == 16
 
