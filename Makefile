@@ -7,7 +7,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/burst_driver.toml
 CELLS   := stack_n stack_p ring_n ring_p bias_mirror decap_bias decap_vddl decap_vdd \
-           coupling_cap gate_bias_resistor reference_resistor
+           coupling_cap gate_bias_resistor reference_resistor burst_driver
 RINGED  := stack_n stack_p bias_mirror
 MIRRORS := bias_mirror
 

@@ -19,8 +19,11 @@ from canstack.mirror import Mirror  # noqa: E402
 from canstack.rings import Ring  # noqa: E402
 from canstack.rppd import RppdArray  # noqa: E402
 from canstack.stack import Device, Stack  # noqa: E402
+from driver.bias import GateClamp, LevelShifter, ReplicaBias  # noqa: E402
+from driver.predriver import Predriver  # noqa: E402
 
 SIZES = os.path.join(ROOT, "driver", "sizes.toml")
+TOP   = os.path.join(ROOT, "driver", "burst_driver.spice")
 
 
 def load_sizes(path=SIZES):
@@ -185,23 +188,53 @@ BUILDERS = {
 }
 
 
+# ------------------------------------------------------------------------------
+# Netlist-only cells and the top schematic
+# ------------------------------------------------------------------------------
+# These cells are laid out with the whole driver, so they have no GDS of their
+# own yet. build/netlist/burst_driver.spice holds their subcircuits ahead of the
+# top schematic, driver/burst_driver.spice; signoff takes the drawn cells'
+# subcircuits from their own files.
+
+NETLISTS = {
+    "predriver":     lambda sizes: Predriver(sizes).netlist(),
+    "replica_bias":  lambda sizes: ReplicaBias(sizes).netlist(),
+    "level_shifter": lambda sizes: LevelShifter(sizes).netlist(),
+    "gate_clamp":    lambda sizes: GateClamp(sizes).netlist(),
+}
+
+
+def top_schematic(sizes, path=TOP):
+    with open(path) as handle:
+        top = handle.read()
+    return "\n".join(build(sizes) for build in NETLISTS.values()) + "\n" + top
+
+
+def write_netlist(name, out, text):
+    os.makedirs(os.path.join(out, "netlist"), exist_ok=True)
+    with open(os.path.join(out, "netlist", f"{name}.spice"), "w") as handle:
+        handle.write(f"* {name}.spice, written by driver/cells.py from driver/sizes.toml\n")
+        handle.write(text)
+
+
 def write(name, out, sizes):
+    if name == "burst_driver":
+        write_netlist(name, out, top_schematic(sizes))
+        return
     layout, cell, netlist, _ = BUILDERS[name](sizes)
     os.makedirs(os.path.join(out, "gds"), exist_ok=True)
     os.makedirs(os.path.join(out, "netlist"), exist_ok=True)
     layout.write(os.path.join(out, "gds", f"{name}.gds"))
-    with open(os.path.join(out, "netlist", f"{name}.spice"), "w") as handle:
-        handle.write(f"* {name}.spice, written by driver/cells.py from driver/sizes.toml\n")
-        handle.write(netlist)
+    write_netlist(name, out, netlist)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="build the driver's cells")
-    parser.add_argument("cells", nargs="*", default=sorted(BUILDERS))
+    parser.add_argument("cells", nargs="*", default=sorted(BUILDERS) + ["burst_driver"])
     parser.add_argument("--out", default=os.path.join(ROOT, "build"))
     parser.add_argument("--sizes", default=SIZES)
     args = parser.parse_args(argv)
-    unknown = sorted(set(args.cells) - set(BUILDERS))
+    unknown = sorted(set(args.cells) - set(BUILDERS) - {"burst_driver"})
     if unknown:
         parser.error(f"unknown cell(s) {unknown}")
     sizes = load_sizes(args.sizes)
