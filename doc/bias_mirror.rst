@@ -33,13 +33,20 @@ gm/Id is 15.0 /V.
      - 6
      - 8
      - 1
-   * - MNICN, MNICP, MNIBP
+   * - MNICN, MNICP
      - sg13_hv_nmos
      - 48 each
      - 2
      - 6
      - 8 each
      - 1
+   * - MNIBP
+     - sg13_hv_nmos
+     - 192
+     - 2
+     - 6
+     - 32
+     - 4
 
 The sizes are kept in driver/sizes.toml as [bias_mirror], whose branch list gives
 each drain net and its integer ratio. canstack/mirror.py accepts two to four
@@ -53,8 +60,10 @@ groups in a common-centroid pattern. Each row is a half row followed by its
 mirror image, and the second row starts with the mirror image, so for 1:1 the
 rows read ABBA over BAAB. Each row is a palindrome and each branch has as many
 units in one row as in the other, so the centroid of every branch lies at the
-middle of the array. Here the rows read RSTU UTSR over UTSR RSTU, where R is
-IREF, S is ICN, T is ICP and U is IBP.
+middle of the array. Here the rows read URUSUTU UTUSURU over UTUSURU URUSUTU,
+where R is IREF, S is ICN, T is ICP and U is IBP. IBP carries four times the
+reference current, the tail of the VBP generator, which must settle within a few
+ns.
 
 Each matched row ends in a dummy group at both ends, and a row of dummy groups
 lies above and below the pair. Every dummy has its gate, drain and source on
