@@ -120,6 +120,7 @@ class ReplicaBias:
             spice.mos("MVOFF", "VDD", "DREP", "TAIL", "VSS", "nmosHV", vbp["pair_width"], vbp["pair_length"]),
         ]
         lines += rppd_chain("RV", "VDD", "VBP", "VSS", vbp["load_width"], vbp["load_length"], vbp["load_units"])
+        lines.append(spice.cap_cmim("CV", "VBP", "VDD", vbp["cap_width"], vbp["cap_length"]))
         return lines
 
     def netlist(self):
@@ -199,8 +200,8 @@ class GateClamp:
     def lines(self):
         table = self.table
         return [
-            spice.mos("MCL", "RBF", "MUTEHB", "VDD", "VDD", "pmosHV", table["clamp_width"], table["length"]),
-            spice.mos("MSW", "RBF", "MUTEH", "VBP", "VDD", "pmosHV", table["switch_width"], table["length"]),
+            spice.mos("MCL", "RBF", "MUTEHB", "VDD", "VDD", "pmosHV", table["clamp_width"], table["clamp_length"]),
+            spice.mos("MSW", "RBF", "MUTEH", "VBP", "VDD", "pmosHV", table["switch_width"], table["switch_length"]),
         ]
 
     def netlist(self):
