@@ -106,9 +106,9 @@ sigma of the diode voltage, which is one branch's threshold sigma, is a second
 check on the model.
 
 The figures below come from ``signoff run signoff/burst_driver.toml`` on commit
-ae5aa5a with signoff 1.6c, on 2026-12-20, and from ``signoff sim
-signoff/burst_driver.toml mirror_ratio --corner tt`` on the same commit for the
-sigmas, each on the extracted netlist.
+de1978e with signoff 1.6c, on 2026-12-21, on the extracted netlist. The sigmas
+are taken from the 40 sample logs of the same run. IBP carries four branch units,
+so the hand value of its sigma is 1.20 %.
 
 .. list-table::
    :header-rows: 1
@@ -119,36 +119,37 @@ sigmas, each on the extracted netlist.
      - Sigma
      - Hand sigma
    * - ICN error (%)
-     - -2.52
-     - 3.59
-     - 1.29
+     - -3.78
+     - 3.07
+     - 1.46
      - 1.51
    * - ICP error (%)
-     - -2.61
-     - 3.96
-     - 1.44
+     - -2.60
+     - 2.52
+     - 1.41
      - 1.51
    * - IBP error (%)
-     - -2.50
-     - 2.43
-     - 1.21
-     - 1.51
+     - -2.61
+     - 2.31
+     - 1.19
+     - 1.20
    * - IREF voltage (V)
      - 0.653
-     - 0.656
-     - 0.00073
+     - 0.655
+     - 0.0007
      - 0.00071
 
-The sample sigmas lie 5 to 20 % under the hand value, which is within the
+The sample sigmas lie within 7 % of the hand values, which is within the
 spread of a sigma taken from 40 samples.
 
 With the branch drains at VDDL instead, every branch reads 3.7 % high at tt
 without mismatch, from the channel-length modulation of the 2 um devices. That
 error belongs to the branch that each output feeds and is not part of the rows.
-A gate length of 4 um was also run. It brings the sigma down to 0.67 to 0.86 %,
-but the cell grows from 2,457 um2 to 4,076 um2, more than the whole bias
-allowance of the area budget (Burst Driver Architecture, section 3.5). The
-reference resistor's own spread is larger than either sigma, so 2 um was kept.
+A gate length of 4 um was also run on the 1:1:1:1 mirror of commit ae5aa5a. It
+brought the sigma down to 0.67 to 0.86 %, but the cell grew from 2,457 um2 to
+4,076 um2, more than the whole bias allowance of the area budget (Burst Driver
+Architecture, section 3.5). The reference resistor's own spread is larger than
+either sigma, so 2 um was kept. With IBP at four units the cell is 3,832 um2.
 
 4 Reference Current
 ===================
@@ -163,7 +164,8 @@ charges 5.5 pF to 2.1 V in 45 ns, inside the 75 ns PRE pulse.
 
 The hand value is (VDD - Vdiode) / R, with R the extracted 267.7 kohm at tt
 scaled by the corner's sheet resistance (234 or 286 ohm against 260 ohm). The
-figures below come from the same run as section 3.
+figures below come from ``signoff run`` on commit ae5aa5a with signoff 1.6c, on
+2026-12-20. The run on de1978e gave the same currents.
 
 .. list-table::
    :header-rows: 1
@@ -195,7 +197,8 @@ rest is the temperature coefficient of rppd, which the hand value leaves out.
 5 Open Items
 ============
 
-- The pMOS mirror that turns ICN into a current from VDD, the replicas and the
-  fast-charge sections belong to replica_bias, which is not drawn yet.
+- The pMOS mirror that turns ICN into a current from VDD and the replicas are
+  written in replica_bias as a netlist (Burst Driver Circuit, section 5). Its
+  fast-charge sections and its layout are not built yet.
 - The ratio error is held at tt only. Mismatch samples at the other corners are
   not run.

@@ -98,10 +98,11 @@ def test_device_counts():
     sizes = cells.load_sizes()
     models = [[field for field in fields if "=" not in field][-1]
               for fields in devices(bias.ReplicaBias(sizes).netlist())]
-    assert models.count("rppd") == 17
+    table = sizes["replica_bias"]
+    assert models.count("rppd") == table["source_p"]["units"] + table["vbp"]["load_units"] == 20
     assert sum(model.startswith("sg13_hv") for model in models) == 14
-    assert models.count("reference_resistor") == models.count("bias_mirror") == 1
-    assert len(models) == 33
+    assert models.count("reference_resistor") == models.count("bias_mirror") == models.count("cap_cmim") == 1
+    assert len(models) == 37
     assert len(devices(bias.GateClamp(sizes).netlist())) == 2
     assert len(devices(bias.LevelShifter(sizes).netlist())) == 16
 
