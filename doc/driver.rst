@@ -97,39 +97,119 @@ next cells, and the gate of the VDDL device is tied to VDD until then.
 3 Pre-driver
 ============
 
-The pre-driver runs from VDDLG, a copy of VDDL gated by an HV nMOS of 300 um
-whose gate is at VDD, so it is on with about 10 ohm at ss_hot, and decoupled by
-decap_vddl after the device. Each side has two paths from its RFIN input. The
-nMOS drive is a NAND2 of RFIN and the inverse of MUTE followed by an inverter onto
-the MN1 gate (GNA, GNB). The pMOS drive is a NOR2 of RFIN and MUTE followed by an
-inverter onto the bottom plate of CC (DPA, DPB). MUTE therefore holds each MN1
-gate low and each CC drive high. Both drives are in phase with their RFIN input,
-so side A pulls OUTP low while RFIN_P is high.
+The pre-driver runs from VDDLG, a copy of VDDL gated by an HV nMOS of 1,100 um
+whose gate is at VDD, and decoupled by decap_vddl after the device. Each side has
+two paths from its RFIN input. The nMOS drive is a NAND2 of RFIN and the inverse
+of MUTE followed by an inverter onto the MN1 gate (GNA, GNB). The pMOS drive is a
+NOR2 of RFIN and MUTE followed by an inverter onto the bottom plate of CC (DPA,
+DPB). MUTE therefore holds each MN1 gate low and each CC drive high. Both drives
+are in phase with their RFIN input, so side A pulls OUTP low while RFIN_P is
+high.
 
 The dead time is made by skewing the two gates. The series devices of the NAND2
-and the NOR2 are narrower than a balanced gate would need, so the edge that turns
-a switch on is slower than the edge that turns the other switch off. The last
-inverters are sized for a fanout of 3 onto MN1 and onto 0.8 times MP1, and the
-first gates for a taper of 1.5 from them.
+and the NOR2 are 1.29 and 1.18 times an inverter's width, where a balanced gate
+would need 2, so the edge that turns a switch on is slower than the edge that
+turns the other switch off. The last inverters are sized for a fanout of 3.35
+onto MN1 and onto 0.8 times MP1, and the first gates for a taper of 1.5 from
+them. With a taper of 3 the switch gates saw ramps of about 150 ps at ss_hot,
+and the driver gave 5.6 dBm there.
+
+The gate device is wider than the 10 ohm of the plan. Each point of its width
+was traded on the pout bench against the fanout, because the drop across it
+costs drive at ss_hot while the chains' power costs efficiency at ff_hot
+(section 8).
 
 A scaled copy of side A's pMOS drive, which MUTE never reaches, gives DREP and its
 complement DREPB. Their on-fraction sets VBP (section 4).
+
+The dead time at the switch gates, taken from ``python3 benches/predriver_char.py``
+on commit de1978e with ideal VCN and VCP and an estimate of VBP, is given below.
+Rise is the MN1 gate turning on after MP1 turns off, fall the reverse. D is the
+fraction of a period that DPA and the copy DREP spend below half of VDDLG.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Dead time, rise (ps)
+     - 3.7
+     - 6.6
+     - 5.8
+     - 9.3
+   * - Dead time, fall (ps)
+     - 3.6
+     - 8.3
+     - 0.2
+     - 0.9
+   * - D of DPA
+     - 0.461
+     - 0.427
+     - 0.470
+     - 0.469
+   * - D of DREP
+     - 0.446
+     - 0.418
+     - 0.469
+     - 0.468
+   * - VDDLG mean (V)
+     - 1.183
+     - 1.121
+     - 1.245
+     - 1.238
+
+The falling edge keeps under 1 ps of dead time at the fast corners, and the same
+bench shows 10 to 12 ps of overlap there in the first periods after MUTE falls,
+with its estimated VBP. A longer dead time at the fast corners cost efficiency at
+ss_hot in every point that was run (section 8).
 
 4 pMOS Gate Feed
 ================
 
 CC couples the pMOS drive onto the MP1 gate, so the gate swings from VDD down by
-k VDDL, where k = CC / (CC + Cgate) is 0.80 to 0.84 over the corners. RB holds the
-gate's mean at the voltage of RBF. While MUTE is high, gate_clamp ties RBF to VDD,
-so each MP1 gate sits at VDD and CC holds its Transmit charge. When MUTE falls,
-RBF is handed to VBP, the mean of the gate waveform in Transmit, VDD - k D VDDL,
-where D is the pMOS drive's on-fraction.
+k VDDL, where k = CC / (CC + Cgate) is 0.87 to 0.91 over the corners
+(predriver_char). RB joins each gate to RBF. While MUTE is high, gate_clamp ties
+RBF to VDD, so each MP1 gate sits at VDD and CC holds its Transmit charge. When
+MUTE falls, the gate's waveform starts with its high level at VDD and its mean at
+VDD - k D VDDL, set by that charge, so no step follows the release.
 
-VBP is made in replica_bias by steering a tail current of four times the
-reference (from branch IBP of bias_mirror) with DREP and DREPB through an HV nMOS
-pair, so that the tail flows through an rppd load from VDD while the copy of the
-pMOS drive is low. The mean drop on the load is D I R, with R I = k VDDL at tt.
-The current follows the rppd reference, so R I tracks the corner's rppd spread.
+RBF is then handed to VBP through a long HV pMOS of about 300 kohm. The gates
+keep the mean that CC gave them and move to VBP only over about 2 us. VBP is made
+in replica_bias by steering a tail of four times the reference current (branch
+IBP of bias_mirror) with DREP and DREPB through an HV nMOS pair into 47.5 kohm of
+rppd from VDD, with 1 pF on VBP. The mean drop is the steered fraction of the
+tail times R.
+
+The plan asks for a low-impedance VBP buffer that settles within a few ns, and
+for VBP to meet the gates' own mean at every corner. Neither is met. A
+two-stage buffer within the 0.4 mW of the power budget slewed for more than 10
+ns, and with RBF tied to VBP the gates followed VBP's error within RB CC, which
+made Pout drift by 0.05 to 0.14 dB between the two windows at ss_hot. The steering
+pair also loses most of its tail at ss_hot, where VDDLG sags and the HV threshold
+rises. The figures below come from pout runs of 250 ns on commit 382f382, which
+has the same gate feed and bias as de1978e but the earlier pre-driver sizes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Gates' mean minus VDD at 230 ns (V)
+     - -0.541
+     - -0.458
+   * - VBP minus VDD at 230 ns (V)
+     - -0.645
+     - -0.246, still rising
+
+Over a burst of some us the gates therefore settle about 0.1 V lower at tt and
+about 0.2 V higher at ss_hot than they start. At ss_hot that weakens MP1. A fixed
+VBP of VDD - 0.36 V held through RB alone lowered Pout at ss_hot from 10.70 to
+9.44 dBm over 25 ns, on the earlier pre-driver, so a long burst at ss_hot may fall under the Pout row. No
+run of that length was made.
 
 The clamp needs a VDD-level MUTE. level_shifter is a cross-coupled pair of HV
 pMOS with HV nMOS pull-downs and draws no static current. Its input logic runs
@@ -149,4 +229,301 @@ reference. VCN is decoupled by 5 pF to VSS and VCP by 5 pF to VDD.
 While MUTE is high, bleeders hold MN2 and MP2 of each side at the replica's
 current density. The nMOS bleeders are copies of the mirror's devices under an
 HV switch on MUTE, and the pMOS bleeders are copies of the pMOS mirror under an
-HV switch on MUTEHB. Both are off in Transmit.
+HV switch on MUTEHB. Both are off in Transmit. MP2 is 2.5 times as wide as MN2,
+so the pMOS bleeders source more than the nMOS bleeders sink, and the outputs
+rest near VDD in Settle.
+
+When MUTE falls, the gate charge of the cascodes moves VCP by about 0.3 V and VCN
+by about 0.1 V within a nanosecond, and the replicas, at 10 uA into 5 pF, bring
+them back only over tens of ns. The pout windows read the driver in that state.
+
+6 Pout Bench
+============
+
+benches/pout.sp runs the driver from the Settle operating point into the bench
+load of benches/load_network.sp, with every supply through its bond wire.
+RFIN_P and RFIN_N run in antiphase from t = 0 with 30 ps edges, and MUTE falls
+after 12 periods (5 ns). Two windows of 8 periods follow from 24 periods (10 ns)
+to 40 periods (16.7 ns). The logic inputs are referred to VSS, as from logic on
+the same die. Referred to the bench ground instead, they put the 0.3 V bounce
+of VSS on every gate and gave 28.6 % at tt in place of 33.2 %.
+
+benches/pout.py reads the waveforms that the deck writes with wrdata and computes
+the figures with canstack/measure. Pout, the harmonics and the power of every
+source (VDD, VDDL, RFIN_P, RFIN_N, EN, PRE, MUTE) come from an FFT of the
+coherently resampled second window and again from trapezoidal integration of the
+raw time points. The two results are printed as gaps. The two windows must
+agree within 0.05 dB, or every power figure is printed past its limit with the
+reason. The stress figures are the largest of |Vgs|, |Vgd|, |Vgb| and |Vds| over
+every LV and every HV device that the netlist under test holds, from t = 0 to the
+end of the run, release included. The deck also prints ngspice's own average of
+VDD's power over the second window, which the post script holds against its own
+(supply_check_pct).
+
+A step limit of 2 ps moved Pout by 0.001 dB and the efficiency by 0.008 points
+against 1 ps at tt, and halved the run time.
+
+7 Figures
+=========
+
+The figures below come from ``signoff run signoff/burst_driver.toml`` on commit
+de1978e with signoff 1.6c, on 2026-12-21, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Pout (dBm)
+     - at least 10
+     - 12.34
+     - 10.85
+     - 13.11
+     - 12.58
+   * - Total efficiency (%)
+     - at least 30
+     - 33.50
+     - 30.40
+     - 33.28
+     - 30.28
+   * - H2 (dBc)
+     - at most -25
+     - -69.3
+     - -81.7
+     - -65.7
+     - -63.8
+   * - H3 (dBc)
+     -
+     - -41.5
+     - -46.3
+     - -39.2
+     - -39.5
+   * - LV stress (V)
+     - at most 1.5
+     - 1.393
+     - 1.372
+     - 1.479
+     - 1.440
+   * - HV stress (V)
+     - at most 3.6
+     - 3.550
+     - 3.536
+     - 3.561
+     - 3.562
+   * - Pout, FFT against time (dB)
+     - at most 0.05
+     - 0.0007
+     - 0.0007
+     - 0.0008
+     - 0.0008
+   * - Efficiency, FFT against time (points)
+     - at most 0.5
+     - 0.006
+     - 0.006
+     - 0.007
+     - 0.006
+   * - Pout, second window against first (dB)
+     - at most 0.05
+     - 0.004
+     - 0.009
+     - 0.004
+     - 0.006
+   * - Efficiency, second window against first (points)
+     - at most 0.5
+     - 0.003
+     - 0.031
+     - 0.010
+     - 0.009
+   * - VDDLG ripple, peak to peak (mV)
+     -
+     - 34
+     - 9
+     - 71
+     - 61
+   * - MP1 gate high level minus VDD, A and B (mV)
+     -
+     - -23, -27
+     - -32, -35
+     - -10, -14
+     - -30, -34
+   * - Even-mode H2 at the outputs (dBc)
+     -
+     - -41.1
+     - -37.8
+     - -51.4
+     - -49.5
+   * - VDD power (mW)
+     -
+     - 42.08
+     - 32.57
+     - 51.05
+     - 49.46
+   * - VDDL power (mW)
+     -
+     - 8.74
+     - 7.12
+     - 10.06
+     - 9.99
+
+The worst LV device at ff_cold is the nMOS of the last inverter of side A's pMOS
+drive, whose gate-drain voltage reaches 1.48 V when CC kicks DPA past the rail.
+The worst HV device at every corner is a pMOS of the level shifter's latch, at
+VDD plus its bond-wire ring against VSS's bounce, 0.04 to 0.06 V under the row.
+
+Over the 40 mismatch samples of h2_mismatch at tt, H2 ranged from -65.8 to -36.7
+dBc, Pout from 12.31 to 12.39 dBm, the efficiency from 33.07 to 33.78 % and the LV
+and HV stress up to 1.417 V and 3.553 V. The supply check at tt gave 0.00003 %.
+
+8 Losses at ss_hot
+==================
+
+``python3 benches/pout_losses.py`` reruns a pout run folder with zero-volt
+probes in the top schematic and splits the second window's input power. The
+table below comes from the ss_hot folder of ``signoff sim signoff/burst_driver.toml
+pout --corner ss_hot --schematic`` on commit 382f382 with the sizes of de1978e.
+Its efficiency, 30.40 %, equals the post script's. Switch gates is the charge
+that the last inverters push into the MN1 gates and CC, times VDDLG. Stack
+conduction is the loss while an output rests within 10 % of VDD from a rail, and
+stack switching the rest of the stacks' loss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power (mW)
+   * - Load
+     - 12.17
+   * - Bench network
+     - 3.35
+   * - Stack switching
+     - 16.24
+   * - Stack conduction
+     - 0.58
+   * - Switch gates
+     - 4.13
+   * - Inverter chains, replica and gate device
+     - 2.99
+   * - Bias, level shifter and clamp
+     - 0.20
+   * - RFIN and logic sources
+     - 0.32
+   * - Bond wires and VDD decoupling
+     - 0.03
+   * - Total input
+     - 40.01
+
+The stacks lose 1.4 times the load power, almost all of it while switching,
+because the output capacitance is not fully swung within the dead time. The
+pre-driver takes 7.1 mW. The efficiency row is met at ss_hot by 0.40 points and
+at ff_hot by 0.28 points. The points run on the way are recorded in section 9.
+
+9 Attempts on the Efficiency Row
+================================
+
+The efficiency row was first met in the sizing study with ideal drives (Burst
+Driver Sizing Study, section 6). With the drawn pre-driver it was missed at
+ss_hot until the points below. Each figure comes from ``signoff sim pout`` at
+the corner on the schematic, on the commit named, with the sizes changed as
+listed. Thirteen more points of fanout, skew and p to n ratio, run before RBF
+was handed over through 300 kohm, gave 27.1 to 29.2 % at ss_hot in their first
+window and are not listed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Change
+     - ss_hot (%)
+     - ff_hot (%)
+   * - 160ccaf
+     - taper 3, fanout 3, gate device 300 um
+     - 14.0, windows disagree
+     - not run
+   * - 160ccaf
+     - taper 1.5
+     - 29.2 to 29.7, windows disagree
+     - not run
+   * - 382f382
+     - taper 1.5, fanout 2.75, series 1.41 and 1.18, RBF through 300 kohm
+     - 29.20
+     - 30.09
+   * - 382f382
+     - as above, gate device 500 um
+     - 29.89
+     - 29.95
+   * - 382f382
+     - gate device 700 um
+     - 30.10
+     - 29.88
+   * - 382f382
+     - gate device 700 um, fanout 3.0
+     - 30.01
+     - 30.05
+   * - 382f382
+     - gate device 1,100 um, fanout 3.2
+     - 30.23
+     - 30.09
+   * - 382f382
+     - gate device 1,100 um, fanout 3.35
+     - 30.14
+     - 30.16
+   * - de1978e
+     - as above, series 1.29 and 1.18 for no overlap at tt
+     - 30.40
+     - 30.28
+
+10 Half-Width Fault
+===================
+
+tests/faults/half_width_nmos.patch halves the fingers of stack A's nMOS switch
+MN1A in the netlist. signoff runs the H2 row on the patched copy. The fault was
+caught at ss_hot, by 0.08 dB. The figures below come from the run of section 7.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - H2 with the fault (dBc)
+     - -29.4
+     - -24.9
+     - -32.3
+     - -28.8
+   * - Even-mode H2 at the outputs (dBc)
+     - -38.8
+     - -35.5
+     - -46.7
+     - -42.3
+
+The balun shorts the even mode at 2 f0, so most of the asymmetry stays at the
+outputs, and H2 at the load is set by the balun's imbalance. The catch rests on a
+margin of 0.08 dB at one corner, so a change to the network or the stacks can turn
+it into a miss.
+
+11 Open Items
+=============
+
+- The layouts of predriver, replica_bias, level_shifter, gate_clamp and
+  burst_driver are not drawn, so every pout row is held on the schematic only.
+- VBP has no buffer and misses the gates' mean by 0.1 to 0.2 V (section 4). A
+  burst of some us at ss_hot was not run.
+- The dead time is not short at ss_hot and longer at ff_hot, as finding S4 of
+  the design review asks, and the falling edge keeps under 1 ps at the fast
+  corners (section 3).
+- The gate device is not driven from EN yet, and its turn-on over a few ns
+  (finding S3) is not built. The fast charge, the power-down path, and EN and
+  PRE in the level shifter come with the next cells.
+- The outputs rest near VDD in Settle, because the pMOS bleeders source more
+  than the nMOS bleeders sink.
+- The rppd bodies of gate_bias_resistor and reference_resistor sit on node 0,
+  the bench ground, rather than on VSS.
+- The pout run costs 2.0 core-s per simulated ns on the schematic (33.8 s for
+  16.7 ns at tt on one thread, on commit de1978e), twice the 1 core-s/ns that the
+  CI budget gives the extracted driver (Burst Driver Architecture, section 3.6).
