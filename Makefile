@@ -11,9 +11,9 @@ CELLS   := stack_n stack_p ring_n ring_p bias_mirror decap_bias decap_vddl decap
 RINGED  := stack_n stack_p bias_mirror
 MIRRORS := bias_mirror
 
-.PHONY: all install cells test unit rules signoff pending clean
+.PHONY: all install cells pout test unit rules signoff pending clean
 
-all: install cells
+all: install cells pout
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -24,6 +24,10 @@ install:
 
 cells:
 	$(PYTHON) driver/cells.py $(CELLS)
+
+# The pout bench at the typical corner, on the schematic
+pout: cells
+	$(SIGNOFF) sim $(CONFIG) pout --corner tt --schematic --samples 0
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -45,7 +45,7 @@ architecture.
      - VBP one LV pMOS threshold below VDD puts the MP1 gate-drain peak at 1.61 V (ff_hot) and 1.52 V (ff_cold).
      - serious
      - VBP = VDD - k VDDL / 2 from a buffer that tracks VDDL and can source and sink (section 2.2). Case 2 of section 3 reopens this rule.
-     - pout bench, spec:lv_stress at every corner, not built yet
+     - pout bench, spec:lv_stress met on the schematic at every corner, 1.48 V at worst (Burst Driver Circuit, section 7)
    * - 3
      - A switch held off for more than about 100 ns leaves its cascode on leakage, and XN settles at 1.53 to 1.56 V (XP 0.3 V low).
      - serious
@@ -60,7 +60,7 @@ architecture.
      - A half-width nMOS switch raises H2 to only about -34 dBc, so the fault may never fail spec:h2 (limit -25 dBc).
      - serious
      - No design change. The fault is run on the schematic and, if missed, stays in as a listed miss with its analysis (section 7.4).
-     - run early on the sizing bench at tt: -27.1 dBc against -91.6 dBc for the symmetric driver, inside the row (Burst Driver Sizing Study, section 7). The half_width_nmos patch on the pout bench is not built yet
+     - run early on the sizing bench at tt: -27.1 dBc against -91.6 dBc for the symmetric driver, inside the row (Burst Driver Sizing Study, section 7). On the pout bench the half_width_nmos fault was caught at ss_hot, -24.9 dBc, and read -28.8 to -32.3 dBc at the other corners (Burst Driver Circuit, section 10)
    * - 6
      - The open-gate fault probes nets inside subcells, which signoff cannot reach under a layout fault. A cut that also removes RB leaves the operating point singular.
      - serious
@@ -70,17 +70,17 @@ architecture.
      - The gated VDDL has no decoupling. Gate charge of 0.3 to 1.2 pC in 30 to 40 ps edges gives 0.33 to 1.3 V across the 1 nH bond wire, with a resonance near 2 f0.
      - serious
      - decap_vddl of about 5 pF per unit of M after the gate device, whose 10 ohm damps the resonance (sections 2.2, 2.5, 3.5).
-     - pout bench with the gated VDDL ripple printed, not built yet
+     - pout bench: gated VDDL ripple 9 to 71 mV peak to peak. The gate device is now about 3 ohm, for efficiency (Burst Driver Circuit, sections 3 and 7)
    * - 8
      - Pout read at 10 ns while RB CC was up to 20 ns gave 1.5 dB too little power, unequal sides and a false 1.73 V stress.
      - serious
      - The bench starts in Settle, releases MUTE at t = 0 and fails unless two consecutive 8-period windows agree within 0.05 dB (section 7.1).
-     - measure unit tests with a drifting waveform (tests/test_power.py, 0.051 dB fails and 0.049 dB passes); pout bench window_gap_db not built yet
+     - measure unit tests with a drifting waveform (tests/test_power.py, 0.051 dB fails and 0.049 dB passes); pout bench window_gap_db 0.004 to 0.009 dB on the schematic (Burst Driver Circuit, section 7)
    * - 9
      - The HV stress rows counted bulk junctions. MP2 bulk-drain reaches 3.39 V, which fails any design at 3.3 V.
      - serious
      - Every stress row is the largest of abs Vgs, Vgd, Vgb and Vds, fixed before the specification was locked. HV rows allow 3.6 V for bond-wire ring, LV rows 1.5 V.
-     - stress figures of the pout and enable benches, not built yet
+     - pout bench: HV stress 3.54 to 3.56 V, LV 1.37 to 1.48 V on the schematic. The enable bench is not built yet
    * - 10
      - With hard switching no point met 10 dBm and 30 % together at ss_hot. The best gave 9.5 dBm and 28 %.
      - serious
@@ -147,6 +147,13 @@ dead-time path, so that release makes no step at any corner. The pout post scrip
 must also fail the run when the efficiency of the two windows disagrees, with a
 tolerance not set yet.
 
+The replica of the pMOS drive and VBP were built with the driver schematic
+(Burst Driver Circuit, section 4). A row of the project's own holds the two
+pout windows' efficiency within 0.5 points. VBP has no buffer and
+misses the gates' own mean by 0.1 to 0.2 V, so RBF is handed to it through about
+300 kohm and the gates keep the mean that CC sets at release. The case stays on
+the pending list.
+
 3.3 Carrier Stop in Transmit
 ----------------------------
 
@@ -172,7 +179,7 @@ exist and pass.
 ::
 
    plan:case:wake_final_value                wake final value taken from pout bench, not built yet
-   plan:case:vbp_duty                        VBP set from pMOS on-fraction replica, not built yet
+   plan:case:vbp_duty                        VBP misses the gates' own mean, no buffer
    plan:case:carrier_stop                    carrier-stop mute and bench case, not built yet
 
 4 Review of the Sizing Changes
@@ -202,7 +209,7 @@ runs. No limit was changed.
      - The description gave 29.1 % at ff_hot from an earlier ranking at ss_hot alone. The ideal drive sources take about 0.15 mW, while real non-overlap logic is estimated at 0.5 to 0.7 mW, which the 0.4 mW allowance does not name.
      - serious
      - The sweep now runs every point at ss_hot and ff_hot, and the chosen point gives 30.78 % at ff_hot and 30.29 % at ss_hot. The non-overlap logic's power is not in the bench, and 0.5 mW of it brings ss_hot to 29.9 %, so the efficiency row stays pending.
-     - pout bench of the driver at every corner with the non-overlap logic drawn, not built yet
+     - pout bench with the drawn pre-driver: 30.40 % at ss_hot and 30.28 % at ff_hot on the schematic, after the points of Burst Driver Circuit, section 9
    * - S2
      - The 1 Gohm that holds the MP1 gate at VDD sets its level only by the starting state. From a true shutdown the gate swings 3.21 to 4.28 V and MP1 never turns on. After a disable from a driving state it sits near 2.3 V, MP1 conducts, and MN1 leaks 2.0 to 2.3 uA at ff_hot.
      - serious
@@ -217,15 +224,63 @@ runs. No limit was changed.
      - A dead time made from gate delays spreads 1.87 times over the corners (fanout-3 delay 43 to 86 ps). The study shows the opposite need: at the chosen sizes 15, 25 and 35 ps give 30.29, 29.09 and 26.67 % at ss_hot but 30.78, 31.77 and 32.52 % at ff_hot.
      - serious
      - The pre-driver must make a dead time that is short at ss_hot and longer at ff_hot, or the efficiency row fails at one of them. Listed as plan:sizing:dead_time.
-     - pout bench with the drawn pre-driver at every corner and over mismatch, not built yet
+     - pout bench with the drawn pre-driver at every corner: skewed gates give 6.6 and 8.3 ps at ss_hot and 9.3 and 0.9 ps at ff_hot, so plan:sizing:dead_time stays open. Not run over mismatch
    * - S5
      - The balun is symmetric and shorts the even mode at 2 f0, so driver asymmetry of the size of mismatch hardly reaches the load, and the half-width fault reads -27 dBc.
      - minor
      - No change to the network, which the architecture sets (section 2.7). The half-width fault stays and a miss is listed with its analysis. Even-mode 2 f0 at the outputs is to be printed by the pout bench as a diagnostic.
-     - pout bench, half_width_nmos fault, not built yet
+     - pout bench with the half_width_nmos fault: caught at ss_hot by 0.08 dB. Even-mode H2 at the outputs read -35.5 to -46.7 dBc with the fault (Burst Driver Circuit, section 10)
 
 Two gaps were reasoned without numbers. The study's stress figure leaves out |Vgb|
 and every LV device outside the switches (the pout and enable benches count them
 all). When both stacks turn off at a disable, the shunt current can only flow into
 the load and the output capacitance, so the outputs may swing past the rails (the
 enable bench's hv_stress_wake row holds it).
+
+5 Review of the Driver Schematic
+================================
+
+The driver schematic changed the plan in five places: RBF handed to VBP through
+about 300 kohm, with VBP from a steered tail and no buffer, a gated-VDDL device
+of 1,100 um, a pre-driver of one skewed gate and one inverter per path, the
+stacks' switch drains brought out for bleeders of unequal current, and the
+replicas' sources on VDDLG and on an rppd string from VDD. One reviewer read only
+the specification and a description of these changes with the schematic's
+figures, and stopped at five findings, numbered D1 to D5 below. D1 to D4 were
+worked with short ngspice runs of kit devices alone and by hand, and D5 was
+reasoned without numbers. No limit was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - The pout windows read the gates at the mean that CC sets at release, while VBP, 0.1 V low at tt and 0.2 V high at ss_hot, pulls them over about 2 us. MP1's on-resistance rises from 22 to 126 ohm at ss_hot for 0.2 V more gate, so a long burst at ss_hot misses the Pout or efficiency row, and the wake's final value may lie 0.5 dB from the 200 ns level.
+     - serious
+     - VBP_FIX
+     - VBP_RUN
+   * - D2
+     - With the carrier stopped in the pMOS-on state and MUTE low, the whole tail flows through VBP's load, VBP falls to 1.19 to 1.60 V and the gates follow within 1.2 to 1.5 us, so MP1 passes 1.5 V and the other side's MP1 conducts.
+     - serious
+     - VBP_CLAMP
+     - carrier_stop bench with stops of 10 us in each rest state, not built yet (plan:case:carrier_stop)
+   * - D3
+     - With the gate device at about 3 ohm the VDDL bond wire and decap_vddl form a tank of Q 3.2. A 0.2 ns turn-on of the gate overshoots VDDLG to 1.88 V at ff_cold, 1.41 V for 1 ns and 1.27 V for 10 ns.
+     - minor
+     - The gate must rise in 10 ns or more when EN drives it (finding S3 asks a few ns for the same device). Its driver is built with the power-down path.
+     - enable bench with the VDDLG peak and pre-driver stress at ff_cold and ff_hot, not built yet (plan:case:vddlg_turn_on)
+   * - D4
+     - With the gate device's gate at VDD, the pre-driver and the VCN replica stay supplied when EN is low. An off LV nMOS leaks 8.5 nA/um at ff_hot, so 100 um of pre-driver costs 0.85 uA, and the 10 uA replica alone breaks the 2 uA row.
+     - serious
+     - The gate device is driven from EN through the level shifter, and the reference, replicas and bleeders are opened by EN, in the power-down path (Burst Driver Architecture, section 2.5).
+     - shutdown bench at every corner, not built yet (plan:bench:shutdown)
+   * - D5
+     - The falling edge keeps under 1 ps of dead time at the fast corners, so mismatch in the skewed gates can make it negative, with shoot-through and a loss of zero-voltage switching that no row sees.
+     - minor
+     - No change yet. The dead time's corner spread is open as plan:sizing:dead_time.
+     - dead time and efficiency over 40 mismatch samples at ff_cold and ff_hot, not run (plan:case:dead_time_mismatch)

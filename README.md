@@ -8,10 +8,10 @@ The project is built and checked with two commands, run from the repository's ro
 
 | Command | What it does |
 |---|---|
-| `make` | installs the package and its Python dependencies, and builds every layout and netlist into build/ |
+| `make` | installs the package and its Python dependencies, builds every layout and netlist into build/, and runs the pout bench at tt on the schematic |
 | `make test` | runs the unit tests, builds every cell from source, runs the project's own layout rule check (`make rules`), runs `signoff run signoff/burst_driver.toml` and prints signoff/pending |
 
-The pout bench is not written yet, so `make` does not run it. Two commands run outside CI. `make sizing` reruns the sizing study (doc/sizing.rst) and rewrites driver/sizing_results.toml, benches/load_network.sp and the figures in doc/sizing, in about 26 minutes on 8 cores. `make speed` times a transient of the extracted stacks (doc/ci_budget.rst).
+Three commands run outside CI. `python3 benches/pout_losses.py FOLDER` splits the input power of a pout run folder that `signoff sim` left (Burst Driver Circuit, section 8). `make sizing` reruns the sizing study (doc/sizing.rst) and rewrites driver/sizing_results.toml, benches/load_network.sp and the figures in doc/sizing, in about 26 minutes on 8 cores. `make speed` times a transient of the extracted stacks (doc/ci_budget.rst).
 
 ## 2 Tools
 
@@ -34,8 +34,8 @@ The repository is laid out as below.
 |---|---|
 | canstack/ | the library (kit access, drawing, finger arrays, rings, stacks, mirrors, capacitor and resistor arrays, netlists, sizing, measurements) |
 | rules/ | the project's own layout rule check of guard rings and mirror dummies, read from the GDS |
-| driver/ | sizes.toml, cells.py, which builds the listed cells, and sizing.py with its results |
+| driver/ | sizes.toml, cells.py, which builds the listed cells and assembles the top schematic, burst_driver.spice (the top schematic itself), predriver.py and bias.py (cells written as netlists only), and sizing.py with its results |
 | signoff/ | the sign-off configuration, the locked specification and the pending list |
 | benches/ | ngspice benches |
-| doc/ | design review, stack characterisation, bias mirror, passive cells, own layout rules, sizing study, CI budget |
+| doc/ | design review, driver circuit, stack characterisation, bias mirror, passive cells, own layout rules, sizing study, CI budget |
 | tests/ | unit tests, test inputs and planted faults |
