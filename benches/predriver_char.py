@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 from canstack import kit  # noqa: E402
 from canstack.measure import stack as ngspice  # noqa: E402
 from canstack.measure import timing, waveform  # noqa: E402
+from canstack.sizing import knee  # noqa: E402
 from driver.predriver import Predriver  # noqa: E402
 
 DECK    = os.path.join(ROOT, "benches", "predriver_char.sp")
@@ -25,8 +26,6 @@ NETWORK = os.path.join(ROOT, "benches", "load_network.sp")
 LIMITS  = os.path.join(ROOT, "signoff", "burst_driver.limits.toml")
 SIZES   = os.path.join(ROOT, "driver", "sizes.toml")
 CELLS   = ("stack_n", "stack_p", "coupling_cap", "gate_bias_resistor", "decap_vddl")
-LIBRARIES = (("cornerMOSlv.lib", "mos", "process"), ("cornerMOShv.lib", "mos", "process"),
-             ("cornerRES.lib", "res", "res"), ("cornerCAP.lib", "cap", "cap"))
 
 # bench timing (s)
 F0      = 2.4e9
@@ -60,29 +59,17 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------
 
 def load_corners(path=LIMITS):
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    corners = {}
-    for entry in table.get("corner", []):
-        corners[entry["name"]] = {"process": entry["process"], "res": entry.get("res", "typ"),
-                                  "cap": entry.get("cap", "typ"), "temp": float(entry["temp"]),
-                                  "vdd": float(entry["vdd"]), "vddl": float(entry["params"]["vddl"])}
-    if not corners:
-        raise BenchError(f"{path} names no corner")
-    return corners
+    try:
+        return knee.load_corners(path)
+    except knee.SizingError as error:
+        raise BenchError(str(error))
 
 
 def corner_text(corner):
-    models = os.path.join(kit.kit_root(), "libs.tech", "ngspice", "models")
-    lines = [f"* corner {corner['process']}, res {corner['res']}, cap {corner['cap']}, {corner['temp']:g} C"]
-    for library, prefix, key in LIBRARIES:
-        path = os.path.join(models, library)
-        if not os.path.isfile(path):
-            raise BenchError(f"model library not found: {path}")
-        lines.append(f".lib {path} {prefix}_{corner[key]}")
-    lines += [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}",
-              f".param vddl={corner['vddl']:g}"]
-    return "\n".join(lines) + "\n"
+    try:
+        return knee.corner_text(corner, kit.kit_root(), passives=True)
+    except knee.SizingError as error:
+        raise BenchError(str(error))
 
 
 def windows():

@@ -38,8 +38,23 @@ def write(tmp_path, text):
 
 def test_corners_read(tmp_path):
     corners = knee.load_corners(write(tmp_path, LIMITS))
-    assert corners == {"tt": {"process": "tt", "temp": 27.0, "vdd": 3.3, "vddl": 1.2}}
+    assert corners == {"tt": {"process": "tt", "temp": 27.0, "vdd": 3.3, "vddl": 1.2, "res": "typ", "cap": "typ"}}
     assert knee.corner(corners, "tt")["vddl"] == 1.2
+
+
+def test_corner_text_with_passives(tmp_path):
+    corner = {"process": "ss", "temp": 85.0, "vdd": 3.3, "vddl": 1.14, "res": "wcs", "cap": "wcs"}
+    models = tmp_path / "libs.tech" / "ngspice" / "models"
+    models.mkdir(parents=True)
+    for name in ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib"):
+        (models / name).write_text("")
+    text = knee.corner_text(corner, str(tmp_path), passives=True)
+    assert f".lib {models}/cornerRES.lib res_wcs" in text
+    assert f".lib {models}/cornerCAP.lib cap_wcs" in text
+    assert "cornerRES" not in knee.corner_text(corner, str(tmp_path))
+    (models / "cornerCAP.lib").unlink()
+    with pytest.raises(knee.SizingError):
+        knee.corner_text(corner, str(tmp_path), passives=True)
 
 
 def test_unknown_corner_fails(tmp_path):

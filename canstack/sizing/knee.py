@@ -71,7 +71,8 @@ def load_corners(path):
         try:
             corners[entry["name"]] = {"process": entry["process"], "temp": float(entry["temp"]),
                                       "vdd": float(entry["vdd"]),
-                                      "vddl": float(entry["params"]["vddl"])}
+                                      "vddl": float(entry["params"]["vddl"]),
+                                      "res": entry.get("res", "typ"), "cap": entry.get("cap", "typ")}
         except (KeyError, TypeError, ValueError) as error:
             raise SizingError(f"corner {entry.get('name')!r} in {path} is incomplete: {error}")
     if not corners:
@@ -85,13 +86,17 @@ def corner(corners, name):
     return corners[name]
 
 
-def corner_text(corner, kit_root):
+def corner_text(corner, kit_root, passives=False):
+    """Model sections, temperature and supplies of CORNER; PASSIVES adds rppd and cap_cmim."""
+    libraries = [(library, f"mos_{corner['process']}") for library in MODELS]
+    if passives:
+        libraries += [("cornerRES.lib", f"res_{corner['res']}"), ("cornerCAP.lib", f"cap_{corner['cap']}")]
     lines = [f"* corner {corner['process']}, {corner['temp']:g} C"]
-    for library in MODELS:
+    for library, section in libraries:
         path = os.path.join(kit_root, "libs.tech", "ngspice", "models", library)
         if not os.path.isfile(path):
             raise SizingError(f"model library not found: {path}")
-        lines.append(f".lib {path} mos_{corner['process']}")
+        lines.append(f".lib {path} {section}")
     lines += [f".temp {corner['temp']:g}", f".param vdd={corner['vdd']:g}",
               f".param vddl={corner['vddl']:g}"]
     return "\n".join(lines) + "\n"
