@@ -15,7 +15,7 @@ from concurrent.futures import ProcessPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from canstack import kit  # noqa: E402
+from canstack import kit, spice  # noqa: E402
 from canstack.measure import bias as measure  # noqa: E402
 from canstack.measure.stack import MeasureError, figures, run, with_includes  # noqa: E402
 from canstack.measure.waveform import WaveformError, mean, read_table  # noqa: E402
@@ -37,9 +37,16 @@ PREROLL   = 5e-9         # muted, as in the pout bench
 LEAD      = PERIOD / 4
 WINDOW    = 20           # periods of each measurement window
 DUTIES    = (0.2, 0.3, 0.4)
-SETTLE_DUTY = 0.3
 BAND      = 0.010        # V, settling band of VBP
 JOBS      = 2
+
+# op-amp runs: on-fractions at the corner's VDDL, then VDDLG at D = 0.45
+AMP_DUTIES = (0.40, 0.45, 0.50)
+AMP_LEVELS = (1.14, 1.26)
+AMP_DUTY   = 0.45
+AMP_STOP   = 1.0e-6
+AMP_FINAL  = 0.85e-6      # VBP level and ripple from here to the end
+AMP_NAMES  = ("amp_ua", "vbp_dc_v", "loop_dc_db", "ugf_hz", "pm_deg", "vbp_v", "block_ua", "ripple_mv")
 
 DC_NAMES = ("vcn_v", "vcp_v", "vbp_v", "xna_v", "xnb_v", "xpa_v", "xpb_v", "gpa_v", "sp_v",
             "bleed_na_ua", "bleed_nb_ua", "bleed_pa_ua", "bleed_pb_ua", "replica_n_ua",
@@ -104,6 +111,18 @@ def cells_text(sizes):
     return "".join(parts)
 
 
+def open_text(sizes):
+    """replica_bias with the op-amp's inverting gate on port VS, VN a port too."""
+    replica = bias.ReplicaBias(sizes)
+    return spice.subcircuit("replica_open", replica.ports + ["VN", "VS"], replica.lines(sense="VS"))
+
+
+def gain(sizes):
+    """Feedback units over input units, a of VBP = VDD - a (VDDLG - mean(DREP))."""
+    table = sizes["replica_bias"]["vbp"]
+    return table["feedback_units"] / sum(table["input_units"])
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -150,7 +169,11 @@ VBP_COLUMNS = ("v(vbp)", "v(gpa)", "v(gpb)", "v(da)", "v(db)", "i(vblk)")
 
 
 def vbp_transmit(corner, folder, duty):
-    """VBP, the coupling ratio and the MP1 gate high levels in Transmit at DUTY."""
+    """Coupling ratio and MP1 gate levels in Transmit at DUTY.
+
+    VBP takes hundreds of ns to settle from the muted start, longer than this
+    run, so its level comes from the op-amp runs instead.
+    """
     release = START + PREROLL - LEAD
     tstop = release + 3 * WINDOW * PERIOD + PERIOD
     text, first = drives(corner, duty, release, tstop)
@@ -163,12 +186,7 @@ def vbp_transmit(corner, folder, duty):
     early = (first, first + WINDOW * PERIOD)
     late = (first + 2 * WINDOW * PERIOD, first + 3 * WINDOW * PERIOD)
     values = {}
-    k = measure.coupling(time, table["v(gpa)"], table["v(da)"], FREQUENCY, *late)
-    vbp = mean(time, table["v(vbp)"], *late)
-    values["k"] = k
-    values["vbp_v"] = vbp
-    values["vbp_hand_v"] = vdd - k * duty * vddl
-    values["vbp_gap_mv"] = 1e3 * (vbp - values["vbp_hand_v"])
+    values["k"] = measure.coupling(time, table["v(gpa)"], table["v(da)"], FREQUENCY, *late)
     # high plateau: the last 40 % of each off time, clear of the edges
     phases = (duty + 0.6 * (1 - duty), 1 - 0.02)
     for side, offset in (("a", 0.0), ("b", 0.5)):
@@ -181,14 +199,29 @@ def vbp_transmit(corner, folder, duty):
     return values
 
 
-def vbp_settle(corner, folder, start_low):
-    """Settling time of VBP, muted, once DREP starts toggling from a static start."""
-    tstop = START + 24 * PERIOD
-    text, _ = drives(corner, SETTLE_DUTY, tstop + PERIOD, tstop, start_low)
-    run(deck("bias_vbp.sp", folder, {"drives.spice": text}), folder)
-    table = read_table(os.path.join(folder, "waves.txt"), VBP_COLUMNS)
-    settle, final = measure.settle_time(table["time"], table["v(vbp)"], START, PERIOD, BAND)
-    return settle, final
+def amplifier(corner, folder, duty, vddlg, sizes):
+    """VBP against VDD - a D VDDLG, its settling from D = 0, ripple, loop gain and current."""
+    low = duty * PERIOD - EDGE
+    if low <= 0 or (1 - duty) * PERIOD - EDGE <= 0:
+        raise MeasureError(f"on-fraction {duty} leaves no flat part at {EDGE * 1e12:g} ps edges")
+    text = "\n".join([
+        f".param tstop = {AMP_STOP:.6e}",
+        f".param settled = {AMP_FINAL:.6e}",
+        f".param vddlg = {vddlg:g}",
+        f".param duty = {duty:g}",
+        f"VDREP  DREP  0 PULSE({{vddlg}} 0 {START:.6e} {EDGE:.3e} {EDGE:.3e} {low:.6e} {PERIOD:.6e})",
+        f"VDREPB DREPB 0 PULSE(0 {{vddlg}} {START:.6e} {EDGE:.3e} {EDGE:.3e} {low:.6e} {PERIOD:.6e})",
+    ]) + "\n"
+    output = run(deck("bias_amp.sp", folder, {"drives.spice": text}), folder)
+    if "amp run done" not in output:
+        raise MeasureError(f"bias_amp.sp stopped early in {folder}")
+    values = figures(output, AMP_NAMES)
+    values["vbp_hand_v"] = corner["vdd"] - gain(sizes) * duty * vddlg
+    values["vbp_gap_mv"] = 1e3 * (values["vbp_v"] - values["vbp_hand_v"])
+    table = read_table(os.path.join(folder, "waves.txt"), ("v(vbp)",))
+    settle, _ = measure.settle_time(table["time"], table["v(vbp)"], START, PERIOD, BAND)
+    values["settle_ns"] = 1e9 * settle
+    return values
 
 
 def shifter(corner, folder):
@@ -229,7 +262,7 @@ def characterise(name, corner, sizes, root=OUT):
     with open(os.path.join(folder, "corner.spice"), "w") as handle:
         handle.write(corner_text(corner))
     with open(os.path.join(folder, "cells.spice"), "w") as handle:
-        handle.write(cells_text(sizes))
+        handle.write(cells_text(sizes) + open_text(sizes))
     replica = bias.ReplicaBias(sizes)
     widths = {polarity: bias.stack_width(sizes, polarity, "cascode") for polarity in ("n", "p")}
     result = {}
@@ -247,16 +280,17 @@ def characterise(name, corner, sizes, root=OUT):
         result[f"{label}_vddlg_ua"] = values["vddlg_ua"]
         result[f"{label}_vdd_uw"] = corner["vdd"] * values["vdd_ua"]
 
-    # VBP in Transmit at each on-fraction
+    # gate levels in Transmit at each on-fraction
     for duty in DUTIES:
         values = vbp_transmit(corner, os.path.join(folder, f"vbp_{duty:g}"), duty)
         result.update({f"{key}_d{round(duty * 100)}": value for key, value in values.items()})
 
-    # VBP settling from either static start
-    for label, start_low in (("d0", False), ("d1", True)):
-        settle, final = vbp_settle(corner, os.path.join(folder, f"settle_{label}"), start_low)
-        result[f"vbp_settle_from_{label}_ns"] = 1e9 * settle
-        result[f"vbp_settled_from_{label}_v"] = final
+    # VBP op-amp over on-fraction and VDDLG
+    points = [(duty, corner["vddl"]) for duty in AMP_DUTIES] + [(AMP_DUTY, level) for level in AMP_LEVELS]
+    for duty, level in points:
+        label = f"amp_d{round(duty * 100)}_{level:g}"
+        values = amplifier(corner, os.path.join(folder, label), duty, level, sizes)
+        result.update({f"{label}_{key}": value for key, value in values.items()})
 
     # level shifter
     result.update({f"shifter_{key}": value for key, value in shifter(corner, os.path.join(folder, "shifter")).items()})

@@ -12,8 +12,11 @@
 * the on-fraction D of the run, as the replica path does once RFIN runs. MUTE
 * falls after the pre-roll, and the pMOS drives then toggle with the same D,
 * side B half a period after side A. Each output follows its own drive between
-* VSS and VDD, as the load network holds it in Transmit. A settling run keeps
-* MUTE high throughout.
+* VSS and VDD, as the load network holds it in Transmit.
+*
+* The VBP op-amp settles over hundreds of ns from this start, far longer than
+* the run, so this bench gives the coupling and gate levels only. VBP's level,
+* settling and loop gain come from bias_amp.sp.
 
 .csparam tstop = {tstop}
 

@@ -13,7 +13,7 @@
 .param ireference = 10u
 .param ratio_icn = 1
 .param ratio_icp = 1
-.param ratio_ibp = 4
+.param ratio_ibp = 1
 .csparam ireference = {ireference}
 .csparam ratio_icn = {ratio_icn}
 .csparam ratio_icp = {ratio_icp}

@@ -60,10 +60,10 @@ groups in a common-centroid pattern. Each row is a half row followed by its
 mirror image, and the second row starts with the mirror image, so for 1:1 the
 rows read ABBA over BAAB. Each row is a palindrome and each branch has as many
 units in one row as in the other, so the centroid of every branch lies at the
-middle of the array. Here the rows read URUSUTU UTUSURU over UTUSURU URUSUTU,
-where R is IREF, S is ICN, T is ICP and U is IBP. IBP carries four times the
-reference current, the tail of the VBP generator, which must settle within a few
-ns.
+middle of the array. Here the rows read RSTUUTSR over UTSRRSTU, where R is
+IREF, S is ICN, T is ICP and U is IBP. IBP carries the reference current as the
+tail of the VBP op-amp. The area and the mismatch figures below were taken with
+IBP at four units and have not been repeated.
 
 Each matched row ends in a dummy group at both ends, and a row of dummy groups
 lies above and below the pair. Every dummy has its gate, drain and source on

@@ -69,7 +69,8 @@ class ReplicaBias:
         self.sink_fingers = whole("bleeder_n", fingers["IREF"] * self.bleed_n)
         self.source_fingers = whole("bleeder_p", mirror_p["diode"] * self.bleed_p / ratio["ICN"])
 
-    def lines(self):
+    def lines(self, sense="VN"):
+        """Body of the cell; SENSE names the net on the op-amp's inverting gate."""
         table = self.table
         mirror_p = table["mirror_p"]
         replica_n = table["replica_n"]
@@ -114,12 +115,42 @@ class ReplicaBias:
                           source["switch_width"], source["switch_length"]),
             ]
 
-        # VBP: DREPB steers the tail into the load, DREP dumps it to VDD
+        # VBP input: two RC sections of DREP, then the input resistor
+        unit = (vbp["unit_width"], vbp["unit_length"])
+        inputs = sum(vbp["input_units"])
+        sections = ["DREP", "VX1", "VX2", "VP"]
+        for index, units in enumerate(vbp["input_units"]):
+            lines += rppd_chain(f"RI{index + 1}_", sections[index], sections[index + 1], "VSS", *unit, units)
+        for index in (1, 2):
+            lines.append(spice.cap_cmim(f"CX{index}", f"VX{index}", "VSS", vbp["filter_width"], vbp["filter_length"]))
+        lines += rppd_chain("RT", "VDD", "VP", "VSS", *unit, vbp["feedback_units"])
+
+        # feedback from VBP and the VDDLG leg
+        lines += rppd_chain("RF", "VBP", "VN", "VSS", *unit, vbp["feedback_units"])
+        lines += rppd_chain("RG", "VDDLG", "VN", "VSS", *unit, inputs)
+        lines.append(spice.cap_cmim("CF", "VBP", "VN", vbp["lead_width"], vbp["lead_length"]))
+
+        # op-amp, first stage on the IBP tail
         lines += [
-            spice.mos("MVON", "VBP", "DREPB", "TAIL", "VSS", "nmosHV", vbp["pair_width"], vbp["pair_length"]),
-            spice.mos("MVOFF", "VDD", "DREP", "TAIL", "VSS", "nmosHV", vbp["pair_width"], vbp["pair_length"]),
+            spice.mos("MAN", "AD", sense, "TAIL", "VSS", "nmosHV", vbp["pair_width"], vbp["pair_length"],
+                      1, vbp["pair_fingers"]),
+            spice.mos("MAP", "AO", "VP", "TAIL", "VSS", "nmosHV", vbp["pair_width"], vbp["pair_length"],
+                      1, vbp["pair_fingers"]),
+            spice.mos("MAD", "AD", "AD", "VDD", "VDD", "pmosHV", vbp["load_width"], vbp["load_length"],
+                      1, vbp["load_fingers"]),
+            spice.mos("MAL", "AO", "AD", "VDD", "VDD", "pmosHV", vbp["load_width"], vbp["load_length"],
+                      1, vbp["load_fingers"]),
         ]
-        lines += rppd_chain("RV", "VDD", "VBP", "VSS", vbp["load_width"], vbp["load_length"], vbp["load_units"])
+
+        # second stage and Miller compensation
+        lines += [
+            spice.mos("MAO", "VBP", "AO", "VDD", "VDD", "pmosHV", vbp["load_width"], vbp["load_length"],
+                      1, vbp["output_fingers"]),
+            spice.mos("MAS", "VBP", "REF", "VSS", "VSS", self.mirror["device"], self.mirror["finger_width"],
+                      self.mirror["length"], 1, vbp["sink_fingers"]),
+        ]
+        lines += rppd_chain("RZ", "AO", "AZ", "VSS", *unit, vbp["zero_units"])
+        lines.append(spice.cap_cmim("CM", "AZ", "VBP", vbp["miller_width"], vbp["miller_length"]))
         lines.append(spice.cap_cmim("CV", "VBP", "VDD", vbp["cap_width"], vbp["cap_length"]))
         return lines
 
@@ -140,7 +171,8 @@ class LevelShifter:
     def __init__(self, sizes):
         self.table = sizes["level_shifter"]
 
-    def lines(self):
+    def lines(self, sense="VN"):
+        """Body of the cell; SENSE names the net on the op-amp's inverting gate."""
         table = self.table
         n_width, p_width, length = table["logic_n_width"], table["logic_p_width"], table["logic_length"]
 
@@ -197,7 +229,8 @@ class GateClamp:
     def __init__(self, sizes):
         self.table = sizes["gate_clamp"]
 
-    def lines(self):
+    def lines(self, sense="VN"):
+        """Body of the cell; SENSE names the net on the op-amp's inverting gate."""
         table = self.table
         return [
             spice.mos("MCL", "RBF", "MUTEHB", "VDD", "VDD", "pmosHV", table["clamp_width"], table["clamp_length"]),

@@ -99,10 +99,14 @@ def test_device_counts():
     models = [[field for field in fields if "=" not in field][-1]
               for fields in devices(bias.ReplicaBias(sizes).netlist())]
     table = sizes["replica_bias"]
-    assert models.count("rppd") == table["source_p"]["units"] + table["vbp"]["load_units"] == 20
-    assert sum(model.startswith("sg13_hv") for model in models) == 14
-    assert models.count("reference_resistor") == models.count("bias_mirror") == models.count("cap_cmim") == 1
-    assert len(models) == 37
+    vbp = table["vbp"]
+    inputs = sum(vbp["input_units"])
+    assert models.count("rppd") == (table["source_p"]["units"] + 2 * inputs + 2 * vbp["feedback_units"]
+                                    + vbp["zero_units"]) == 130
+    assert sum(model.startswith("sg13_hv") for model in models) == 18
+    assert models.count("reference_resistor") == models.count("bias_mirror") == 1
+    assert models.count("cap_cmim") == 5
+    assert len(models) == 155
     assert len(devices(bias.GateClamp(sizes).netlist())) == 2
     assert len(devices(bias.LevelShifter(sizes).netlist())) == 16
 
@@ -286,11 +290,9 @@ def test_tolerance_catches_twice_the_current(tt_point):
     assert abs(vcp_double - vcp) > 2 * TOLERANCE_P
 
 
+@pytest.mark.xfail(strict=True, reason="IBP now has ICN's ratio, so the swap changes no current")
 def test_swapped_mirror_fails(tmp_path):
-    """ICN and IBP swapped at the mirror, so the VCN replica gets four times its current.
-
-    ICN and ICP have equal ratios, so swapping those two changes nothing.
-    """
+    """ICN and IBP swapped at the mirror, once four times apart and now equal."""
     sizes = cells.load_sizes()
 
     def swap(text):
@@ -307,3 +309,54 @@ def test_muted_nodes_inside_lv_limit(tt_point):
         assert 0 < values[name] < 1.5
     for name in ("xpa_v", "xpb_v"):
         assert 0 < 3.3 - values[name] < 1.5
+
+
+# ------------------------------------------------------------------------------
+# VBP op-amp gain at tt
+# ------------------------------------------------------------------------------
+
+GAIN_TOLERANCE = 0.03   # relative
+
+
+def amp_gain(folder, sizes, edit=None):
+    """dVBP/dx of the difference amplifier, DREP held at 0.6 V and 0.8 V."""
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "corner.spice"), "w") as handle:
+        handle.write(bias_char.corner_text(TT))
+    text = bias_char.cells_text(sizes)
+    if edit:
+        text = edit(text)
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        handle.write(text)
+    lines = ["* VBP gain", f".include {os.path.join(folder, 'corner.spice')}",
+             f".include {os.path.join(folder, 'cells.spice')}",
+             "VVDD VDD 0 3.3", "VVDDLG VDDLG 0 1.2", "VDREP DREP 0 0.7",
+             "XRB VDD VDDLG 0 0 VDD 0 0 DREP 0 VCN VCP VBP XNA XNB XPA XPB replica_bias",
+             ".control", "dc VDREP 0.6 0.8 0.2",
+             "let gain = (v(vbp)[1] - v(vbp)[0]) / 0.2", "print gain", ".endc", ".end", ""]
+    output = stack.run("\n".join(lines), os.path.join(folder, "gain"))
+    return stack.figures(output, ("gain",))["gain"]
+
+
+def test_amp_gain_against_ratio(tmp_path):
+    sizes = cells.load_sizes()
+    value = amp_gain(str(tmp_path), sizes)
+    print(f"gain {value:.4f} ratio {bias_char.gain(sizes):.4f}")
+    assert value == pytest.approx(bias_char.gain(sizes), rel=GAIN_TOLERANCE)
+
+
+def test_amp_gain_catches_swapped_inputs(tmp_path):
+    sizes = cells.load_sizes()
+
+    def swap(text):
+        return (text.replace("XMAN AD VN TAIL", "XMAN AD VP TAIL")
+                    .replace("XMAP AO VP TAIL", "XMAP AO VN TAIL"))
+
+    value = amp_gain(str(tmp_path), sizes, swap)
+    assert value != pytest.approx(bias_char.gain(sizes), rel=GAIN_TOLERANCE)
+
+
+def test_amp_gain_tolerance_catches_twice_the_ratio():
+    ratio = bias_char.gain(cells.load_sizes())
+    assert 2 * ratio != pytest.approx(ratio, rel=GAIN_TOLERANCE)
+    assert ratio / 2 != pytest.approx(ratio, rel=GAIN_TOLERANCE)
