@@ -44,7 +44,7 @@ JOBS      = 2
 AMP_DUTIES = (0.40, 0.45, 0.50)
 AMP_LEVELS = (1.14, 1.26)
 AMP_DUTY   = 0.45
-AMP_STOP   = 1.0e-6
+AMP_STOP   = START + 2400 * PERIOD + 10e-12
 AMP_FINAL  = 0.85e-6      # VBP level and ripple from here to the end
 AMP_NAMES  = ("amp_ua", "vbp_dc_v", "loop_dc_db", "ugf_hz", "pm_deg", "vbp_v", "block_ua", "ripple_mv")
 

@@ -191,30 +191,53 @@ tail is branch IBP of bias_mirror (10 uA), its output stage sinks a further
 bias_mirror unit current, and a Miller cap with a series rppd compensates it. A
 cap across the feedback resistor cancels the pole that the rppd parasitics put
 at the inverting input. The ideal-source bench (bias_amp.sp, driven by
-bias_char) gives the figures below at D = 0.40 and the corner's VDDLG. VBP's hand value is
-VDD - a D VDDLG.
+bias_char) gives the figures below at the corner's VDDLG. VBP's hand value is
+VDD - a D VDDLG. The tt column comes from a run of 1.5 us, the others from runs
+of 1 us.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
+     - ss_hot
+     - ff_cold
+   * - On-fraction D
+     - 0.40
+     - 0.45
+     - 0.45
    * - VBP minus hand value (mV)
+     - -1.8
+     - -2.5
      - -1.8
    * - Settling to 10 mV from D = 0 (ns)
      - 367
+     - 471
+     - 255
    * - Ripple (mV peak to peak)
      - 0.09
+     - 0.08
+     - 0.14
    * - Loop gain at DC (dB)
      - 59.3
+     - 59.0
+     - 60.8
    * - Unity-gain frequency (MHz)
      - 7.2
+     - 4.9
+     - 11.3
    * - Phase margin (deg)
      - 95
+     - 95
+     - 93
    * - Op-amp current from VDD (uA)
      - 24.0
+     - 21.5
+     - 26.7
    * - replica_bias current from VDD in Transmit (uA)
      - 69.9
+     - 62.1
+     - 78.1
 
 In pout runs of 1000 periods the gates' mean and VBP were read over the last 20
 periods. VBP starts from VDD - a VDDLG, since DREP rests low from the DC start,
@@ -232,7 +255,7 @@ and was still rising at the end of the run.
    * - VBP minus VDD at 408 ns (V)
      - -0.554
      - -0.499
-   * - VDD - a (VDDLG - mean(DREP)) minus VDD (V)
+   * - VDD - a (VDDLG - mean(DREP)) minus VDD, DREP of a 600-period run (V)
      - -0.550
      - -0.489
 
