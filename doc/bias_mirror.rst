@@ -33,20 +33,13 @@ gm/Id is 15.0 /V.
      - 6
      - 8
      - 1
-   * - MNICN, MNICP
+   * - MNICN, MNICP, MNIBP
      - sg13_hv_nmos
      - 48 each
      - 2
      - 6
      - 8 each
      - 1
-   * - MNIBP
-     - sg13_hv_nmos
-     - 192
-     - 2
-     - 6
-     - 32
-     - 4
 
 The sizes are kept in driver/sizes.toml as [bias_mirror], whose branch list gives
 each drain net and its integer ratio. canstack/mirror.py accepts two to four
@@ -62,8 +55,7 @@ rows read ABBA over BAAB. Each row is a palindrome and each branch has as many
 units in one row as in the other, so the centroid of every branch lies at the
 middle of the array. Here the rows read RSTUUTSR over UTSRRSTU, where R is
 IREF, S is ICN, T is ICP and U is IBP. IBP carries the reference current as the
-tail of the VBP op-amp. The area and the mismatch figures below were taken with
-IBP at four units and have not been repeated.
+tail of the VBP op-amp.
 
 Each matched row ends in a dummy group at both ends, and a row of dummy groups
 lies above and below the pair. Every dummy has its gate, drain and source on

@@ -241,7 +241,8 @@ enable bench's hv_stress_wake row holds it).
 ================================
 
 The driver schematic changed the plan in five places: RBF handed to VBP through
-about 300 kohm, with VBP from a steered tail and no buffer, a gated-VDDL device
+about 300 kohm, with VBP from a steered tail and no buffer (since replaced, see
+D1), a gated-VDDL device
 of 1,100 um, a pre-driver of one skewed gate and one inverter per path, the
 stacks' switch drains brought out for bleeders of unequal current, and the
 replicas' sources on VDDLG and on an rppd string from VDD. One reviewer read only
@@ -262,12 +263,12 @@ reasoned without numbers. No limit was changed.
    * - D1
      - The pout windows read the gates at the mean that CC sets at release, while VBP, 0.1 V low at tt and 0.2 V high at ss_hot, pulls them over about 2 us. MP1's on-resistance rises from 22 to 126 ohm at ss_hot for 0.2 V more gate, so a long burst at ss_hot misses the Pout or efficiency row, and the wake's final value may lie 0.5 dB from the 200 ns level.
      - serious
-     - VBP_FIX
-     - VBP_RUN
+     - VBP now comes from a difference amplifier on the replica's mean, VDD - a (VDDLG - mean(DREP)), which met the gates' own mean within 8 mV at tt and 6 mV at ss_hot at the end of 417 ns pout runs (Burst Driver Circuit, section 4). The ff corners were not run that long.
+     - pout runs of 1,000 periods at tt and ss_hot. Runs that settle VBP at every corner are not made (plan:case:vbp_duty)
    * - D2
      - With the carrier stopped in the pMOS-on state and MUTE low, the whole tail flows through VBP's load, VBP falls to 1.19 to 1.60 V and the gates follow within 1.2 to 1.5 us, so MP1 passes 1.5 V and the other side's MP1 conducts.
      - serious
-     - VBP_CLAMP
+     - With the difference amplifier VBP cannot fall below VDD - a VDDLG, the gate's own low level, so a stopped carrier leaves MP1 at about k VDDL of gate drive, inside the LV row. The carrier-loss mute of the next cells must still turn the conducting stack off.
      - carrier_stop bench with stops of 10 us in each rest state, not built yet (plan:case:carrier_stop)
    * - D3
      - With the gate device at about 3 ohm the VDDL bond wire and decap_vddl form a tank of Q 3.2. A 0.2 ns turn-on of the gate overshoots VDDLG to 1.88 V at ff_cold, 1.41 V for 1 ns and 1.27 V for 10 ns.

@@ -192,8 +192,9 @@ bias_mirror unit current, and a Miller cap with a series rppd compensates it. A
 cap across the feedback resistor cancels the pole that the rppd parasitics put
 at the inverting input. The ideal-source bench (bias_amp.sp, driven by
 bias_char) gives the figures below at the corner's VDDLG. VBP's hand value is
-VDD - a D VDDLG. The tt column comes from a run of 1.5 us, the others from runs
-of 1 us.
+VDD - a D VDDLG. The figures come from ``python3 benches/bias_char.py`` on commit
+23e17d8, on 2026-12-21. The tt column comes from a run of 1.5 us, the others from
+runs of 1 us. The loop gain at DC was 59 to 61 dB at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -202,45 +203,51 @@ of 1 us.
      - tt
      - ss_hot
      - ff_cold
+     - ff_hot
    * - On-fraction D
      - 0.40
      - 0.45
      - 0.45
+     - 0.50
    * - VBP minus hand value (mV)
      - -1.8
      - -2.5
      - -1.8
+     - -2.0
    * - Settling to 10 mV from D = 0 (ns)
      - 367
      - 471
      - 255
+     - 214
    * - Ripple (mV peak to peak)
      - 0.09
      - 0.08
      - 0.14
-   * - Loop gain at DC (dB)
-     - 59.3
-     - 59.0
-     - 60.8
+     - 0.14
    * - Unity-gain frequency (MHz)
      - 7.2
      - 4.9
      - 11.3
+     - 6.6
    * - Phase margin (deg)
      - 95
      - 95
      - 93
+     - 88
    * - Op-amp current from VDD (uA)
      - 24.0
      - 21.5
      - 26.7
+     - 26.6
    * - replica_bias current from VDD in Transmit (uA)
      - 69.9
      - 62.1
      - 78.1
+     - 78.1
 
-In pout runs of 1000 periods the gates' mean and VBP were read over the last 20
-periods. VBP starts from VDD - a VDDLG, since DREP rests low from the DC start,
+In pout runs of 1,000 periods on a copy of commit 23e17d8 (``signoff sim`` with
+the run lengthened), the gates' mean and VBP were read over the last 20 periods.
+No run of that length was made at ff_cold or ff_hot. VBP starts from VDD - a VDDLG, since DREP rests low from the DC start,
 and was still rising at the end of the run.
 
 .. list-table::
@@ -563,6 +570,10 @@ it into a miss.
 - VBP was compared with the gates' mean in pout runs at tt and ss_hot only, and
   those runs end before VBP settles (section 4). The ff corners rest on the
   ideal-source bench. A burst of some us at ss_hot was not run.
+- The plan's VBP buffer, low in impedance and settling within a few ns, is
+  replaced by the 300 kohm hand-over and an amplifier that settles in 214 to
+  471 ns. A VBP that starts wrong therefore moves the gates over microseconds
+  rather than within RB CC.
 - The dead time is not short at ss_hot and longer at ff_hot, as finding S4 of
   the design review asks, and the falling edge keeps under 1 ps at the fast
   corners (section 3).

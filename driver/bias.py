@@ -115,19 +115,21 @@ class ReplicaBias:
                           source["switch_width"], source["switch_length"]),
             ]
 
-        # VBP input: two RC sections of DREP, then the input resistor
+        # VBP input: two RC sections of DREP, then the input resistor. Each
+        # resistor is written as one rppd of its units' total length, since a
+        # chain of 118 units slowed the pout run at ff_hot by a factor of 15.
         unit = (vbp["unit_width"], vbp["unit_length"])
         inputs = sum(vbp["input_units"])
         sections = ["DREP", "VX1", "VX2", "VP"]
         for index, units in enumerate(vbp["input_units"]):
-            lines += rppd_chain(f"RI{index + 1}_", sections[index], sections[index + 1], "VSS", *unit, units)
+            lines.append(spice.rppd(f"RI{index + 1}", sections[index], sections[index + 1], "VSS", unit[0], unit[1] * units))
         for index in (1, 2):
             lines.append(spice.cap_cmim(f"CX{index}", f"VX{index}", "VSS", vbp["filter_width"], vbp["filter_length"]))
-        lines += rppd_chain("RT", "VDD", "VP", "VSS", *unit, vbp["feedback_units"])
+        lines.append(spice.rppd("RT", "VDD", "VP", "VSS", unit[0], unit[1] * vbp["feedback_units"]))
 
         # feedback from VBP and the VDDLG leg
-        lines += rppd_chain("RF", "VBP", "VN", "VSS", *unit, vbp["feedback_units"])
-        lines += rppd_chain("RG", "VDDLG", "VN", "VSS", *unit, inputs)
+        lines.append(spice.rppd("RF", "VBP", "VN", "VSS", unit[0], unit[1] * vbp["feedback_units"]))
+        lines.append(spice.rppd("RG", "VDDLG", "VN", "VSS", unit[0], unit[1] * inputs))
         lines.append(spice.cap_cmim("CF", "VBP", "VN", vbp["lead_width"], vbp["lead_length"]))
 
         # op-amp, first stage on the IBP tail
@@ -149,7 +151,7 @@ class ReplicaBias:
             spice.mos("MAS", "VBP", "REF", "VSS", "VSS", self.mirror["device"], self.mirror["finger_width"],
                       self.mirror["length"], 1, vbp["sink_fingers"]),
         ]
-        lines += rppd_chain("RZ", "AO", "AZ", "VSS", *unit, vbp["zero_units"])
+        lines.append(spice.rppd("RZ", "AO", "AZ", "VSS", unit[0], unit[1] * vbp["zero_units"]))
         lines.append(spice.cap_cmim("CM", "AZ", "VBP", vbp["miller_width"], vbp["miller_length"]))
         lines.append(spice.cap_cmim("CV", "VBP", "VDD", vbp["cap_width"], vbp["cap_length"]))
         return lines

@@ -100,13 +100,12 @@ def test_device_counts():
               for fields in devices(bias.ReplicaBias(sizes).netlist())]
     table = sizes["replica_bias"]
     vbp = table["vbp"]
-    inputs = sum(vbp["input_units"])
-    assert models.count("rppd") == (table["source_p"]["units"] + 2 * inputs + 2 * vbp["feedback_units"]
-                                    + vbp["zero_units"]) == 130
+    # the VBP amplifier's seven resistors are one rppd each
+    assert models.count("rppd") == table["source_p"]["units"] + len(vbp["input_units"]) + 4 == 19
     assert sum(model.startswith("sg13_hv") for model in models) == 18
     assert models.count("reference_resistor") == models.count("bias_mirror") == 1
     assert models.count("cap_cmim") == 5
-    assert len(models) == 155
+    assert len(models) == 44
     assert len(devices(bias.GateClamp(sizes).netlist())) == 2
     assert len(devices(bias.LevelShifter(sizes).netlist())) == 16
 
