@@ -98,9 +98,8 @@ sigma of the diode voltage, which is one branch's threshold sigma, is a second
 check on the model.
 
 The figures below come from ``signoff run signoff/burst_driver.toml`` on commit
-de1978e with signoff 1.6c, on 2026-12-21, on the extracted netlist. The sigmas
-are taken from the 40 sample logs of the same run. IBP carries four branch units,
-so the hand value of its sigma is 1.20 %.
+02176a6 with signoff 1.6c, on 2026-12-21, on the extracted netlist. The sigmas
+are taken from the 40 sample logs of the same run.
 
 .. list-table::
    :header-rows: 1
@@ -111,27 +110,27 @@ so the hand value of its sigma is 1.20 %.
      - Sigma
      - Hand sigma
    * - ICN error (%)
-     - -3.78
-     - 3.07
-     - 1.46
+     - -2.52
+     - 3.59
+     - 1.29
      - 1.51
    * - ICP error (%)
-     - -2.60
-     - 2.52
-     - 1.41
+     - -2.61
+     - 3.96
+     - 1.44
      - 1.51
    * - IBP error (%)
-     - -2.61
-     - 2.31
-     - 1.19
-     - 1.20
+     - -2.50
+     - 2.43
+     - 1.21
+     - 1.51
    * - IREF voltage (V)
      - 0.653
-     - 0.655
+     - 0.656
      - 0.0007
      - 0.00071
 
-The sample sigmas lie within 7 % of the hand values, which is within the
+The sample sigmas lie 5 to 20 % under the hand value, which is within the
 spread of a sigma taken from 40 samples.
 
 With the branch drains at VDDL instead, every branch reads 3.7 % high at tt
@@ -141,7 +140,7 @@ A gate length of 4 um was also run on the 1:1:1:1 mirror of commit ae5aa5a. It
 brought the sigma down to 0.67 to 0.86 %, but the cell grew from 2,457 um2 to
 4,076 um2, more than the whole bias allowance of the area budget (Burst Driver
 Architecture, section 3.5). The reference resistor's own spread is larger than
-either sigma, so 2 um was kept. With IBP at four units the cell is 3,832 um2.
+either sigma, so 2 um was kept.
 
 4 Reference Current
 ===================

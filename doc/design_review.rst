@@ -60,7 +60,7 @@ architecture.
      - A half-width nMOS switch raises H2 to only about -34 dBc, so the fault may never fail spec:h2 (limit -25 dBc).
      - serious
      - No design change. The fault is run on the schematic and, if missed, stays in as a listed miss with its analysis (section 7.4).
-     - run early on the sizing bench at tt: -27.1 dBc against -91.6 dBc for the symmetric driver, inside the row (Burst Driver Sizing Study, section 7). On the pout bench the half_width_nmos fault was caught at ss_hot, -24.9 dBc, and read -28.8 to -32.3 dBc at the other corners (Burst Driver Circuit, section 10)
+     - run early on the sizing bench at tt: -27.1 dBc against -91.6 dBc for the symmetric driver, inside the row (Burst Driver Sizing Study, section 7). On the pout bench the half_width_nmos fault reads -25.00 dBc at ss_hot, 0.001 dB inside the row, and -28.9 to -32.4 dBc at the other corners, so it is a listed miss (Burst Driver Circuit, section 10)
    * - 6
      - The open-gate fault probes nets inside subcells, which signoff cannot reach under a layout fault. A cut that also removes RB leaves the operating point singular.
      - serious
@@ -209,7 +209,7 @@ runs. No limit was changed.
      - The description gave 29.1 % at ff_hot from an earlier ranking at ss_hot alone. The ideal drive sources take about 0.15 mW, while real non-overlap logic is estimated at 0.5 to 0.7 mW, which the 0.4 mW allowance does not name.
      - serious
      - The sweep now runs every point at ss_hot and ff_hot, and the chosen point gives 30.78 % at ff_hot and 30.29 % at ss_hot. The non-overlap logic's power is not in the bench, and 0.5 mW of it brings ss_hot to 29.9 %, so the efficiency row stays pending.
-     - pout bench with the drawn pre-driver: 30.40 % at ss_hot and 30.28 % at ff_hot on the schematic, after the points of Burst Driver Circuit, section 9
+     - pout bench with the drawn pre-driver: 30.44 % at ss_hot and 30.32 % at ff_hot on the schematic, after the points of Burst Driver Circuit, section 9
    * - S2
      - The 1 Gohm that holds the MP1 gate at VDD sets its level only by the starting state. From a true shutdown the gate swings 3.21 to 4.28 V and MP1 never turns on. After a disable from a driving state it sits near 2.3 V, MP1 conducts, and MN1 leaks 2.0 to 2.3 uA at ff_hot.
      - serious
@@ -229,7 +229,7 @@ runs. No limit was changed.
      - The balun is symmetric and shorts the even mode at 2 f0, so driver asymmetry of the size of mismatch hardly reaches the load, and the half-width fault reads -27 dBc.
      - minor
      - No change to the network, which the architecture sets (section 2.7). The half-width fault stays and a miss is listed with its analysis. Even-mode 2 f0 at the outputs is to be printed by the pout bench as a diagnostic.
-     - pout bench with the half_width_nmos fault: caught at ss_hot by 0.08 dB. Even-mode H2 at the outputs read -35.5 to -46.7 dBc with the fault (Burst Driver Circuit, section 10)
+     - pout bench with the half_width_nmos fault: missed at ss_hot by 0.001 dB, a listed miss. Even-mode H2 at the outputs read -35.5 to -46.6 dBc with the fault (Burst Driver Circuit, section 10)
 
 Two gaps were reasoned without numbers. The study's stress figure leaves out |Vgb|
 and every LV device outside the switches (the pout and enable benches count them

@@ -186,14 +186,17 @@ times VDDLG - mean(DREP), against 1.069 and 1.167 times mean(DREPB).
 
 VBP is therefore made in replica_bias as VDD - a (VDDLG - mean(DREP)) with a =
 29/28. DREP passes two RC sections of rppd and cap_cmim into a difference
-amplifier of rppd units around a two-stage op-amp of HV devices. The op-amp's
+amplifier of rppd resistors around a two-stage op-amp of HV devices. Each
+resistor is a whole number of 0.5 um x 20 um units long, and a is the ratio of
+those numbers. Each is written as one rppd of the units' total length, because
+118 separate units made the pout run at ff_hot take 15 times as long. The op-amp's
 tail is branch IBP of bias_mirror (10 uA), its output stage sinks a further
 bias_mirror unit current, and a Miller cap with a series rppd compensates it. A
 cap across the feedback resistor cancels the pole that the rppd parasitics put
 at the inverting input. The ideal-source bench (bias_amp.sp, driven by
 bias_char) gives the figures below at the corner's VDDLG. VBP's hand value is
 VDD - a D VDDLG. The figures come from ``python3 benches/bias_char.py`` on commit
-23e17d8, on 2026-12-21. The tt column comes from a run of 1.5 us, the others from
+23e17d8, on 2026-12-21, with the resistors still written unit by unit. The tt column comes from a run of 1.5 us, the others from
 runs of 1 us. The loop gain at DC was 59 to 61 dB at every corner.
 
 .. list-table::
@@ -322,7 +325,7 @@ against 1 ps at tt, and halved the run time.
 =========
 
 The figures below come from ``signoff run signoff/burst_driver.toml`` on commit
-de1978e with signoff 1.6c, on 2026-12-21, on the schematic.
+02176a6 with signoff 1.6c, on 2026-12-21, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -341,34 +344,34 @@ de1978e with signoff 1.6c, on 2026-12-21, on the schematic.
      - 12.58
    * - Total efficiency (%)
      - at least 30
-     - 33.50
-     - 30.40
-     - 33.28
-     - 30.28
+     - 33.54
+     - 30.44
+     - 33.32
+     - 30.32
    * - H2 (dBc)
      - at most -25
-     - -69.3
-     - -81.7
-     - -65.7
-     - -63.8
+     - -62.9
+     - -64.0
+     - -62.2
+     - -61.0
    * - H3 (dBc)
      -
      - -41.5
      - -46.3
-     - -39.2
+     - -39.3
      - -39.5
    * - LV stress (V)
      - at most 1.5
      - 1.393
-     - 1.372
+     - 1.371
      - 1.479
-     - 1.440
+     - 1.441
    * - HV stress (V)
      - at most 3.6
      - 3.550
-     - 3.536
+     - 3.537
      - 3.561
-     - 3.562
+     - 3.563
    * - Pout, FFT against time (dB)
      - at most 0.05
      - 0.0007
@@ -384,15 +387,15 @@ de1978e with signoff 1.6c, on 2026-12-21, on the schematic.
    * - Pout, second window against first (dB)
      - at most 0.05
      - 0.004
-     - 0.009
-     - 0.004
+     - 0.007
+     - 0.003
      - 0.006
    * - Efficiency, second window against first (points)
      - at most 0.5
-     - 0.003
-     - 0.031
-     - 0.010
-     - 0.009
+     - 0.006
+     - 0.027
+     - 0.007
+     - 0.013
    * - VDDLG ripple, peak to peak (mV)
      -
      - 34
@@ -401,10 +404,10 @@ de1978e with signoff 1.6c, on 2026-12-21, on the schematic.
      - 61
    * - MP1 gate high level minus VDD, A and B (mV)
      -
-     - -23, -27
-     - -32, -35
-     - -10, -14
-     - -30, -34
+     - -24, -27
+     - -33, -35
+     - -11, -14
+     - -31, -34
    * - Even-mode H2 at the outputs (dBc)
      -
      - -41.1
@@ -413,34 +416,33 @@ de1978e with signoff 1.6c, on 2026-12-21, on the schematic.
      - -49.5
    * - VDD power (mW)
      -
-     - 42.08
-     - 32.57
-     - 51.05
-     - 49.46
+     - 42.05
+     - 32.55
+     - 51.02
+     - 49.42
    * - VDDL power (mW)
      -
-     - 8.74
-     - 7.12
-     - 10.06
-     - 9.99
+     - 8.70
+     - 7.09
+     - 10.02
+     - 9.96
 
 The worst LV device at ff_cold is the nMOS of the last inverter of side A's pMOS
 drive, whose gate-drain voltage reaches 1.48 V when CC kicks DPA past the rail.
 The worst HV device at every corner is a pMOS of the level shifter's latch, at
 VDD plus its bond-wire ring against VSS's bounce, 0.04 to 0.06 V under the row.
 
-Over the 40 mismatch samples of h2_mismatch at tt, H2 ranged from -65.8 to -36.7
-dBc, Pout from 12.31 to 12.39 dBm, the efficiency from 33.07 to 33.78 % and the LV
-and HV stress up to 1.417 V and 3.553 V. The supply check at tt gave 0.00003 %.
+Over the 40 mismatch samples of h2_mismatch at tt, H2 ranged from -64.6 to -37.7
+dBc, Pout from 12.30 to 12.38 dBm, the efficiency from 32.99 to 33.80 % and the LV
+and HV stress up to 1.415 V and 3.553 V. The supply check at tt gave 0.00002 %.
 
 8 Losses at ss_hot
 ==================
 
 ``python3 benches/pout_losses.py`` reruns a pout run folder with zero-volt
 probes in the top schematic and splits the second window's input power. The
-table below comes from the ss_hot folder of ``signoff sim signoff/burst_driver.toml
-pout --corner ss_hot --schematic`` on commit 382f382 with the sizes of de1978e.
-Its efficiency, 30.40 %, equals the post script's. Switch gates is the charge
+table below comes from the ss_hot folder of the run of section 7. Its
+efficiency, 30.45 %, is within 0.01 points of the post script's. Switch gates is the charge
 that the last inverters push into the MN1 gates and CC, times VDDLG. Stack
 conduction is the loss while an output rests within 10 % of VDD from a rail, and
 stack switching the rest of the stacks' loss.
@@ -461,20 +463,20 @@ stack switching the rest of the stacks' loss.
    * - Switch gates
      - 4.13
    * - Inverter chains, replica and gate device
-     - 2.99
+     - 2.96
    * - Bias, level shifter and clamp
-     - 0.20
+     - 0.18
    * - RFIN and logic sources
      - 0.32
    * - Bond wires and VDD decoupling
      - 0.03
    * - Total input
-     - 40.01
+     - 39.97
 
 The stacks lose 1.4 times the load power, almost all of it while switching,
 because the output capacitance is not fully swung within the dead time. The
-pre-driver takes 7.1 mW. The efficiency row is met at ss_hot by 0.40 points and
-at ff_hot by 0.28 points. The points run on the way are recorded in section 9.
+pre-driver takes 7.1 mW. The efficiency row is met at ss_hot by 0.44 points and
+at ff_hot by 0.32 points. The points run on the way are recorded in section 9.
 
 9 Attempts on the Efficiency Row
 ================================
@@ -530,13 +532,24 @@ window and are not listed.
      - as above, series 1.29 and 1.18 for no overlap at tt
      - 30.40
      - 30.28
+   * - 23e17d8
+     - VBP from the difference amplifier
+     - 30.46
+     - 30.33
+   * - 02176a6
+     - its resistors written as one rppd each
+     - 30.44
+     - 30.32
 
 10 Half-Width Fault
 ===================
 
 tests/faults/half_width_nmos.patch halves the fingers of stack A's nMOS switch
-MN1A in the netlist. signoff runs the H2 row on the patched copy. The fault was
-caught at ss_hot, by 0.08 dB. The figures below come from the run of section 7.
+MN1A in the netlist. signoff runs the H2 row on the patched copy. The fault is
+not caught: at ss_hot H2 reaches -25.00 dBc, 0.001 dB inside the row, and it
+stays lower at the other corners. It is a listed miss on the pending list. On
+commit de1978e, with the steered VBP generator, the same fault read -24.92 dBc at
+ss_hot and was caught. The figures below come from the run of section 7.
 
 .. list-table::
    :header-rows: 1
@@ -547,20 +560,21 @@ caught at ss_hot, by 0.08 dB. The figures below come from the run of section 7.
      - ff_cold
      - ff_hot
    * - H2 with the fault (dBc)
-     - -29.4
-     - -24.9
-     - -32.3
-     - -28.8
+     - -29.5
+     - -25.0
+     - -32.4
+     - -28.9
    * - Even-mode H2 at the outputs (dBc)
      - -38.8
      - -35.5
-     - -46.7
+     - -46.6
      - -42.3
 
 The balun shorts the even mode at 2 f0, so most of the asymmetry stays at the
-outputs, and H2 at the load is set by the balun's imbalance. The catch rests on a
-margin of 0.08 dB at one corner, so a change to the network or the stacks can turn
-it into a miss.
+outputs, and H2 at the load is set by the balun's imbalance. The design review
+estimated -34 dBc before filtering (finding 5), and the sizing bench gave -27.1
+dBc at tt. The network is set by the architecture, and the design is not made
+weaker to catch the fault.
 
 11 Open Items
 =============
@@ -584,6 +598,8 @@ it into a miss.
   than the nMOS bleeders sink.
 - The rppd bodies of gate_bias_resistor and reference_resistor sit on node 0,
   the bench ground, rather than on VSS.
-- The pout run costs 2.0 core-s per simulated ns on the schematic (33.8 s for
-  16.7 ns at tt on one thread, on commit de1978e), twice the 1 core-s/ns that the
-  CI budget gives the extracted driver (Burst Driver Architecture, section 3.6).
+- The pout run costs 2.3 core-s per simulated ns on the schematic (39.0 s for
+  16.7 ns at tt on one thread, on commit 02176a6), more than twice the 1 core-s/ns
+  that the CI budget gives the extracted driver (Burst Driver Architecture,
+  section 3.6).
+- The half-width fault is missed by 0.001 dB at ss_hot (section 10).
