@@ -173,8 +173,7 @@ class LevelShifter:
     def __init__(self, sizes):
         self.table = sizes["level_shifter"]
 
-    def lines(self, sense="VN"):
-        """Body of the cell; SENSE names the net on the op-amp's inverting gate."""
+    def lines(self):
         table = self.table
         n_width, p_width, length = table["logic_n_width"], table["logic_p_width"], table["logic_length"]
 
@@ -231,8 +230,7 @@ class GateClamp:
     def __init__(self, sizes):
         self.table = sizes["gate_clamp"]
 
-    def lines(self, sense="VN"):
-        """Body of the cell; SENSE names the net on the op-amp's inverting gate."""
+    def lines(self):
         table = self.table
         return [
             spice.mos("MCL", "RBF", "MUTEHB", "VDD", "VDD", "pmosHV", table["clamp_width"], table["clamp_length"]),
