@@ -9,7 +9,6 @@ import math
 import os
 import re
 import sys
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -20,6 +19,7 @@ from canstack.measure import bias as measure  # noqa: E402
 from canstack.measure.stack import MeasureError, figures, run, with_includes  # noqa: E402
 from canstack.measure.waveform import WaveformError, mean, read_table  # noqa: E402
 from canstack.mirror import Mirror  # noqa: E402
+from canstack.sizing import knee  # noqa: E402
 from driver import bias, cells  # noqa: E402
 
 LIMITS  = os.path.join(ROOT, "signoff", "burst_driver.limits.toml")
@@ -61,29 +61,17 @@ SHIFTER_STATES = ((1, 1), (1, 0), (0, 1), (0, 0))   # EN, MUTE of copies 1 to 4
 # ------------------------------------------------------------------------------
 
 def load_corners(path=LIMITS):
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    corners = {}
-    for entry in table.get("corner", []):
-        corners[entry["name"]] = {
-            "process": entry["process"], "temp": float(entry["temp"]), "vdd": float(entry["vdd"]),
-            "vddl": float(entry["params"]["vddl"]), "res": entry.get("res", "typ"),
-            "cap": entry.get("cap", "typ")}
-    if not corners:
-        raise MeasureError(f"{path} names no corner")
-    return corners
+    try:
+        return knee.load_corners(path)
+    except knee.SizingError as error:
+        raise MeasureError(str(error))
 
 
 def corner_text(corner):
-    models = os.path.join(kit.kit_root(), "libs.tech", "ngspice", "models")
-    lines = [f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-             f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
-             f".lib {models}/cornerRES.lib res_{corner['res']}",
-             f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
-             f".temp {corner['temp']:g}",
-             f".param vdd={corner['vdd']:g}",
-             f".param vddl={corner['vddl']:g}"]
-    return "\n".join(lines) + "\n"
+    try:
+        return knee.corner_text(corner, kit.kit_root(), passives=True)
+    except knee.SizingError as error:
+        raise MeasureError(str(error))
 
 
 def with_switch_drains(netlist):

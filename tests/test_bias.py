@@ -221,7 +221,8 @@ TOLERANCE_N = 0.010   # V
 TOLERANCE_P = 0.050   # V
 
 
-def dc_point(folder, sizes, edit=None):
+def write_inputs(folder, sizes, edit=None):
+    """corner.spice at tt and cells.spice, the latter through EDIT if given."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "corner.spice"), "w") as handle:
         handle.write(bias_char.corner_text(TT))
@@ -230,6 +231,10 @@ def dc_point(folder, sizes, edit=None):
         text = edit(text)
     with open(os.path.join(folder, "cells.spice"), "w") as handle:
         handle.write(text)
+
+
+def dc_point(folder, sizes, edit=None):
+    write_inputs(folder, sizes, edit)
     point = os.path.join(folder, "settle")
     deck = bias_char.deck("bias_dc.sp", point, {"point.spice": ".param muted = 1\n"})
     values = stack.figures(stack.run(deck, point), bias_char.DC_NAMES + ("ref_v",))
@@ -319,14 +324,7 @@ GAIN_TOLERANCE = 0.03   # relative
 
 def amp_gain(folder, sizes, edit=None):
     """dVBP/dx of the difference amplifier, DREP held at 0.6 V and 0.8 V."""
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "corner.spice"), "w") as handle:
-        handle.write(bias_char.corner_text(TT))
-    text = bias_char.cells_text(sizes)
-    if edit:
-        text = edit(text)
-    with open(os.path.join(folder, "cells.spice"), "w") as handle:
-        handle.write(text)
+    write_inputs(folder, sizes, edit)
     lines = ["* VBP gain", f".include {os.path.join(folder, 'corner.spice')}",
              f".include {os.path.join(folder, 'cells.spice')}",
              "VVDD VDD 0 3.3", "VVDDLG VDDLG 0 1.2", "VDREP DREP 0 0.7",
