@@ -312,7 +312,7 @@ source (VDD, VDDL, RFIN_P, RFIN_N, EN, PRE, MUTE) come from an FFT of the
 coherently resampled second window and again from trapezoidal integration of the
 raw time points. The two results are printed as gaps. The two windows must
 agree within 0.05 dB, or every power figure is printed past its limit with the
-reason. The stress figures are the largest of |Vgs|, |Vgd|, |Vgb| and |Vds| over
+reason. The stress figures are the largest magnitude of Vgs, Vgd, Vgb and Vds over
 every LV and every HV device that the netlist under test holds, from t = 0 to the
 end of the run, release included. The deck also prints ngspice's own average of
 VDD's power over the second window, which the post script holds against its own
