@@ -231,7 +231,7 @@ runs. No limit was changed.
      - No change to the network, which the architecture sets (section 2.7). The half-width fault stays and a miss is listed with its analysis. Even-mode 2 f0 at the outputs is to be printed by the pout bench as a diagnostic.
      - pout bench with the half_width_nmos fault: missed at ss_hot by 0.001 dB, a listed miss. Even-mode H2 at the outputs read -35.5 to -46.6 dBc with the fault (Burst Driver Circuit, section 10)
 
-Two gaps were reasoned without numbers. The study's stress figure leaves out |Vgb|
+Two gaps were reasoned without numbers. The study's stress figure leaves out Vgb
 and every LV device outside the switches (the pout and enable benches count them
 all). When both stacks turn off at a disable, the shunt current can only flow into
 the load and the output capacitance, so the outputs may swing past the rails (the
