@@ -47,7 +47,7 @@ class FingerArray:
     """
 
     def __init__(self, device, finger_width, length, fingers, pattern, nets,
-                 bulk, dummies=0, dummy_net=None, band_order=None):
+                 bulk, dummies=0, dummy_net=None, band_order=None, bus_order=None):
         if device not in DEVICES:
             raise ValueError(f"unknown device {device!r}")
         if not FINGER_MIN <= finger_width <= FINGER_MAX:
@@ -77,6 +77,10 @@ class FingerArray:
         missing = set(self._terminal_nets()) - set(self.band_order)
         if missing:
             raise ValueError(f"band order lacks {sorted(missing)}")
+        self.bus_order = list(bus_order or self.gate_nets())
+        missing = set(self.gate_nets()) - set(self.bus_order)
+        if missing or len(set(self.bus_order)) != len(self.bus_order):
+            raise ValueError(f"bus order {self.bus_order} must name each gate net once")
 
     # --------------------------------------------------------------------------
     # Nets
@@ -221,13 +225,16 @@ class FingerArray:
                 draw.rect(cell, "Metal1", centre - pad / 2, y0, centre + pad / 2, y1)
                 _via_column(cell, centre, y0, y1)
 
-        # gate straps and buses
+        # gate straps and buses, one track each in bus order; tracks of nets
+        # that no gate here uses are left for the caller
         gate_nets = self.gate_nets()
-        buses = {}
-        for index, net in enumerate(gate_nets):
+        tracks, buses = {}, {}
+        for index, net in enumerate(self.bus_order):
             y0 = y + top + BUS_FIRST + index * (BUS_HEIGHT + BUS_SPACE)
-            buses[net] = (draw.snap(y0), draw.snap(y0 + BUS_HEIGHT))
-            draw.rect(cell, "Metal2", span[0], buses[net][0], span[1], buses[net][1])
+            tracks[net] = (draw.snap(y0), draw.snap(y0 + BUS_HEIGHT))
+            if net in gate_nets:
+                buses[net] = tracks[net]
+                draw.rect(cell, "Metal2", span[0], buses[net][0], span[1], buses[net][1])
         poly_left, poly_right = polys[0][0], polys[-1][1]
         strap = gate_strap()
         enclosure = kit.rule("Cnt_d")
@@ -247,16 +254,18 @@ class FingerArray:
 
         # implants and wells over the whole row, grown from the PCell's own
         poly_end = top + kit.rule("Gat_c")
+        drawn = {}
         for name, (x0, y0, x1, y1) in covers.items():
             if name != "pSD":
                 y1 = max(y1, strap["poly"][1] + y1 - poly_end)
-            draw.rect(cell, name, left + x0, y + y0, right + x1 - group_width, y + y1)
+            drawn[name] = (left + x0, y + y0, right + x1 - group_width, y + y1)
+            draw.rect(cell, name, *drawn[name])
 
         self.geometry = {
-            "left": left, "right": right, "span": span, "bands": bands, "buses": buses,
+            "left": left, "right": right, "span": span, "bands": bands, "buses": buses, "tracks": tracks,
             "groups": [(letter, origin + active[0], origin + active[2]) for letter, origin in groups],
             "bottom": y + min([c[1] for c in covers.values()] + [0.0]),
-            "top": buses[gate_nets[-1]][1],
+            "top": tracks[self.bus_order[-1]][1], "covers": drawn,
         }
         return self.geometry
 
