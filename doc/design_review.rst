@@ -285,3 +285,64 @@ reasoned without numbers. No limit was changed.
      - minor
      - No change yet. The dead time's corner spread is open as plan:sizing:dead_time.
      - dead time and efficiency over 40 mismatch samples at ff_cold and ff_hot, not run (plan:case:dead_time_mismatch)
+
+6 Review of the Stack Wiring Rules
+==================================
+
+One reviewer with no part in the revision read the revised plan and the next two
+work items against the specification, and ran nothing. The plan had been revised
+after the driver was run with extracted stacks: three wiring rules for the stacks,
+a measured step limit, the cost of extraction and a study of the driver with
+extracted stacks (Design Review of the Burst Driver Plan, section 5). Each finding
+below was checked and the plan fixed, and no requirement was eased. Fix sections
+are those of the Burst Driver Architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 22
+     - Joining each switch group to its cascode locally, with no strap along the array, leaves three XA islands a side. LVS against one XA net then fails and nothing is extracted. With one net a group, two islands a side go unbled and XN drifts about 0.3 V above VDDL, to 1.56 V at ff_cold against the 1.5 V LV row.
+     - serious
+     - The groups of one side stay one net, tied by a minimum-width line on a low metal that the bleeder taps, with a rail between the A and B ties (section 2.1).
+     - lvs of the redrawn stacks with one XA and one XB net, and lv_stress in Settle, with the stack redraw
+   * - 23
+     - The sign-off netlist had only to agree with the full per-finger netlist within 1 point, at tt. The efficiency margin is 0.1 to 0.4 points, so a lumped netlist keeping 70 % of the 2.2 points of wiring-resistance loss would pass and sign off a 29.7 % driver as 30.3 %.
+     - serious
+     - The two netlists must agree at tt, ss_hot and ff_hot, and the sign-off netlist may never read above the full one by more than 0.05 dB or 0.1 point (section 3.6).
+     - the second simulation of the sign-off netlist at tt, ss_hot and ff_hot, with the driver's layout, not built yet
+   * - 24
+     - At the 5 ps step the schematic costs about 0.8 to 1.1 core-s/ns, and lumped wiring resistance raised the stacks' cost 1.5 to 1.7 times. At 1.6 core-s/ns the 4,349 ns table takes 58 minutes on 2 cores before DRC, LVS and extraction. The twotone run was also short, because its signal repeats every 80 ns, not 40.
+     - serious
+     - The no_fast_charge fault runs at ss_hot only, as an own-test fault stopped at 230 ns. The table counts both carrier-stop polarities and a 100 ns twotone run, 4,211 ns in all, which breaks even at 1.35 core-s/ns on 2 cores (section 3.6).
+     - the no_fast_charge fault at ss_hot in the revised CI table, with core-s/ns and CI time at every landing, in the wake work item, not built yet
+   * - 25
+     - The step limit was confirmed on Pout and efficiency alone. The half_width_nmos fault's H2 lies 0.001 dB inside its row at ss_hot and the LV stress 0.02 V inside at ff_cold, so the step can decide a verdict.
+     - serious
+     - Every figure that a row or fault reads is confirmed at that row's tightest corner and must move by less than a tenth of its margin. The half-width H2 is reported at both steps (section 3.6).
+     - the step-limit runs recorded in Burst Driver Circuit, with the stack redraw
+   * - 26
+     - signoff's extracted wiring resistors carry no temperature coefficient, while the kit's parasitic-resistor model gives metal TC1 = 3.53e-3 /K. At 85 C the wiring resistance reads about 20 % low, 0.35 to 0.4 points of efficiency at the two corners with the least margin.
+     - serious
+     - The extracted-stack study and the sign-off netlist give every wiring resistor the kit's coefficient and print the factor (sections 3.6, 7.1).
+     - the extracted-stack study (``make pout-stacks``), which prints the factor, with the stack redraw. The sign-off netlist comes with the driver's layout
+   * - 27
+     - Outphasing drives the even mode. At f0 the centre-tap capacitor sets it near -j126 ohm a side, so at 4 dB back-off one side carries 2.3 mA and the other 23.5 mA, and AM-PM and IMD3 partly measure that capacitor.
+     - minor
+     - The sweep prints each side's power and the even-mode current, and the even-mode impedance at f0 and 3 f0 joins the network's AC check (section 7.1).
+     - sweep bench and the network unit test, in the sweep and two-tone work item, not built yet
+   * - 28
+     - A 40 ns two-tone window leaves every tone and product half a bin off, so IMD3 reads tone leakage of -3.9 or -13.5 dBc whatever the driver does.
+     - minor
+     - The window holds whole 80 ns repeats, and a unit test holds that a 40 ns window fails (section 7.1).
+     - twotone bench and its unit tests, in the sweep and two-tone work item, not built yet
+   * - 29
+     - Case D5 (dead time over mismatch) would stay listed with no figure, because the pout bench prints no dead time. The falling-edge dead time is 0.2 ps at ff_cold.
+     - minor
+     - The pout bench prints the dead time of each side, and D5 stays listed until that figure is printed and run over mismatch.
+     - pout bench dead time and the mismatch run of plan:case:dead_time_mismatch, in the sweep and two-tone work item, not built yet
