@@ -57,9 +57,8 @@ RLOAD  RFOUT 0 50
 .save nointernals
 
 .control
-* A 2 ps step limit moved Pout by 0.001 dB and the efficiency by 0.008 points
-* against 1 ps at tt, in half the time.
-tran 1p $&tstop 0 2p
+* 3 ps, held against 1 ps on 92ea80f (Burst Driver Circuit, section 6.1)
+tran 1p $&tstop 0 3p
 
 * VDD power over the second window, for the post script's second method
 let vdd_power = -v(vddpad) * i(vvdd)
