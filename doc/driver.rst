@@ -318,8 +318,160 @@ end of the run, release included. The deck also prints ngspice's own average of
 VDD's power over the second window, which the post script holds against its own
 (supply_check_pct).
 
-A step limit of 2 ps moved Pout by 0.001 dB and the efficiency by 0.008 points
-against 1 ps at tt, and halved the run time.
+6.1 Step Limit
+--------------
+
+The deck runs its transient with a step limit of 3 ps. The limit was chosen as
+the largest for which every figure that a row or a planted fault reads from the
+bench moves by less than a tenth of its margin against a second run at 1 ps, at
+the row's tightest corner. Every transient bench added later is held to the same
+rule. The runs were ``signoff sim`` of the pout bench with ``--schematic
+--samples 0 -j 1`` at each corner, on commit 92ea80f with signoff 1.6c, on
+2026-12-21. Each ran a copy of the configuration that named a copy of the deck
+with its step limit changed.
+
+The figures at the tightest corners are given below. The margin is taken from
+the 1 ps value, and the gaps are read where they are largest at 1 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - 1 ps
+     - 3 ps
+     - Move
+     - Tenth of margin
+   * - Pout (dBm)
+     - ss_hot
+     - 10.853
+     - 10.851
+     - 0.002
+     - 0.085
+   * - Pout (dBm)
+     - ff_hot
+     - 12.585
+     - 12.582
+     - 0.003
+     - 0.258
+   * - Total efficiency (%)
+     - ss_hot
+     - 30.448
+     - 30.436
+     - 0.012
+     - 0.045
+   * - Total efficiency (%)
+     - ff_hot
+     - 30.326
+     - 30.301
+     - 0.025
+     - 0.033
+   * - H2 (dBc)
+     - ff_hot
+     - -60.967
+     - -60.956
+     - 0.011
+     - 3.597
+   * - LV stress (V)
+     - ff_cold
+     - 1.4796
+     - 1.4787
+     - 0.0009
+     - 0.0020
+   * - HV stress (V)
+     - ff_hot
+     - 3.5625
+     - 3.5625
+     - 0.0000
+     - 0.0037
+   * - Pout, FFT against time (dB)
+     - ff_cold
+     - 0.0002
+     - 0.0018
+     - 0.0016
+     - 0.0050
+   * - Efficiency, FFT against time (points)
+     - ff_cold
+     - 0.0023
+     - 0.0135
+     - 0.0113
+     - 0.0498
+   * - Pout, second window against first (dB)
+     - ss_hot
+     - 0.0070
+     - 0.0070
+     - 0.0000
+     - 0.0043
+   * - Efficiency, second window against first (points)
+     - ss_hot
+     - 0.0271
+     - 0.0271
+     - 0.0000
+     - 0.0473
+   * - VDD power, post script against ngspice (%)
+     - tt
+     - 0.0042
+     - 0.0123
+     - 0.0081
+     - 0.0996
+
+The efficiency at ff_hot and the LV stress at ff_cold set the limit. At 3.5 ps
+they moved by 0.034 points and 0.0024 V, and at 4 ps by 0.046 points and
+0.0039 V, past a tenth of their margins (0.033 points and 0.0020 V). The 40
+mismatch samples of the H2 row were not rerun. H2 moved by at most 0.011 dB at
+the corners, against 1.3 dB for a tenth of the margin of the worst sample.
+
+The half-width fault (section 10) was run in the same way at ss_hot on a patched
+copy of the same commit. Its H2 is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - H2 with the fault at ss_hot (dBc)
+   * - 1 ps
+     - -25.007
+   * - 2 ps
+     - -25.001
+   * - 3 ps
+     - -24.990
+
+At 3 ps the fault is caught by 0.010 dB, but the step moves this figure by
+0.017 dB, more than its distance from the limit, and at 1 ps the fault is still
+0.007 dB inside the row. The catch therefore rests on the step limit rather than
+on the fault.
+
+The cost of each run is its CPU time (user and system time of the whole
+``signoff sim`` process, post script included, with one ngspice thread) divided
+by the 16.68 ns simulated. It is given below in core-s/ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 1 ps
+     - 2.88
+     - 2.71
+     - 2.92
+     - 3.17
+   * - 2 ps
+     - 1.52
+     - 1.44
+     - 1.69
+     - 1.66
+   * - 3 ps
+     - 1.20
+     - 1.03
+     - 1.13
+     - 1.26
+
+Up to three of these runs shared the machine with other work. A repeat of the
+2 ps and 3 ps runs, two at a time under heavier load, read between 0.08 lower
+and 0.21 core-s/ns higher.
 
 7 Figures
 =========
@@ -549,7 +701,9 @@ MN1A in the netlist. signoff runs the H2 row on the patched copy. The fault is
 not caught: at ss_hot H2 reaches -25.00 dBc, 0.001 dB inside the row, and it
 stays lower at the other corners. It is a listed miss on the pending list. On
 commit de1978e, with the steered VBP generator, the same fault read -24.92 dBc at
-ss_hot and was caught. The figures below come from the run of section 7.
+ss_hot and was caught. The figures below come from the run of section 7, at a
+step limit of 2 ps. At the 3 ps step limit of section 6.1 the fault reads
+-24.990 dBc at ss_hot, past the row by less than the step's own error.
 
 .. list-table::
    :header-rows: 1
@@ -598,8 +752,9 @@ weaker to catch the fault.
   than the nMOS bleeders sink.
 - The rppd bodies of gate_bias_resistor and reference_resistor sit on node 0,
   the bench ground, rather than on VSS.
-- The pout run costs 2.3 core-s per simulated ns on the schematic (39.0 s for
-  16.7 ns at tt on one thread, on commit 02176a6), more than twice the 1 core-s/ns
-  that the CI budget gives the extracted driver (Burst Driver Architecture,
-  section 3.6).
-- The half-width fault is missed by 0.001 dB at ss_hot (section 10).
+- The pout run costs 1.0 to 1.3 core-s per simulated ns on the schematic at
+  the 3 ps step limit (section 6.1), more than the 1 core-s/ns that the CI
+  budget gives the extracted driver (Burst Driver Architecture, section 3.6).
+- The half-width fault lies within 0.01 dB of the H2 row at ss_hot, inside it
+  at 1 ps and past it at 3 ps, so its catch rests on the step limit (sections
+  6.1 and 10).
