@@ -473,6 +473,74 @@ Up to three of these runs shared the machine with other work. A repeat of the
 2 ps and 3 ps runs, two at a time under heavier load, read between 0.08 lower
 and 0.21 core-s/ns higher.
 
+The stacks were then redrawn in columns (Burst Driver Stacks, section 1), which
+gives each cascode less source junction on its inner node, so the schematic moved.
+The 1 ps and 3 ps runs were repeated at all four corners on commit 1d7d9ef, the
+redrawn stacks with the 3 ps deck, in the same way (signoff 1.6c, 2026-12-21).
+The figures that set the limit are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - 1 ps
+     - 3 ps
+     - Move
+     - Tenth of margin
+   * - Pout (dBm)
+     - ss_hot
+     - 10.883
+     - 10.881
+     - 0.002
+     - 0.088
+   * - Total efficiency (%)
+     - ss_hot
+     - 30.975
+     - 30.963
+     - 0.012
+     - 0.098
+   * - Total efficiency (%)
+     - ff_hot
+     - 30.807
+     - 30.780
+     - 0.027
+     - 0.081
+   * - LV stress (V)
+     - ff_cold
+     - 1.4796
+     - 1.4787
+     - 0.0009
+     - 0.0020
+   * - HV stress (V)
+     - ff_hot
+     - 3.5625
+     - 3.5625
+     - 0.0000
+     - 0.0037
+   * - Pout, FFT against time (dB)
+     - ff_cold
+     - 0.0002
+     - 0.0018
+     - 0.0016
+     - 0.0050
+   * - Pout, second window against first (dB)
+     - ss_hot
+     - 0.0068
+     - 0.0068
+     - 0.0000
+     - 0.0043
+   * - H2 with the half-width fault (dBc)
+     - ss_hot
+     - -25.316
+     - -25.299
+     - 0.017
+     - 0.032
+
+Every figure moves by less than a tenth of its margin, so 3 ps holds for the
+redrawn stacks. The half-width fault now lies 0.3 dB inside its row at both steps,
+so its verdict no longer rests on the step limit (section 10).
+
 7 Figures
 =========
 

@@ -6,18 +6,17 @@ Burst Driver Stacks
 ========
 
 The output stage is built from two cells. stack_n holds the nMOS halves of stacks
-A and B, and stack_p the pMOS halves. In each cell the LV switches of both sides
-form one finger row and the HV cascodes a second row above it. Finger groups of two
-fingers alternate between the sides (ABAB), so that the antiphase currents of A and
-B close between neighbouring groups. Metal2 bands over each row collect the drain
-and source stripes of one net each, and Metal3 straps join the inner nodes XA and
-XB of the two rows. A closed guard ring surrounds each cell, a p+ substrate ring
-tied to VSS around stack_n and an n+ ring in an n-well that covers the whole cell,
-tied to VDD, around stack_p. ring_n and ring_p are these rings drawn alone.
+A and B, and stack_p the pMOS halves. Each cell is a row of columns that alternate
+between the sides (ABAB). A column holds one LV switch group at the bottom and one
+HV cascode group of the same side above it, so the antiphase currents of A and B
+close between neighbouring columns. A closed guard ring surrounds each cell, a p+
+substrate ring tied to VSS around stack_n and an n+ ring in an n-well that covers
+the whole cell, tied to VDD, around stack_p. ring_n and ring_p are these rings
+drawn alone.
 
 The stacks are drawn at M = 2, with the unit sizes that the sizing study chose
 (Burst Driver Sizing Study, section 1). The sizes below are per side, and every
-finger is a kit PCell instance.
+finger group is a kit PCell instance.
 
 .. list-table::
    :header-rows: 1
@@ -28,35 +27,88 @@ finger is a kit PCell instance.
      - L (um)
      - Finger (um)
      - Fingers
+     - Groups
    * - MN1
      - sg13_lv_nmos
      - 120
      - 0.13
      - 10
      - 12
+     - 2 of 6
    * - MN2
      - sg13_hv_nmos
      - 180
      - 0.45
      - 9
      - 20
+     - 2 of 10
    * - MP1
      - sg13_lv_pmos
      - 300
      - 0.13
      - 7.5
      - 40
+     - 5 of 8
    * - MP2
      - sg13_hv_pmos
      - 450
      - 0.40
      - 7.5
      - 60
+     - 5 of 12
 
 The netlists write each side's device as one finger with m set to the finger count,
 and with the junction areas and perimeters of the drawn diffusion. A device written
 with ng fingers gets other capacitances from the kit's models, while Magic extracts
-one device a finger.
+one device a finger. The source strips inside a group are shared by two fingers, so
+the larger groups of the columns give each cascode about a third less source
+junction on its inner node than the two-finger groups drawn before.
+
+1.1 Wiring
+----------
+
+The wiring follows the three rules of the plan for the stacks (Burst Driver
+Architecture, section 2.1). Metal2 bands over each group collect its source and
+drain stripes and end at the column's edge. In each column a Metal3 strap joins
+the switch drains to the cascode sources, so the inner node runs on no strap along
+the array. The inner nodes of one side are kept one net (one XA and one XB) by a
+Metal2 tie of minimum width (0.2 um) that crosses every strap of its side, and the
+XA and XB ports are labelled on the ties, where the bleeders connect.
+
+Metal2 tracks between the two rows carry the switch gates, the ties and rails.
+They are placed from the switch row upwards as listed below. A rail track lies
+between the GA and GB lines, between the two ties, and between each outer line and
+the row beside it. Every rail track is tied to the ring on both sides.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Track
+     - Net
+   * - 0
+     - rail (VSS or VDD)
+   * - 1
+     - GA
+   * - 2
+     - rail
+   * - 3
+     - GB
+   * - 4
+     - XA tie
+   * - 5
+     - rail
+   * - 6
+     - XB tie
+   * - 7
+     - rail, over an n+ well tap in stack_p
+
+OUTA and OUTB run on TopMetal1 buses 4 um wide above the cascode row, with a
+TopMetal1 rail between them, and a Metal3 riser in each column carries the cascode
+drains up to the bus of its side. The source band of the switch row is strapped on
+TopMetal1 along the whole row. The well tap in stack_p is needed because the
+cascodes of the taller cell would otherwise lie farther than the kit's latch-up
+distance (LU.a, 20 um) from the ring.
 
 2 Ports
 =======
@@ -94,55 +146,147 @@ VDD - VDDL (a coupling ratio k of 1). The output capacitance is
 Im(Y)/(2 pi f) into OUTA at 2.4 GHz with that side's switch off and OUTA at VDD/2.
 Each bench runs the schematic and the extracted netlist (rc) in the same run.
 
-The figures below come from ``signoff run signoff/burst_driver.toml`` at commit
-b9322d6 (stacks at M = 2), signoff 1.6c, on 2026-12-20, with the figures of the
-starting sizes at M = 1 (commit a31f251) beside them. The rows are stretch rows of
-the project's configuration and gate nothing. Their limits were set for M = 1 and
-are kept.
+The figures below come from ``signoff sim signoff/burst_driver.toml stack_char_n
+stack_char_p --samples 0`` at commit 3f28eef (the stacks in columns, M = 2), signoff
+1.6c, on 2026-12-21, with the figures of the stacks drawn before at M = 2 (commit
+b9322d6, ``signoff run``, 2026-12-20) beside them. The rows are stretch rows of the
+project's configuration and gate nothing. Their limits were set for M = 1 and are
+kept.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - M = 2 schematic
-     - M = 2 extracted
-     - M = 2 gap (%)
-     - M = 1 extracted, gap (%)
+     - Schematic
+     - Columns, extracted
+     - Columns, gap (%)
+     - Before, extracted, gap (%)
      - Row limits
    * - Ron, nMOS half (ohm)
      - 16.56
-     - 19.61
-     - 18.4, missed
-     - 36.62, 10.5
+     - 18.19
+     - 9.8
+     - 19.61, 18.4 missed
      - 50, gap 15
    * - Ron, pMOS half (ohm)
      - 21.07
-     - 26.44
-     - 25.5, missed
-     - 55.85, 5.4
+     - 21.93
+     - 4.1
+     - 26.44, 25.5 missed
      - 81, gap 15
    * - Cout, stack_n (fF)
      - 95.64
-     - 103.04
-     - 7.7
-     - 51.73, 8.2
+     - 100.33
+     - 4.9
+     - 103.04, 7.7
      - 125, gap 15
    * - Cout, stack_p (fF)
      - 134.18
-     - 179.35, missed
-     - 33.7, missed
-     - 67.65, 26.3 missed
+     - 169.88, missed
+     - 26.6, missed
+     - 179.35 missed, 33.7 missed
      - 125, gap 15
 
-Doubling M halves the devices' resistance but not the wiring's. The Metal2 bands
-run twice as far, so the wiring adds 3.0 ohm to the nMOS half and 5.4 ohm to the
-pMOS half, which now holds 450 um of 7.5 um cascode fingers. The gaps miss their
-15 % rows. A trial with six Metal3 straps per inner node in place of three, run
-once outside CI, brought them only to 15.9 % and 22.9 %, so most of the resistance
-lies in the bands and the rail, not in the straps. The pMOS output capacitance
-misses its absolute row by the design size (it was set for M = 1) and its gap row,
-as at M = 1, by the wiring on OUTA. The sizing study ran on the schematic, so its
-efficiency figures do not include this wiring.
+The TopMetal1 outputs and rail and the short straps take most of the wiring out of
+the on-resistance, and both gaps now meet their rows. The pMOS output capacitance
+still misses its absolute row by the design size (the row was set for M = 1) and
+its gap row by the wiring on OUTA, most of it OUTA to XA (47 fF) between the drain
+and source stripes and bands of the cascode row, and OUTA to the TopMetal1 rail
+beside its bus.
+
+3.1 Wiring Capacitance
+----------------------
+
+The wiring capacitance of each net pair was read from signoff's extracted
+netlists (``signoff extract``) with ``python3 -m canstack.measure.wiring``, at
+commit 92ea80f for the stacks drawn before and at commit 3f28eef for the columns,
+signoff 1.6c, 2026-12-21. The table below gives the five antiphase pairs, the
+largest other pairs and the totals. The whole tables are in doc/stacks/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - stack_n before (fF)
+     - stack_n columns (fF)
+     - stack_p before (fF)
+     - stack_p columns (fF)
+   * - XA-XB
+     - 31.83
+     - 3.76
+     - 79.61
+     - 9.73
+   * - OUTA-OUTB
+     - 9.74
+     - 2.48
+     - 27.03
+     - 6.43
+   * - GA-GB
+     - 8.46
+     - 0.13
+     - 24.62
+     - 0.35
+   * - OUTA-XB
+     - 10.83
+     - 0.07
+     - 29.61
+     - 0.26
+   * - OUTB-XA
+     - 2.80
+     - 0.03
+     - 6.75
+     - 0.08
+   * - Antiphase pairs
+     - 63.66
+     - 6.47
+     - 167.62
+     - 16.85
+   * - Rail-XA
+     - 31.44
+     - 31.39
+     - 80.77
+     - 83.70
+   * - Rail-XB
+     - 22.86
+     - 33.64
+     - 56.58
+     - 92.69
+   * - OUTA-XA
+     - 12.17
+     - 17.81
+     - 32.18
+     - 47.42
+   * - OUTB-XB
+     - 12.16
+     - 17.76
+     - 32.11
+     - 47.18
+   * - Rail-GA
+     - 4.48
+     - 16.25
+     - 12.30
+     - 45.31
+   * - Rail-OUTA
+     - 0.78
+     - 8.00
+     - 3.30
+     - 18.07
+   * - Rail-OUTB
+     - 1.01
+     - 11.96
+     - 3.92
+     - 24.75
+   * - Total
+     - 207.59
+     - 209.04
+     - 545.15
+     - 565.63
+
+The antiphase couplings fall to a tenth. The total hardly moves, because the rails
+that now lie between the antiphase lines take capacitance to ground in their place,
+and a capacitance between antiphase nodes costs about four times its value to
+ground. The rail of stack_p is VDD, which also holds the n-well under the whole
+cell, so every wire of stack_p couples to VDD through the well.
 
 4 Second Simulations
 ====================
