@@ -766,12 +766,15 @@ window and are not listed.
 
 tests/faults/half_width_nmos.patch halves the fingers of stack A's nMOS switch
 MN1A in the netlist. signoff runs the H2 row on the patched copy. The fault is
-not caught: at ss_hot H2 reaches -25.00 dBc, 0.001 dB inside the row, and it
-stays lower at the other corners. It is a listed miss on the pending list. On
-commit de1978e, with the steered VBP generator, the same fault read -24.92 dBc at
-ss_hot and was caught. The figures below come from the run of section 7, at a
-step limit of 2 ps. At the 3 ps step limit of section 6.1 the fault reads
--24.990 dBc at ss_hot, past the row by less than the step's own error.
+not caught: at ss_hot H2 reaches -25.30 dBc, 0.3 dB inside the row, and it stays
+lower at the other corners. It is a listed miss on the pending list. On commit
+de1978e, with the steered VBP generator, the same fault read -24.92 dBc at ss_hot
+and was caught. With the stacks drawn before the columns, at the 2 ps step of
+section 7, it read -25.00 dBc, 0.001 dB inside the row, and at 3 ps -24.99 dBc,
+past the row by less than the step's own error (section 6.1). The figures below
+come from ``signoff sim`` of the pout bench with ``--schematic --samples 0`` on a
+patched copy of commit 1d7d9ef (the stacks in columns, 3 ps step), signoff 1.6c,
+2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -783,14 +786,14 @@ step limit of 2 ps. At the 3 ps step limit of section 6.1 the fault reads
      - ff_hot
    * - H2 with the fault (dBc)
      - -29.5
-     - -25.0
-     - -32.4
-     - -28.9
+     - -25.3
+     - -32.5
+     - -29.0
    * - Even-mode H2 at the outputs (dBc)
      - -38.8
-     - -35.5
-     - -46.6
-     - -42.3
+     - -35.6
+     - -46.8
+     - -42.5
 
 The balun shorts the even mode at 2 f0, so most of the asymmetry stays at the
 outputs, and H2 at the load is set by the balun's imbalance. The design review
@@ -823,6 +826,4 @@ weaker to catch the fault.
 - The pout run costs 1.0 to 1.3 core-s per simulated ns on the schematic at
   the 3 ps step limit (section 6.1), more than the 1 core-s/ns that the CI
   budget gives the extracted driver (Burst Driver Architecture, section 3.6).
-- The half-width fault lies within 0.01 dB of the H2 row at ss_hot, inside it
-  at 1 ps and past it at 3 ps, so its catch rests on the step limit (sections
-  6.1 and 10).
+- The half-width fault is missed by 0.3 dB at ss_hot (section 10).
