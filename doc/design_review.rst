@@ -346,3 +346,65 @@ are those of the Burst Driver Architecture.
      - minor
      - The pout bench prints the dead time of each side, and D5 stays listed until that figure is printed and run over mismatch.
      - pout bench dead time and the mismatch run of plan:case:dead_time_mismatch, in the sweep and two-tone work item, not built yet
+
+7 Review of the Column Layout of the Stacks
+===========================================
+
+The three wiring rules of the stacks change the architecture (Burst Driver
+Architecture, section 2.1), so one reviewer with no part in them was given only the
+specification and that section. The reviewer worked each case with hand
+calculations from the kit's extraction coefficients and process specification and
+about 60 short transient runs of one pair of stacks at the starting sizes with
+ideal drives, and drew and extracted no layout. The stacks were drawn in the
+meantime (Burst Driver Stacks, section 1), so the fix column gives what the drawn
+columns do. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The rule gives the inner node's vertical connection no width, cut count or resistance. One via a level in each of 6 groups is 3.0 to 6.7 ohm a side, which cost 1.0 to 2.9 points in the reviewer's bench, and one Via1 or a narrow Metal1 strip carries over twice the process specification's average current.
+     - serious
+     - Each column's inner node is joined by a Metal3 strap half the column wide (4.3 um in stack_n, 4.8 um in stack_p) with a Via2 array on both bands, and every stripe reaches its band through a column of Via1. The extracted Ron gaps are 9.8 % and 4.1 %. The switch drain stripes are the kit PCell's 0.16 um Metal1. At the reviewer's 5.2 mA average a side, each of the 6 drain stripes a side of stack_n carries about 0.9 mA, over the specification's limit for that width. No current-density check is built, so this stays open.
+     - stack_char benches (Ron gap); plan:case:stripe_current on the pending list
+   * - R2
+     - At each A-B boundary of an ABAB cascode row two antiphase strips face each other over the finger height, 1.0 fF per 10 um on Metal1 and up to 3.3 fF with straps, 0.6 to 3.1 points at 6 groups.
+     - serious
+     - The groups place the cascode sources, the inner node, on their outer strips, and the columns are 1.0 um apart, so every cascode boundary faces XA against XB and every switch boundary faces rail against rail. The extracted XA-XB is 3.8 fF in stack_n and 9.7 fF in stack_p.
+     - wiring capacitance per pair (Burst Driver Stacks, section 3.1)
+   * - R3
+     - A rail at minimum space between antiphase lines turns each coupling into capacitance to ground on both nets, and costs 1.3 to 1.65 times an empty gap of the same width. The recovery measured by deleting couplings cannot be reached that way.
+     - serious
+     - Not changed in this work item, because the plan asks for the rails. They are drawn 0.3 um from the lines beside them, and rail to GA grew from 12.3 to 45.3 fF in stack_p. The driver with the drawn extracted stacks meets the step's target with them. A drawn comparison with an empty gap stays open.
+     - ``make pout-stacks``; plan:case:rail_or_gap on the pending list
+   * - R4
+     - The rule names XA-XB, OUTA-OUTB and GA-GB only, and leaves out OUTA-XB and OUTB-XA, which cost more per fF, and same-side pairs such as GA-XA, which raise the LV stress of the switch (about 4.4 mV per fF).
+     - serious
+     - The tracks are ordered by phase family (rail, GA, rail, GB, XA tie, rail, XB tie, rail), so GB lies beside the XA tie of its own family and every other neighbour is a rail. OUTA-XB and OUTB-XA extract at 0.07 and 0.03 fF in stack_n and 0.26 and 0.08 fF in stack_p. The plan's text is not changed here.
+     - wiring capacitance per pair; LV stress with extracted stacks in ``make pout-stacks``
+   * - R5
+     - No rule asks for alike A and B wiring. 1 ohm of inner-node difference gives -52.5 dBc of H2 at the load in the reviewer's bench, 3 ohm -43 dBc.
+     - minor
+     - Every column of a side is drawn alike. The OUTB risers are longer than the OUTA risers by the OUTA bus and the rail, about 0.03 ohm a side in stack_p and 0.09 ohm in stack_n with the risers in parallel. H2 with the extracted stacks is reported by the study.
+     - ``make pout-stacks`` (H2); h2_mismatch with extracted stacks not run
+   * - R6
+     - The group count, the even finger count per group and the spreading of the switch row are left to the implementer.
+     - minor
+     - driver/sizes.toml sets the fingers per group so that switch and cascode have as many groups, two columns a side in stack_n and five in stack_p at M = 2. The generator refuses a layout with unequal group counts and odd finger counts.
+     - unit tests of the stack and of the finger array
+   * - R7
+     - A minimum-width tie tapped at one end drops the bleeder current times its resistance, 180 mV at 10 uA/um of bleeder density on a 120 um row, and leaves the far groups unbled.
+     - minor
+     - The ties are about 24 um (stack_n) and 90 um (stack_p) of 0.2 um Metal2, at most about 40 ohm at the typical sheet resistance. The bleeders hold the cascodes at the replica's density, about 0.2 uA/um, so the drop stays under 5 mV.
+     - none yet; the wake bench with extracted stacks comes with the driver's layout
+   * - R8
+     - If LVS merged equal labels on pieces that no wire joins, a cut tie would not show.
+     - minor
+     - The planted fault cut_inner_tie cuts the last A group of stack_p from its tie, and lvs of stack_p must fail.
+     - the cut_inner_tie fault in CI
