@@ -310,7 +310,7 @@ are those of the Burst Driver Architecture.
      - Joining each switch group to its cascode locally, with no strap along the array, leaves three XA islands a side. LVS against one XA net then fails and nothing is extracted. With one net a group, two islands a side go unbled and XN drifts about 0.3 V above VDDL, to 1.56 V at ff_cold against the 1.5 V LV row.
      - serious
      - The groups of one side stay one net, tied by a minimum-width line on a low metal that the bleeder taps, with a rail between the A and B ties (section 2.1).
-     - lvs of the redrawn stacks with one XA and one XB net, and lv_stress in Settle, with the stack redraw
+     - lvs of the redrawn stacks, one XA and one XB net each (commit 3f28eef), and the cut_inner_tie fault; lv_stress in Settle with the extracted ties comes with the driver's layout
    * - 23
      - The sign-off netlist had only to agree with the full per-finger netlist within 1 point, at tt. The efficiency margin is 0.1 to 0.4 points, so a lumped netlist keeping 70 % of the 2.2 points of wiring-resistance loss would pass and sign off a 29.7 % driver as 30.3 %.
      - serious
@@ -325,12 +325,12 @@ are those of the Burst Driver Architecture.
      - The step limit was confirmed on Pout and efficiency alone. The half_width_nmos fault's H2 lies 0.001 dB inside its row at ss_hot and the LV stress 0.02 V inside at ff_cold, so the step can decide a verdict.
      - serious
      - Every figure that a row or fault reads is confirmed at that row's tightest corner and must move by less than a tenth of its margin. The half-width H2 is reported at both steps (section 3.6).
-     - the step-limit runs recorded in Burst Driver Circuit, with the stack redraw
+     - the step-limit runs of Burst Driver Circuit, section 6.1, repeated on the redrawn stacks
    * - 26
      - signoff's extracted wiring resistors carry no temperature coefficient, while the kit's parasitic-resistor model gives metal TC1 = 3.53e-3 /K. At 85 C the wiring resistance reads about 20 % low, 0.35 to 0.4 points of efficiency at the two corners with the least margin.
      - serious
      - The extracted-stack study and the sign-off netlist give every wiring resistor the kit's coefficient and print the factor (sections 3.6, 7.1).
-     - the extracted-stack study (``make pout-stacks``), which prints the factor, with the stack redraw. The sign-off netlist comes with the driver's layout
+     - the extracted-stack study (``make pout-stacks``), which prints the factor, 1.205 at 85 C. The sign-off netlist comes with the driver's layout
    * - 27
      - Outphasing drives the even mode. At f0 the centre-tap capacitor sets it near -j126 ohm a side, so at 4 dB back-off one side carries 2.3 mA and the other 23.5 mA, and AM-PM and IMD3 partly measure that capacitor.
      - minor
