@@ -70,3 +70,13 @@ sizing:
 speed: cells
 	$(SIGNOFF) extract $(CONFIG) stack_n stack_p
 	$(PYTHON) benches/speed.py
+
+# ------------------------------------------------------------------------------
+# Pout with extracted stacks, outside CI
+# ------------------------------------------------------------------------------
+# Four simulations at once, about 25 minutes.
+
+.PHONY: pout-stacks
+pout-stacks: cells
+	$(SIGNOFF) extract $(CONFIG) stack_n stack_p
+	$(PYTHON) benches/pout_stacks.py
