@@ -521,7 +521,9 @@ def run_all(jobs, parallel, log_folder):
 
 def result(run):
     """Figures and costs of a finished run, or StudyError."""
-    if run["process"].returncode != 0:
+    # signoff sim exits 1 when a row of the specification is missed, which this
+    # study reports and does not judge.
+    if run["process"].returncode not in (0, 1):
         raise StudyError(f"{run['key']}: signoff exit {run['process'].returncode}, see {run['log']}")
     figures = printed_figures(read_text(run["log"]), run["corner"])
     temp, tnom = run_folder(run["folder"], run["corner"], run["counts"])
@@ -556,11 +558,11 @@ def cell(values, name):
     return f"{values[name]:.3f}" if name in FIGURES else f"{values[name] / SIMULATED_NS:.2f}"
 
 
-def table(results, corners, variants, tc1):
+def table(results, corners, variants, tc1, title):
     """Text of the summary, RESULTS mapping (variant, corner) to figures or None."""
     coefficient = f"TC1 = {tc1:g} /K" if tc1 is not None else "no temperature coefficient"
     lines = ["Pout of the driver with extracted output stacks (Burst Driver Architecture, section 7.1)",
-             header(),
+             title,
              f"wiring resistors of the extracted stacks: {coefficient}, factor 1 + TC1 (TEMP - TNOM) "
              "from the run's ngspice log",
              f"core-s/ns: CPU seconds over {SIMULATED_NS:.2f} simulated ns, of the ngspice process "
@@ -621,7 +623,8 @@ def plan(corners, variants, out, tc1):
             jobs.append({"key": key, "variant": variant, "corner": corner, "netlist": path, "counts": counts,
                          "config": CROSSING if corner == "ss_hot_bcs" else CONFIG,
                          "folder": os.path.relpath(os.path.join(out, key), ROOT)})
-    return jobs
+    # the extracted runs take about ten times as long, so they start first
+    return sorted(jobs, key=lambda job: job["variant"] in ("schematic", "devices"))
 
 
 def main(argv=None):
@@ -638,6 +641,7 @@ def main(argv=None):
     out = os.path.abspath(args.out)
 
     try:
+        title = header()
         jobs = plan(args.corners, args.variants, out, tc1)
     except StudyError as error:
         print(f"pout_stacks: {error}", file=sys.stderr)
@@ -652,7 +656,7 @@ def main(argv=None):
             results[(run["variant"], run["corner"])] = None
             errors.append(f"{run['key']}: {error}")
 
-    text = table(results, args.corners, args.variants, tc1)
+    text = table(results, args.corners, args.variants, tc1, title)
     if errors:
         text += "\n".join(["failed runs:", *errors]) + "\n"
     with open(os.path.join(out, "summary.txt"), "w") as handle:
