@@ -6,6 +6,7 @@
 
 import argparse
 import datetime
+import hashlib
 import math
 import os
 import re
@@ -558,6 +559,16 @@ def cell(values, name):
     return f"{values[name]:.3f}" if name in FIGURES else f"{values[name] / SIMULATED_NS:.2f}"
 
 
+def fingerprint(root=ROOT):
+    """Short digests of the extracted stacks, because Magic's node pieces change between extractions."""
+    parts = []
+    for cell in CELLS:
+        path = os.path.join(root, EXTRACTED.format(cell=cell))
+        with open(path, "rb") as handle:
+            parts.append(f"{cell} {hashlib.sha256(handle.read()).hexdigest()[:12]}")
+    return "extracted netlists (sha256): " + ", ".join(parts)
+
+
 def table(results, corners, variants, tc1, title):
     """Text of the summary, RESULTS mapping (variant, corner) to figures or None."""
     coefficient = f"TC1 = {tc1:g} /K" if tc1 is not None else "no temperature coefficient"
@@ -565,6 +576,7 @@ def table(results, corners, variants, tc1, title):
              title,
              f"wiring resistors of the extracted stacks: {coefficient}, factor 1 + TC1 (TEMP - TNOM) "
              "from the run's ngspice log",
+             "C only: wiring resistors removed and their nodes merged, R only: wiring capacitors removed",
              f"core-s/ns: CPU seconds over {SIMULATED_NS:.2f} simulated ns, of the ngspice process "
              f"(sampled from /proc every {SAMPLE_S} s) and of the whole signoff run (wait4)", ""]
     rows = [("pout_dbm", FIGURES["pout_dbm"]), ("efficiency_pct", FIGURES["efficiency_pct"]),
@@ -641,7 +653,7 @@ def main(argv=None):
     out = os.path.abspath(args.out)
 
     try:
-        title = header()
+        title = header() + "\n" + fingerprint()
         jobs = plan(args.corners, args.variants, out, tc1)
     except StudyError as error:
         print(f"pout_stacks: {error}", file=sys.stderr)

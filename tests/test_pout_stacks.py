@@ -383,3 +383,49 @@ def test_ngspice_applies_the_factor(tmp_path):
     assert nominal == pytest.approx(4.0, rel=1e-6)
     for temp in (85, -40):
         assert resistance(tmp_path, temp) / nominal == pytest.approx(study.wiring_factor(temp), rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Finished runs
+# ------------------------------------------------------------------------------
+
+class Finished:
+    def __init__(self, returncode):
+        self.returncode = returncode
+
+
+def finished(tmp_path, returncode=1, ngspice=None, threads=1, printed=PRINTED):
+    text = variant("extracted")
+    folder = tmp_path / "extracted_ss_hot"
+    where = folder / "spec" / "pout" / "ss_hot"
+    where.mkdir(parents=True)
+    (where / "post.log").write_text("pout_dbm = 12.031\n")
+    (where / "run.log").write_text("Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\n")
+    (where / "cells.spice").write_text(DRIVER + text)
+    (tmp_path / "extracted_ss_hot.log").write_text(printed)
+    return {"key": "extracted_ss_hot", "corner": "ss_hot", "folder": str(folder),
+            "log": str(tmp_path / "extracted_ss_hot.log"), "process": Finished(returncode),
+            "counts": {"stack_n": study.element_counts(text, "stack_n", "variant")},
+            "ngspice": {101: 200.0} if ngspice is None else ngspice, "threads": threads,
+            "cpu": 205.0, "wall": 210.0}
+
+
+@pytest.mark.parametrize("returncode", [0, 1])
+def test_finished_run_read(tmp_path, returncode):
+    values = study.result(finished(tmp_path, returncode))
+    assert values["efficiency_pct"] == 29.301
+    assert study.wiring_factor(values["temp"], values["tnom"]) == pytest.approx(1.2047, abs=1e-4)
+    assert (values["ngspice_cpu"], values["run_cpu"]) == (200.0, 205.0)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"returncode": 2}, "signoff exit 2"),
+    ({"returncode": -9}, "signoff exit -9"),
+    ({"ngspice": {}}, "0 ngspice processes"),
+    ({"ngspice": {101: 100.0, 102: 100.0}}, "2 ngspice processes"),
+    ({"threads": 2}, "2 threads"),
+    ({"printed": "row pout_sat, not measured\n"}, "0 pout lines"),
+])
+def test_bad_finished_run_fails(tmp_path, changes, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.result(finished(tmp_path, **changes))
