@@ -74,7 +74,7 @@ speed: cells
 # ------------------------------------------------------------------------------
 # Pout with extracted stacks, outside CI
 # ------------------------------------------------------------------------------
-# Four simulations at once, about 25 minutes.
+# Four simulations at once, about 9 minutes.
 
 .PHONY: pout-stacks
 pout-stacks: cells

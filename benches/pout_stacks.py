@@ -571,11 +571,12 @@ def fingerprint(root=ROOT):
 
 def table(results, corners, variants, tc1, title):
     """Text of the summary, RESULTS mapping (variant, corner) to figures or None."""
-    coefficient = f"TC1 = {tc1:g} /K" if tc1 is not None else "no temperature coefficient"
+    coefficient = "no temperature coefficient"
+    if tc1 is not None:
+        coefficient = f"TC1 = {tc1:g} /K, factor 1 + TC1 (TEMP - TNOM) from the run's ngspice log"
     lines = ["Pout of the driver with extracted output stacks (Burst Driver Architecture, section 7.1)",
              title,
-             f"wiring resistors of the extracted stacks: {coefficient}, factor 1 + TC1 (TEMP - TNOM) "
-             "from the run's ngspice log",
+             f"wiring resistors of the extracted stacks: {coefficient}",
              "C only: wiring resistors removed and their nodes merged, R only: wiring capacitors removed",
              f"core-s/ns: CPU seconds over {SIMULATED_NS:.2f} simulated ns, of the ngspice process "
              f"(sampled from /proc every {SAMPLE_S} s) and of the whole signoff run (wait4)", ""]
