@@ -429,3 +429,29 @@ def test_finished_run_read(tmp_path, returncode):
 def test_bad_finished_run_fails(tmp_path, changes, message):
     with pytest.raises(study.StudyError, match=message):
         study.result(finished(tmp_path, **changes))
+
+
+# ------------------------------------------------------------------------------
+# Summary
+# ------------------------------------------------------------------------------
+
+def figures(temp=85.0):
+    return {"pout_dbm": 10.486, "efficiency_pct": 28.831, "h2_dbc": -44.424, "ngspice_cpu": 271.9,
+            "run_cpu": 276.1, "temp": temp, "tnom": 27.0}
+
+
+def test_summary_names_factor_and_failed_runs():
+    results = {("schematic", "ss_hot"): figures(), ("extracted", "ss_hot"): None,
+               ("c_only", "ss_hot"): figures()}
+    text = study.table(results, ["ss_hot"], list(study.VARIANTS), study.TC1, "commit")
+    rows = {line.split("|")[0].strip(): [cell.strip() for cell in line.split("|")[1:]]
+            for line in text.splitlines() if "|" in line}
+    assert rows["ss_hot, wiring factor 1.205"] == ["schematic", "extracted", "C only"]
+    assert rows["total efficiency (%)"] == ["28.831", "failed", "28.831"]
+    assert rows["ngspice core-s/ns"][0] == f"{271.9 / study.SIMULATED_NS:.2f}"
+
+
+def test_summary_with_two_temperatures_gives_no_factor():
+    results = {("schematic", "tt"): figures(27.0), ("extracted", "tt"): figures(85.0)}
+    text = study.table(results, ["tt"], ["schematic", "extracted"], study.TC1, "commit")
+    assert "tt, wiring factor unknown" in text
