@@ -801,7 +801,176 @@ estimated -34 dBc before filtering (finding 5), and the sizing bench gave -27.1
 dBc at tt. The network is set by the architecture, and the design is not made
 weaker to catch the fault.
 
-11 Open Items
+11 Driver with Extracted Stacks
+===============================
+
+Until the whole driver is laid out, its efficiency after extraction is measured
+with the extracted stacks in the schematic driver. ``make pout-stacks``
+(benches/pout_stacks.py) runs ``signoff extract`` for stack_n and stack_p, checks
+that each extracted subcircuit has the schematic's ports in name and order, and
+writes copies of the assembled driver netlist in which the extracted stacks replace
+the schematic ones. signoff reads each copy through the ``driver`` entry of
+[vars], and the crossing corner through signoff/pout_stacks.toml. Every wiring
+resistor of the extraction is given the kit's metal coefficient, TC1 =
+3.53e-3 /K from its parasitic-resistor model, because signoff's extracted
+resistors carry none. The factor is 1.205 at 85 C and 0.763 at -40 C. Each figure
+is printed beside the schematic driver and the same driver with pre_layout=0 on
+the stack devices only (the devices without wiring).
+
+The figures below come from ``make pout-stacks`` on commit 7d81347 (the stacks in
+columns), signoff 1.6c, 2026-12-21, with the stacks drawn before (commit 7de4603,
+the same study and day) in the last column. The crossing is ss_hot with best-case
+passives (ss, 85 C, res and cap bcs, VDDL 1.14 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Schematic
+     - Devices without wiring
+     - Extracted stacks
+     - Extracted, stacks before
+   * - Total efficiency (%)
+     - tt
+     - 34.03
+     - 38.56
+     - 36.85
+     - 31.92
+   * - Total efficiency (%)
+     - ss_hot
+     - 30.96
+     - 34.64
+     - 34.24
+     - 28.83
+   * - Total efficiency (%)
+     - ff_cold
+     - 33.75
+     - 39.22
+     - 36.63
+     - 32.28
+   * - Total efficiency (%)
+     - ff_hot
+     - 30.78
+     - 35.76
+     - 33.30
+     - 28.78
+   * - Total efficiency (%)
+     - crossing
+     - 30.63
+     - 34.54
+     - 34.02
+     - 28.53
+   * - Pout (dBm)
+     - tt
+     - 12.36
+     - 12.57
+     - 12.39
+     - 11.98
+   * - Pout (dBm)
+     - ss_hot
+     - 10.88
+     - 11.35
+     - 11.13
+     - 10.49
+   * - Pout (dBm)
+     - ff_cold
+     - 13.12
+     - 13.29
+     - 13.13
+     - 12.85
+   * - Pout (dBm)
+     - ff_hot
+     - 12.60
+     - 12.79
+     - 12.58
+     - 12.17
+   * - Pout (dBm)
+     - crossing
+     - 10.79
+     - 11.32
+     - 11.07
+     - 10.40
+   * - H2 (dBc)
+     - tt
+     - -62.8
+     - -64.8
+     - -53.3
+     - -53.1
+   * - H2 (dBc)
+     - ss_hot
+     - -64.3
+     - -65.8
+     - -53.1
+     - -44.4
+   * - H2 (dBc)
+     - ff_cold
+     - -62.3
+     - -65.3
+     - -56.5
+     - -60.8
+   * - H2 (dBc)
+     - ff_hot
+     - -61.0
+     - -63.6
+     - -52.4
+     - -59.0
+   * - H2 (dBc)
+     - crossing
+     - -63.8
+     - -65.2
+     - -53.4
+     - -44.3
+
+With the stacks in columns the driver reads 33.3 % or more at every corner, above
+the 31.5 % set for this step, which leaves room for the wiring of the cells not
+yet drawn. The schematic reads lower than the extracted stacks, because the kit's
+pre_layout estimate of the devices' layout capacitance is larger than the wiring
+that is drawn. The LV stress with the extracted stacks is 1.478 V at ff_cold and
+the HV stress 3.563 V at ff_hot, as on the schematic.
+
+The wiring capacitance and resistance were also run alone at ss_hot and ff_hot.
+The C only run removes every wiring resistor and merges its nodes, and the R only
+run removes every wiring capacitor. The efficiencies are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices without wiring (%)
+     - C only (%)
+     - R only (%)
+     - Extracted stacks (%)
+     - Stacks before: C only, R only, extracted (%)
+   * - ss_hot
+     - 34.64
+     - 35.21
+     - 33.69
+     - 34.24
+     - 31.57, 31.57, 28.83
+   * - ff_hot
+     - 35.76
+     - 34.06
+     - 34.87
+     - 33.30
+     - 30.87, 32.82, 28.78
+
+The wiring capacitance now costs 1.7 points at ff_hot against 4.3 before. At
+ss_hot the C only run reads 0.6 points above the devices without wiring. The
+capacitance it adds on the outputs shifts the tuning of the load, which is the
+likely cause, but no run was made to confirm it. The wiring resistance costs
+about 0.9 points, against 2.4 to 2.6 before. Without the coefficient the stacks drawn before
+read 29.29 % at ss_hot, which is the 29.30 % measured when they were first
+extracted, so the coefficient costs 0.45 points there.
+
+The extracted-stack runs cost 7.2 to 12.7 core-s per simulated ns of ngspice CPU
+time (8.1 at ss_hot), against 9.3 to 16.3 for the stacks drawn before and 0.9 to
+1.0 for the schematic at the 3 ps step. Seven runs shared the eight cores. Two extractions of the same GDS give the
+same element values but may attach some capacitors to other pieces of the same
+net, which moved the efficiency by up to 0.01 points and H2 by up to 0.13 dB
+between two runs of the study on the stacks drawn before.
+
+12 Open Items
 =============
 
 - The layouts of predriver, replica_bias, level_shifter, gate_clamp and
