@@ -656,6 +656,57 @@ Over the 40 mismatch samples of h2_mismatch at tt, H2 ranged from -64.6 to -37.7
 dBc, Pout from 12.30 to 12.38 dBm, the efficiency from 32.99 to 33.80 % and the LV
 and HV stress up to 1.415 V and 3.553 V. The supply check at tt gave 0.00002 %.
 
+7.1 After the Stack Redraw
+--------------------------
+
+The stacks drawn in columns give each cascode a third less source junction on its
+inner node, so the schematic driver moved. The figures below come from ``signoff
+run signoff/burst_driver.toml`` in .ci/run on a clean clone of commit eeded02 (the
+stacks in columns, 3 ps step), signoff 1.6c, 2026-12-21, on the schematic. The
+rest of the table above was not repeated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Pout (dBm)
+     - at least 10
+     - 12.36
+     - 10.88
+     - 13.12
+     - 12.60
+   * - Total efficiency (%)
+     - at least 30
+     - 34.03
+     - 30.96
+     - 33.75
+     - 30.78
+   * - H2 (dBc)
+     - at most -25
+     - -62.8
+     - -64.3
+     - -62.3
+     - -61.0
+   * - LV stress (V)
+     - at most 1.5
+     - 1.395
+     - 1.391
+     - 1.479
+     - 1.440
+   * - HV stress (V)
+     - at most 3.6
+     - 3.550
+     - 3.537
+     - 3.560
+     - 3.563
+
+Over the 40 mismatch samples at tt, H2 ranged from -65.0 to -37.7 dBc.
+
 8 Losses at ss_hot
 ==================
 
