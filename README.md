@@ -11,7 +11,7 @@ The project is built and checked with two commands, run from the repository's ro
 | `make` | installs the package and its Python dependencies, builds every layout and netlist into build/, and runs the pout bench at tt on the schematic |
 | `make test` | runs the unit tests, builds every cell from source, runs the project's own layout rule check (`make rules`), runs `signoff run signoff/burst_driver.toml` and prints signoff/pending |
 
-Four commands run outside CI. `python3 benches/pout_losses.py FOLDER` splits the input power of a pout run folder that `signoff sim` left (Burst Driver Circuit, section 8). `make sizing` reruns the sizing study (doc/sizing.rst) and rewrites driver/sizing_results.toml, benches/load_network.sp and the figures in doc/sizing, in about 26 minutes on 8 cores. `make speed` times a transient of the extracted stacks (doc/ci_budget.rst).
+Five commands run outside CI. `python3 benches/pout_losses.py FOLDER` splits the input power of a pout run folder that `signoff sim` left (Burst Driver Circuit, section 8). `make sizing` reruns the sizing study (doc/sizing.rst) and rewrites driver/sizing_results.toml, benches/load_network.sp and the figures in doc/sizing, in about 26 minutes on 8 cores. `make speed` times a transient of the extracted stacks (doc/ci_budget.rst). `python3 -m canstack.measure.wiring CELL.spice` sums the wiring capacitance of an extracted netlist per net pair, and `--before OTHER.spice` prints a second netlist beside it (Burst Driver Stacks, section 3.1).
 
 `make pout-stacks` extracts the output stacks and runs the pout bench on the schematic driver, on the same driver whose stack devices carry pre_layout=0, and on copies whose stacks are Magic's extracted netlists (Burst Driver Architecture, section 7.1). The extracted wiring resistors get the metal coefficient of the kit's parasitic-resistor model, and at ss_hot and ff_hot the wiring capacitance and the wiring resistance are also run alone. The corners are the specification's four and ss_hot with best-case passives. Each copy of the driver netlist reaches signoff through the `driver` entry of [vars] in signoff/burst_driver.toml, whose default is the assembled driver that CI simulates. The crossing corner comes from signoff/pout_stacks.toml, which includes that configuration and adds the corner. The study runs four simulations at once by default (`--jobs`), leaves the coefficient out with `--no-tc`, and writes build/pout_stacks/summary.txt.
 
