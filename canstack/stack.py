@@ -20,8 +20,9 @@ OUT_WIDTH    = 4.00   # TopMetal1 output buses
 RING_MARGIN  = 0.80   # drawn shapes to the ring's inner edge
 RING_WIDTH   = 1.00
 
-# Metal2 tracks above the switch row, bottom up. Every pair of antiphase nets
-# has a rail track between them, and so has each tie and the row beside it.
+# Metal2 tracks above the switch row, bottom up. A rail track lies between every
+# pair of antiphase lines and between the outer lines and the rows. GB and the
+# XA tie swing in phase, so they lie side by side.
 SWITCH_TRACKS = ["rail_0", "GA", "rail_1", "GB", "XA", "rail_2", "XB", "rail_3"]
 
 
