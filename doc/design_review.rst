@@ -381,8 +381,8 @@ columns do. No requirement was eased.
    * - R3
      - A rail at minimum space between antiphase lines turns each coupling into capacitance to ground on both nets, and costs 1.3 to 1.65 times an empty gap of the same width. The recovery measured by deleting couplings cannot be reached that way.
      - serious
-     - Not changed in this work item, because the plan asks for the rails. They are drawn 0.3 um from the lines beside them, and rail to GA grew from 12.3 to 45.3 fF in stack_p. The driver with the drawn extracted stacks meets the step's target with them. A drawn comparison with an empty gap stays open.
-     - ``make pout-stacks``; plan:case:rail_or_gap on the pending list
+     - Not changed in this work item, because the plan asks for the rails. They are drawn 0.3 um from the lines beside them, and rail to GA grew from 12.3 to 45.3 fF in stack_p. A copy with the three rail tracks between lines and the TopMetal1 rail left out, the gaps empty, read 34.49 % at ss_hot and 33.41 % at ff_hot with extracted stacks, 0.25 and 0.11 points above the stacks as drawn, so the finding holds. Whether the plan's rule changes is left open.
+     - ``make pout-stacks`` on both; plan:case:rail_or_gap on the pending list
    * - R4
      - The rule names XA-XB, OUTA-OUTB and GA-GB only, and leaves out OUTA-XB and OUTB-XA, which cost more per fF, and same-side pairs such as GA-XA, which raise the LV stress of the switch (about 4.4 mV per fF).
      - serious

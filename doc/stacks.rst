@@ -288,6 +288,14 @@ and a capacitance between antiphase nodes costs about four times its value to
 ground. The rail of stack_p is VDD, which also holds the n-well under the whole
 cell, so every wire of stack_p couples to VDD through the well.
 
+The rails were weighed against empty gaps in one run outside the design. A copy
+of commit 8fac035 without the three rail tracks between lines and without the
+TopMetal1 rail between the output buses extracted at 182 fF (stack_n) and 487 fF
+(stack_p), with the antiphase pairs a little higher (XA-XB 12.6 fF and OUTA-OUTB
+10.1 fF in stack_p). With these stacks ``make pout-stacks`` gave 34.49 % at ss_hot
+and 33.41 % at ff_hot, 0.25 and 0.11 points above the stacks as drawn. The plan's
+rule is kept, and the case is on the pending list.
+
 4 Second Simulations
 ====================
 
