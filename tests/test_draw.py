@@ -68,3 +68,30 @@ def test_pin_and_label_layers(cell):
 
 def test_top_via_rules_come_from_the_kit():
     assert draw.cut_rules("TopVia1") == (pytest.approx(0.42), pytest.approx(0.42))
+
+
+def cut_columns(cell, name):
+    """Left edges of the cut columns in um."""
+    shapes = cell.shapes(draw.layer_index(cell.layout(), name))
+    return sorted({shape.box.left * cell.layout().dbu for shape in shapes.each()})
+
+
+def test_large_via_array_takes_the_wide_space(cell):
+    # four rows of 0.19 um Via2 at 0.22 um fit in 1.42 um; past three rows and
+    # three columns the columns keep 0.29 um apart
+    assert draw.cut_array(cell, "Via2", 0, 0, 1.42, 1.42) == 4 * 3
+    lefts = cut_columns(cell, "Via2")
+    assert [round(b - a, 3) for a, b in zip(lefts, lefts[1:])] == [0.48, 0.48]
+
+
+def test_three_rows_keep_the_minimum_space(cell):
+    assert draw.cut_array(cell, "Via2", 0, 0, 1.42, 1.01) == 4 * 3
+    lefts = cut_columns(cell, "Via2")
+    assert [round(b - a, 3) for a, b in zip(lefts, lefts[1:])] == [0.41, 0.41, 0.41]
+
+
+def test_via_stack_reaches_top_metal_with_its_enclosure(cell):
+    draw.via_stack(cell, "Metal3", "TopMetal1", 0, 0, 1.26, 1.26)
+    assert count(cell, "TopVia1") == 1
+    with pytest.raises(ValueError, match="no room"):
+        draw.via_stack(cell, "Metal3", "TopMetal1", 2, 0, 3.255, 1.26)

@@ -126,3 +126,20 @@ def test_row_cell_and_netlist():
     cell = row.draw(layout, "switch")
     assert cell.name == "switch"
     assert row.netlist("switch", "MN").splitlines()[0] == ".subckt switch VSS XA XB GA GB"
+
+
+def test_bus_order_leaves_tracks_for_other_nets():
+    layout = kit.new_layout()
+    cell = layout.create_cell("row")
+    row = array(pattern="B", bus_order=["GA", "VSS", "GB"])
+    geometry = row.place(cell)
+    assert list(geometry["buses"]) == ["GB"]
+    assert [geometry["tracks"][net][0] for net in ("GA", "VSS", "GB")] == sorted(
+        geometry["tracks"][net][0] for net in ("GA", "VSS", "GB"))
+    assert geometry["top"] == geometry["tracks"]["GB"][1]
+
+
+@pytest.mark.parametrize("order", [["GA"], ["GA", "GB", "GA"]])
+def test_bus_order_must_name_each_gate_once(order):
+    with pytest.raises(ValueError, match="bus order"):
+        array(bus_order=order)
