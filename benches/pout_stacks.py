@@ -19,6 +19,7 @@ sys.path.insert(0, ROOT)
 
 from canstack.measure.power import FAILING  # noqa: E402
 from canstack.merge import MergeError, device, logical_lines, value  # noqa: E402
+from canstack.measure.wiring import base  # noqa: E402
 
 CONFIG    = "signoff/burst_driver.toml"
 CROSSING  = "signoff/pout_stacks.toml"
@@ -130,8 +131,8 @@ def check_ports(cell, schematic, extracted):
 # ------------------------------------------------------------------------------
 
 def net(node):
-    """The net of a node, Magic naming the pieces of net N as N__*."""
-    return node.split("__")[0].lower()
+    """The net of a node, in lower case."""
+    return base(node).lower()
 
 
 def elements(body):
