@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # driver/bias.py
-# Replica bias, MUTE level shifter and RB clamp netlists
+# Replica bias, level shifter, power-down and RB clamp netlists
 # ------------------------------------------------------------------------------
 
 from canstack import spice
@@ -14,11 +14,7 @@ def stack_width(sizes, polarity, part):
 
 def mirror_fingers(sizes):
     """Finger count of each bias_mirror branch, by drain net."""
-    table = sizes["bias_mirror"]
-    mirror = Mirror("bias_mirror", table["device"], table["finger_width"], table["length"],
-                    table["fingers"], [(net, int(ratio)) for net, ratio in table["branches"]])
-    return {net: sum(row.letters.count(letter) for row in mirror.rows) * mirror.rows[0].fingers
-            for letter, net, _ in mirror.branches}
+    return mirror_fingers_of(sizes["bias_mirror"])
 
 
 def rppd_chain(prefix, plus, minus, body, width, length, units):
@@ -28,6 +24,14 @@ def rppd_chain(prefix, plus, minus, body, width, length, units):
     nets = [plus] + [f"{prefix}{index}" for index in range(1, units)] + [minus]
     return [spice.rppd(f"{prefix}{index + 1}", nets[index], nets[index + 1], body, width, length)
             for index in range(units)]
+
+
+def mirror_fingers_of(table):
+    """Finger count of each bias_mirror branch, by drain net, from the mirror's table."""
+    mirror = Mirror("bias_mirror", table["device"], table["finger_width"], table["length"],
+                    table["fingers"], [(net, int(ratio)) for net, ratio in table["branches"]])
+    return {net: sum(row.letters.count(letter) for row in mirror.rows) * mirror.rows[0].fingers
+            for letter, net, _ in mirror.branches}
 
 
 def whole(name, value):
@@ -43,11 +47,11 @@ def whole(name, value):
 # ------------------------------------------------------------------------------
 
 class ReplicaBias:
-    """VCN and VCP replicas, MUTE-gated bleeders and the VBP generator."""
+    """VCN and VCP replicas with fast charge, MUTE-gated bleeders and the VBP generator."""
 
     name  = "replica_bias"
-    ports = ["VDD", "VDDLG", "VSS", "MUTE", "MUTEHB", "EN", "PRE", "DREP", "DREPB",
-             "VCN", "VCP", "VBP", "XNA", "XNB", "XPA", "XPB"]
+    ports = ["VDD", "VDDB", "VDDLG", "VSS", "REF", "MUTE", "MUTEHB", "ENH", "PREH", "PREHB",
+             "DREP", "DREPB", "VCN", "VCP", "VBP", "XNA", "XNB", "XPA", "XPB"]
 
     def __init__(self, sizes):
         table = sizes["replica_bias"]
@@ -79,8 +83,8 @@ class ReplicaBias:
         vbp = table["vbp"]
         lines = []
 
-        # reference and mirror
-        lines += ["XREF VDD REF reference_resistor",
+        # reference and mirror, on the switched supply
+        lines += ["XREF VDDB REF reference_resistor",
                   "XMIR REF ICN VCP TAIL VSS bias_mirror"]
 
         # VCN replica, fed from VDD through a pMOS mirror of ICN
@@ -98,6 +102,8 @@ class ReplicaBias:
                             source_p["units"])
         lines.append(spice.mos("MRP", "VCP", "VCP", "SP", "VDD", replica_p["device"],
                                replica_p["finger_width"], replica_p["length"], 1, replica_p["fingers"]))
+
+        lines += self.fast_charge()
 
         # bleeders, on while muted; the switches sit on the drain side, so their
         # resistance takes nothing from the mirror's gate-source voltage
@@ -125,7 +131,7 @@ class ReplicaBias:
             lines.append(spice.rppd(f"RI{index + 1}", sections[index], sections[index + 1], "VSS", unit[0], unit[1] * units))
         for index in (1, 2):
             lines.append(spice.cap_cmim(f"CX{index}", f"VX{index}", "VSS", vbp["filter_width"], vbp["filter_length"]))
-        lines.append(spice.rppd("RT", "VDD", "VP", "VSS", unit[0], unit[1] * vbp["feedback_units"]))
+        lines.append(spice.rppd("RT", "VDDB", "VP", "VSS", unit[0], unit[1] * vbp["feedback_units"]))
 
         # feedback from VBP and the VDDLG leg
         lines.append(spice.rppd("RF", "VBP", "VN", "VSS", unit[0], unit[1] * vbp["feedback_units"]))
@@ -154,6 +160,71 @@ class ReplicaBias:
         lines.append(spice.rppd("RZ", "AO", "AZ", "VSS", unit[0], unit[1] * vbp["zero_units"]))
         lines.append(spice.cap_cmim("CM", "AZ", "VBP", vbp["miller_width"], vbp["miller_length"]))
         lines.append(spice.cap_cmim("CV", "VBP", "VDD", vbp["cap_width"], vbp["cap_length"]))
+
+        # op-amp off with EN low; a floating AO could turn MAO on and feed VDDLG through RF and RG
+        off = table["power_down"]
+        lines.append(spice.mos("MAOFF", "AO", "ENH", "VDD", "VDD", "pmosHV", off["amp_width"], off["amp_length"]))
+        return lines
+
+    def fast_charge(self):
+        """Copies 30 times wider at 30 times the current, switched onto their nodes during PRE.
+
+        REF and ICN carry a few pF of mirror gates, which their own 10 uA
+        branches charge only in about 150 ns, so the mirror diodes get fast
+        sections as well as the replicas. A mirror 30 times wider would add to
+        that load, so each section is fed through its own rppd resistor,
+        scaled from reference_resistor for the node's level.
+        """
+        table = self.table
+        fast_n, fast_p = table["fast_n"], table["fast_p"]
+        fast_ref, fast_icn = table["fast_ref"], table["fast_icn"]
+        replica_n, replica_p = table["replica_n"], table["replica_p"]
+        mirror, mirror_p = self.mirror, table["mirror_p"]
+        source_p = table["source_p"]
+        diode_fingers = mirror_fingers_of(self.mirror)["IREF"]
+        lines = []
+
+        # REF: a mirror diode of its own, joined to REF through a pass switch
+        lines += [
+            spice.mos("MFRS", "FRS", "PREHB", "VDD", "VDD", "pmosHV", fast_ref["switch_width"], fast_ref["switch_length"]),
+            spice.rppd("RFR", "FRS", "FRD", "VSS", fast_ref["feed_width"], fast_ref["feed_length"]),
+            spice.mos("MFRD", "FRD", "FRD", "VSS", "VSS", mirror["device"], mirror["finger_width"], mirror["length"],
+                      1, diode_fingers * fast_ref["scale"]),
+            spice.mos("MFRP", "REF", "PREH", "FRD", "VSS", "nmosHV", fast_ref["switch_width"], fast_ref["switch_length"]),
+        ]
+
+        # ICN: a pMOS mirror diode of its own, sunk to VSS
+        lines += [
+            spice.mos("MFID", "FID", "FID", "VDD", "VDD", mirror_p["device"], mirror_p["finger_width"],
+                      mirror_p["length"], 1, mirror_p["diode"] * fast_icn["scale"]),
+            spice.mos("MFIP", "ICN", "PREHB", "FID", "VDD", "pmosHV", fast_icn["switch_width"], fast_icn["switch_length"]),
+            spice.rppd("RFI", "FID", "FIS", "VSS", fast_icn["feed_width"], fast_icn["feed_length"]),
+            spice.mos("MFIS", "FIS", "PREH", "VSS", "VSS", "nmosHV", fast_icn["switch_width"], fast_icn["switch_length"]),
+        ]
+
+        # VBP held at VDD, from where the op-amp brings it down in Settle
+        lines.append(spice.mos("MFVB", "VBP", "PREHB", "VDD", "VDD", "pmosHV", fast_icn["switch_width"],
+                               fast_icn["switch_length"]))
+
+        # VCN: feed from VDD, replica onto VDDLG
+        lines += [
+            spice.mos("MFNS", "FNS", "PREHB", "VDD", "VDD", "pmosHV", fast_n["switch_width"], fast_n["switch_length"]),
+            spice.rppd("RFN", "FNS", "VCN", "VSS", fast_n["feed_width"], fast_n["feed_length"]),
+            spice.mos("MFND", "VCN", "PREH", "FND", "VSS", "nmosHV", fast_n["switch_width"], fast_n["switch_length"]),
+            spice.mos("MRNF", "FND", "VCN", "VDDLG", "VSS", replica_n["device"], replica_n["finger_width"],
+                      replica_n["length"], 1, replica_n["fingers"] * fast_n["scale"]),
+        ]
+
+        # VCP: sink to VSS, replica from its own source string
+        units = source_p["units"]
+        lines += rppd_chain("RSF", "VDD", "SPF", "VSS", source_p["width"] * fast_p["scale"], source_p["length"], units)
+        lines += [
+            spice.mos("MRPF", "FPD", "VCP", "SPF", "VDD", replica_p["device"], replica_p["finger_width"],
+                      replica_p["length"], 1, replica_p["fingers"] * fast_p["scale"]),
+            spice.mos("MFPD", "VCP", "PREHB", "FPD", "VDD", "pmosHV", fast_p["switch_width"], fast_p["switch_length"]),
+            spice.rppd("RFP", "VCP", "FPS", "VSS", fast_p["feed_width"], fast_p["feed_length"]),
+            spice.mos("MFPS", "FPS", "PREH", "VSS", "VSS", "nmosHV", fast_p["switch_width"], fast_p["switch_length"]),
+        ]
         return lines
 
     def netlist(self):
@@ -161,14 +232,15 @@ class ReplicaBias:
 
 
 # ------------------------------------------------------------------------------
-# MUTE level shifter
+# Level shifter
 # ------------------------------------------------------------------------------
 
 class LevelShifter:
-    """MUTE or not EN, from VDDL to VDD, on a cross-coupled HV latch."""
+    """Internal mute, EN and gated PRE, from VDDL to VDD on cross-coupled HV latches."""
 
     name  = "level_shifter"
-    ports = ["EN", "MUTE", "MUTEH", "MUTEHB", "VDD", "VDDL", "VSS"]
+    ports = ["EN", "MUTE", "PRE", "LOSS", "MUTEI", "MUTEH", "MUTEHB", "ENH", "ENHB", "PREH", "PREHB",
+             "VDD", "VDDL", "VSS"]
 
     def __init__(self, sizes):
         self.table = sizes["level_shifter"]
@@ -183,28 +255,51 @@ class LevelShifter:
 
         lines = []
 
-        # MUTED = MUTE or not EN, on VDDL
-        lines += inverter("MI1", "MUTEB", "MUTE")
-        lines += [
-            spice.mos("MNDP1", "MUTED", "EN", "VDDL", "VDDL", "pmos", p_width, length),
-            spice.mos("MNDP2", "MUTED", "MUTEB", "VDDL", "VDDL", "pmos", p_width, length),
-            spice.mos("MNDN1", "MUTED", "EN", "NAND", "VSS", "nmos", 2 * n_width, length),
-            spice.mos("MNDN2", "NAND", "MUTEB", "VSS", "VSS", "nmos", 2 * n_width, length),
-        ]
-        lines += inverter("MI2", "ACTIVE", "MUTED")
+        # EN and its complement
+        lines += inverter("MIE", "ENB", "EN")
+        lines += inverter("MIEB", "ENI", "ENB")
 
-        # latch on VDD: HIGH follows MUTED
+        # ACTIVE = not (MUTE or not EN or LOSS), pMOS in series. ENB's pMOS
+        # sits nearest the supply, because LOSS comes from the gated VDDL and
+        # floats once EN is low.
         lines += [
-            spice.mos("MLP1", "HIGH", "LOW", "VDD", "VDD", "pmosHV", table["latch_width"], table["latch_length"]),
-            spice.mos("MLP2", "LOW", "HIGH", "VDD", "VDD", "pmosHV", table["latch_width"], table["latch_length"]),
-            spice.mos("MLN1", "HIGH", "ACTIVE", "VSS", "VSS", "nmosHV",
+            spice.mos("MNRP1", "NR1", "ENB", "VDDL", "VDDL", "pmos", 3 * p_width, length),
+            spice.mos("MNRP2", "NR2", "MUTE", "NR1", "VDDL", "pmos", 3 * p_width, length),
+            spice.mos("MNRP3", "ACTIVE", "LOSS", "NR2", "VDDL", "pmos", 3 * p_width, length),
+            spice.mos("MNRN1", "ACTIVE", "ENB", "VSS", "VSS", "nmos", n_width, length),
+            spice.mos("MNRN2", "ACTIVE", "MUTE", "VSS", "VSS", "nmos", n_width, length),
+            spice.mos("MNRN3", "ACTIVE", "LOSS", "VSS", "VSS", "nmos", n_width, length),
+        ]
+        lines += inverter("MIM", "MUTEI", "ACTIVE")
+
+        # PRE gated with EN
+        lines += [
+            spice.mos("MNDP1", "PREGB", "PRE", "VDDL", "VDDL", "pmos", p_width, length),
+            spice.mos("MNDP2", "PREGB", "ENI", "VDDL", "VDDL", "pmos", p_width, length),
+            spice.mos("MNDN1", "PREGB", "PRE", "NAND", "VSS", "nmos", 2 * n_width, length),
+            spice.mos("MNDN2", "NAND", "ENI", "VSS", "VSS", "nmos", 2 * n_width, length),
+        ]
+        lines += inverter("MIP", "PREG", "PREGB")
+
+        # one latch a signal: HIGH follows the first input
+        for tag, asserted, released, high, low in (("M", "MUTEI", "ACTIVE", "MUTEH", "MUTEHB"),
+                                                    ("E", "ENI", "ENB", "ENH", "ENHB"),
+                                                    ("P", "PREG", "PREGB", "PREH", "PREHB")):
+            lines += self.latch(tag, asserted, released, high, low)
+        return lines
+
+    def latch(self, tag, asserted, released, high, low):
+        table = self.table
+        inner_high, inner_low = f"HIGH{tag}", f"LOW{tag}"
+        lines = [
+            spice.mos(f"MLP1{tag}", inner_high, inner_low, "VDD", "VDD", "pmosHV", table["latch_width"], table["latch_length"]),
+            spice.mos(f"MLP2{tag}", inner_low, inner_high, "VDD", "VDD", "pmosHV", table["latch_width"], table["latch_length"]),
+            spice.mos(f"MLN1{tag}", inner_high, released, "VSS", "VSS", "nmosHV",
                       table["pulldown_width"], table["pulldown_length"]),
-            spice.mos("MLN2", "LOW", "MUTED", "VSS", "VSS", "nmosHV",
+            spice.mos(f"MLN2{tag}", inner_low, asserted, "VSS", "VSS", "nmosHV",
                       table["pulldown_width"], table["pulldown_length"]),
         ]
-
-        # output inverters
-        for name, output, data in (("MOB", "MUTEHB", "HIGH"), ("MOH", "MUTEH", "LOW")):
+        for name, output, data in ((f"MOB{tag}", low, inner_high), (f"MOH{tag}", high, inner_low)):
             lines += [
                 spice.mos(f"{name}P", output, data, "VDD", "VDD", "pmosHV",
                           table["buffer_p_width"], table["buffer_p_length"]),
@@ -212,6 +307,32 @@ class LevelShifter:
                           table["buffer_n_width"], table["buffer_n_length"]),
             ]
         return lines
+
+    def netlist(self):
+        return spice.subcircuit(self.name, self.ports, self.lines())
+
+
+# ------------------------------------------------------------------------------
+# Power-down path
+# ------------------------------------------------------------------------------
+
+class PowerDown:
+    """Bias supply switch and the clamps that hold the bias nodes off while EN is low."""
+
+    name  = "power_down"
+    ports = ["VDD", "VDDB", "VSS", "ENH", "ENHB", "REF", "VCN", "VCP"]
+
+    def __init__(self, sizes):
+        self.table = sizes["replica_bias"]["power_down"]
+
+    def lines(self):
+        table = self.table
+        return [
+            spice.mos("MSUP", "VDDB", "ENHB", "VDD", "VDD", "pmosHV", table["supply_width"], table["supply_length"]),
+            spice.mos("MREF", "REF", "ENHB", "VSS", "VSS", "nmosHV", table["clamp_width"], table["clamp_n_length"]),
+            spice.mos("MVCN", "VCN", "ENHB", "VSS", "VSS", "nmosHV", table["clamp_width"], table["clamp_n_length"]),
+            spice.mos("MVCP", "VCP", "ENH", "VDD", "VDD", "pmosHV", table["clamp_width"], table["clamp_p_length"]),
+        ]
 
     def netlist(self):
         return spice.subcircuit(self.name, self.ports, self.lines())
@@ -241,4 +362,4 @@ class GateClamp:
         return spice.subcircuit(self.name, self.ports, self.lines())
 
 
-CELLS = {cell.name: cell for cell in (ReplicaBias, LevelShifter, GateClamp)}
+CELLS = {cell.name: cell for cell in (ReplicaBias, LevelShifter, PowerDown, GateClamp)}

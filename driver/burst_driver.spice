@@ -5,27 +5,29 @@
 * ------------------------------------------------------------------------------
 * Every instance is a cell whose subcircuit driver/cells.py writes from
 * driver/sizes.toml. Pins as in the Burst Driver Architecture, section 1.1.
-* EN feeds only the MUTE level shifter so far, and PRE is not used inside yet;
-* the fast charge and the power-down path come with the next cells. The gated
-* VDDL device takes VDD on its gate, so the pre-driver is always supplied.
+* MUTEI is MUTE, not EN or a lost carrier, and acts on the drives, the bleeders
+* and, at VDD level, the RB clamp.
 
 .subckt burst_driver VDD VDDL VSS RFIN_P RFIN_N EN PRE MUTE OUTP OUTN
 
 * ------------------------------------------------------------------------------
-* MUTE at VDD level
+* Internal mute, EN and gated PRE, at VDDL and VDD level
 * ------------------------------------------------------------------------------
-XSHIFT  EN MUTE MUTEH MUTEHB VDD VDDL VSS level_shifter
+XSHIFT  EN MUTE PRE LOSS MUTEI MUTEH MUTEHB ENH ENHB PREH PREHB VDD VDDL VSS level_shifter
 
 * ------------------------------------------------------------------------------
-* Pre-driver on the gated VDDL
+* Pre-driver and carrier-loss detector on the gated VDDL
 * ------------------------------------------------------------------------------
-XPRE    RFIN_P RFIN_N MUTE VDD VDDL VDDLG VSS GNA GNB DPA DPB DREP DREPB predriver
+XPRE    RFIN_P RFIN_N MUTEI ENH VDDL VDDLG VSS GNA GNB DPA DPB DREP DREPB predriver
+XDET    RFIN_P RFIN_N REF VDDLG VSS LOSS carrier_detector
 XDVDDL  VDDLG VSS decap_vddl
 
 * ------------------------------------------------------------------------------
-* Cascode bias, bleeders and VBP
+* Cascode bias with fast charge, bleeders, VBP and the power-down path
 * ------------------------------------------------------------------------------
-XBIAS   VDD VDDLG VSS MUTE MUTEHB EN PRE DREP DREPB VCN VCP VBP XNA XNB XPA XPB replica_bias
+XBIAS   VDD VDDB VDDLG VSS REF MUTEI MUTEHB ENH PREH PREHB DREP DREPB VCN VCP VBP
++       XNA XNB XPA XPB replica_bias
+XOFF    VDD VDDB VSS ENH ENHB REF VCN VCP power_down
 XDVCN   VCN VSS decap_bias
 XDVCP   VCP VDD decap_bias
 

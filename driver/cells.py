@@ -19,7 +19,8 @@ from canstack.mirror import Mirror  # noqa: E402
 from canstack.rings import Ring  # noqa: E402
 from canstack.rppd import RppdArray  # noqa: E402
 from canstack.stack import Device, Stack  # noqa: E402
-from driver.bias import GateClamp, LevelShifter, ReplicaBias  # noqa: E402
+from driver.bias import GateClamp, LevelShifter, PowerDown, ReplicaBias  # noqa: E402
+from driver.detector import CarrierDetector  # noqa: E402
 from driver.predriver import Predriver  # noqa: E402
 
 SIZES = os.path.join(ROOT, "driver", "sizes.toml")
@@ -200,6 +201,8 @@ NETLISTS = {
     "predriver":     lambda sizes: Predriver(sizes).netlist(),
     "replica_bias":  lambda sizes: ReplicaBias(sizes).netlist(),
     "level_shifter": lambda sizes: LevelShifter(sizes).netlist(),
+    "power_down":    lambda sizes: PowerDown(sizes).netlist(),
+    "carrier_detector": lambda sizes: CarrierDetector(sizes).netlist(),
     "gate_clamp":    lambda sizes: GateClamp(sizes).netlist(),
 }
 
