@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
 import warnings
 
 import numpy as np
@@ -61,6 +62,117 @@ def read_table(path, names):
         if key not in header:
             raise WaveformError(f"{path} has no column {name}")
         table[key] = data[keep, header.index(key)]
+    return table
+
+
+# ------------------------------------------------------------------------------
+# ngspice binary raw files
+# ------------------------------------------------------------------------------
+
+RAW_KEYS    = ("title", "date", "plotname", "flags", "no. variables", "no. points")
+RAW_HEADER  = 1 << 24   # bytes, far above the header of a few thousand vectors
+
+
+def raw_name(name, kind):
+    """The name that wrdata all gives to a vector written in a raw file as NAME."""
+    # ngspice writes a node as v(node) and a branch node#branch as i(node), but it
+    # names a numeric node v(7) itself and writes a device vector @r1[i] as i(@r1[i])
+    name = name.lower()
+    inner = name[2:-1]
+    if kind == "voltage" and name.startswith("v(") and name.endswith(")"):
+        return name if inner[:1].isdigit() else inner
+    if kind == "current" and name.startswith("i(") and name.endswith(")"):
+        return inner if inner.startswith("@") else inner + "#branch"
+    return name
+
+
+def read_raw(path, names):
+    """Columns NAMES of a real transient in an ngspice binary raw file, as read_table gives them."""
+    try:
+        with open(path, "rb") as handle:
+            lines = []
+            while True:
+                line = handle.readline()
+                if not line:
+                    raise WaveformError(f"{path} has no Binary: line")
+                if handle.tell() > RAW_HEADER:
+                    raise WaveformError(f"{path} has no Binary: line in its first {RAW_HEADER} bytes")
+                line = line.decode("latin-1").rstrip("\r\n")
+                if line == "Binary:":
+                    break
+                lines.append(line)
+            offset = handle.tell()
+        size = os.path.getsize(path)
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}")
+
+    # header
+    fields = {}
+    variables = None
+    for number, line in enumerate(lines):
+        key, colon, value = line.partition(":")
+        key = key.strip().lower()
+        if not colon:
+            raise WaveformError(f"{path}: header line {line!r} is not understood")
+        if key in ("command", "option"):
+            continue
+        if key == "variables":
+            variables = lines[number + 1:]
+            break
+        if key not in RAW_KEYS:
+            raise WaveformError(f"{path}: header line {line!r} is not understood")
+        if key in fields:
+            raise WaveformError(f"{path} repeats the header line {key}")
+        fields[key] = value.strip()
+    missing = [key for key in RAW_KEYS if key not in fields]
+    if variables is None:
+        missing.append("variables")
+    if missing:
+        raise WaveformError(f"{path} lacks the header lines {', '.join(missing)}")
+    if fields["flags"].lower() != "real":
+        raise WaveformError(f"{path} holds a plot with flags {fields['flags']!r}, not a real transient")
+    try:
+        count = int(fields["no. variables"])
+        points = int(fields["no. points"])
+    except ValueError:
+        raise WaveformError(f"{path} has a variable or point count that is not a whole number")
+    if len(variables) != count:
+        raise WaveformError(f"{path} lists {len(variables)} variables, its header says {count}")
+
+    # vector names
+    header = []
+    for index, line in enumerate(variables):
+        words = line.split()
+        if len(words) != 3 or words[0] != str(index):
+            raise WaveformError(f"{path}: variable line {line.strip()!r} is not index, name and type")
+        header.append(raw_name(words[1], words[2].lower()))
+    if header[0] != "time" or variables[0].split()[2].lower() != "time":
+        raise WaveformError(f"{path} is not a transient: its scale is {variables[0].split()[1]}")
+    if len(set(header)) != len(header):
+        raise WaveformError(f"{path} repeats a vector name")
+
+    # values
+    if points < 2:
+        raise WaveformError(f"{path} is too short")
+    if size - offset != points * count * 8:
+        raise WaveformError(f"{path} holds {size - offset} bytes of values, {points} points "
+                            f"of {count} variables need {points * count * 8}; it is truncated "
+                            f"or holds more than one plot")
+    data = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(points, count))
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path} holds a non-finite value")
+
+    time = np.array(data[:, 0])
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time goes backwards")
+    # breakpoints can repeat a time point; keep the last value of each
+    keep = np.append(np.diff(time) > 0, True)
+    table = {"time": time[keep]}
+    for name in names:
+        key = name.lower()
+        if key not in header:
+            raise WaveformError(f"{path} has no vector {name}")
+        table[key] = np.array(data[keep, header.index(key)])
     return table
 
 
