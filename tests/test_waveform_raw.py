@@ -30,6 +30,7 @@ rl rfout 0 10k
 .save all @rl[i]
 .control
 tran 10p 8n
+meas tran vmean avg v(rfout) from=1n to=5n
 set filetype=binary
 write ladder.raw
 write picked.raw xdut.inner i(vvdd) v(rfout)
@@ -107,6 +108,14 @@ def test_raw_names(name, kind, key):
     assert waveform.raw_name(name, kind) == key
 
 
+def test_raw_attributes_of_other_vectors_pass(tmp_path):
+    variables = PAIR + [("v(in)", "voltage min=0 max=1"), ("scalar", "notype dims=1")]
+    path = synthetic(tmp_path / "a.raw", variables, [[0, 1, 5, 7], [1, 2, 6, 0]])
+    table = waveform.read_raw(path, ["out", "in"])
+    assert list(table["out"]) == [1, 2]
+    assert list(table["in"]) == [5, 6]
+
+
 def test_raw_repeated_time_keeps_last(tmp_path):
     path = synthetic(tmp_path / "a.raw", PAIR, [[0, 1], [1, 2], [1, 3], [2, 4]])
     table = waveform.read_raw(path, ["out"])
@@ -121,6 +130,11 @@ def test_raw_repeated_time_keeps_last(tmp_path):
 def test_raw_missing_file_fails(tmp_path):
     with pytest.raises(WaveformError, match="cannot read"):
         waveform.read_raw(tmp_path / "absent.raw", ["out"])
+
+
+def test_raw_measure_result_is_refused(ladder):
+    with pytest.raises(WaveformError, match="whole transient"):
+        waveform.read_raw(os.path.join(ladder, "ladder.raw"), ["rfout", "vmean"])
 
 
 def test_raw_missing_name_fails(ladder):
@@ -185,6 +199,7 @@ def test_raw_garbled_header_fails(tmp_path, header):
     [("v(out)", "voltage"), ("time", "time")],
     [("frequency", "frequency"), ("v(out)", "voltage")],
     [("time", "time"), ("v(out)", "voltage dims=0")],
+    [("time", "time"), ("v(out)", "voltage width=2")],
     [("time", "time")],
     [("time", "time"), ("v(out)", "")],
 ])

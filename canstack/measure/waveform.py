@@ -69,8 +69,10 @@ def read_table(path, names):
 # ngspice binary raw files
 # ------------------------------------------------------------------------------
 
-RAW_KEYS    = ("title", "date", "plotname", "flags", "no. variables", "no. points")
-RAW_HEADER  = 1 << 24   # bytes, far above the header of a few thousand vectors
+RAW_KEYS       = ("title", "date", "plotname", "flags", "no. variables", "no. points")
+RAW_ATTRIBUTES = ("min=", "max=", "color=", "grid=", "plot=", "dims=")
+RAW_HEADER     = 1 << 24   # bytes, far above the header of a few thousand vectors
+RAW_LINE       = 1 << 16   # bytes
 
 
 def raw_name(name, kind):
@@ -92,7 +94,7 @@ def read_raw(path, names):
         with open(path, "rb") as handle:
             lines = []
             while True:
-                line = handle.readline()
+                line = handle.readline(RAW_LINE)
                 if not line:
                     raise WaveformError(f"{path} has no Binary: line")
                 if handle.tell() > RAW_HEADER:
@@ -141,12 +143,20 @@ def read_raw(path, names):
 
     # vector names
     header = []
+    short = set()
     for index, line in enumerate(variables):
         words = line.split()
-        if len(words) != 3 or words[0] != str(index):
+        if len(words) < 3 or words[0] != str(index):
             raise WaveformError(f"{path}: variable line {line.strip()!r} is not index, name and type")
-        header.append(raw_name(words[1], words[2].lower()))
-    if header[0] != "time" or variables[0].split()[2].lower() != "time":
+        for word in words[3:]:
+            if not word.startswith(RAW_ATTRIBUTES):
+                raise WaveformError(f"{path}: variable line {line.strip()!r} is not understood")
+        name = raw_name(words[1], words[2].lower())
+        # a measure result is one point long, and ngspice pads it with zeros
+        if any(word.startswith("dims=") for word in words[3:]):
+            short.add(name)
+        header.append(name)
+    if header[0] != "time" or variables[0].split()[2].lower() != "time" or "time" in short:
         raise WaveformError(f"{path} is not a transient: its scale is {variables[0].split()[1]}")
     if len(set(header)) != len(header):
         raise WaveformError(f"{path} repeats a vector name")
@@ -172,6 +182,8 @@ def read_raw(path, names):
         key = name.lower()
         if key not in header:
             raise WaveformError(f"{path} has no vector {name}")
+        if key in short:
+            raise WaveformError(f"{path}: vector {name} does not run over the whole transient")
         table[key] = np.array(data[keep, header.index(key)])
     return table
 
