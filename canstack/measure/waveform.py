@@ -73,6 +73,7 @@ RAW_KEYS       = ("title", "date", "plotname", "flags", "no. variables", "no. po
 RAW_ATTRIBUTES = ("min=", "max=", "color=", "grid=", "plot=", "dims=")
 RAW_HEADER     = 1 << 24   # bytes, far above the header of a few thousand vectors
 RAW_LINE       = 1 << 16   # bytes
+RAW_BLOCK      = 1 << 22   # values checked at a time
 
 
 def raw_name(name, kind):
@@ -169,8 +170,10 @@ def read_raw(path, names):
                             f"of {count} variables need {points * count * 8}; it is truncated "
                             f"or holds more than one plot")
     data = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(points, count))
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path} holds a non-finite value")
+    block = max(1, RAW_BLOCK // count)
+    for first in range(0, points, block):
+        if not np.all(np.isfinite(data[first:first + block])):
+            raise WaveformError(f"{path} holds a non-finite value")
 
     time = np.array(data[:, 0])
     if np.any(np.diff(time) < 0):
