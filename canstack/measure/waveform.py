@@ -69,8 +69,11 @@ def read_table(path, names):
 # ngspice binary raw files
 # ------------------------------------------------------------------------------
 
-RAW_KEYS    = ("title", "date", "plotname", "flags", "no. variables", "no. points")
-RAW_HEADER  = 1 << 24   # bytes, far above the header of a few thousand vectors
+RAW_KEYS       = ("title", "date", "plotname", "flags", "no. variables", "no. points")
+RAW_ATTRIBUTES = ("min=", "max=", "color=", "grid=", "plot=", "dims=")
+RAW_HEADER     = 1 << 24   # bytes, far above the header of a few thousand vectors
+RAW_LINE       = 1 << 16   # bytes
+RAW_BLOCK      = 1 << 22   # values checked at a time
 
 
 def raw_name(name, kind):
@@ -92,7 +95,7 @@ def read_raw(path, names):
         with open(path, "rb") as handle:
             lines = []
             while True:
-                line = handle.readline()
+                line = handle.readline(RAW_LINE)
                 if not line:
                     raise WaveformError(f"{path} has no Binary: line")
                 if handle.tell() > RAW_HEADER:
@@ -141,12 +144,20 @@ def read_raw(path, names):
 
     # vector names
     header = []
+    short = set()
     for index, line in enumerate(variables):
         words = line.split()
-        if len(words) != 3 or words[0] != str(index):
+        if len(words) < 3 or words[0] != str(index):
             raise WaveformError(f"{path}: variable line {line.strip()!r} is not index, name and type")
-        header.append(raw_name(words[1], words[2].lower()))
-    if header[0] != "time" or variables[0].split()[2].lower() != "time":
+        for word in words[3:]:
+            if not word.startswith(RAW_ATTRIBUTES):
+                raise WaveformError(f"{path}: variable line {line.strip()!r} is not understood")
+        name = raw_name(words[1], words[2].lower())
+        # a measure result is one point long, and ngspice pads it with zeros
+        if any(word.startswith("dims=") for word in words[3:]):
+            short.add(name)
+        header.append(name)
+    if header[0] != "time" or variables[0].split()[2].lower() != "time" or "time" in short:
         raise WaveformError(f"{path} is not a transient: its scale is {variables[0].split()[1]}")
     if len(set(header)) != len(header):
         raise WaveformError(f"{path} repeats a vector name")
@@ -159,8 +170,10 @@ def read_raw(path, names):
                             f"of {count} variables need {points * count * 8}; it is truncated "
                             f"or holds more than one plot")
     data = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(points, count))
-    if not np.all(np.isfinite(data)):
-        raise WaveformError(f"{path} holds a non-finite value")
+    block = max(1, RAW_BLOCK // count)
+    for first in range(0, points, block):
+        if not np.all(np.isfinite(data[first:first + block])):
+            raise WaveformError(f"{path} holds a non-finite value")
 
     time = np.array(data[:, 0])
     if np.any(np.diff(time) < 0):
@@ -172,6 +185,8 @@ def read_raw(path, names):
         key = name.lower()
         if key not in header:
             raise WaveformError(f"{path} has no vector {name}")
+        if key in short:
+            raise WaveformError(f"{path}: vector {name} does not run over the whole transient")
         table[key] = np.array(data[keep, header.index(key)])
     return table
 
