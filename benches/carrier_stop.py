@@ -39,7 +39,7 @@ BIAS    = "xdut.vbp"
 PROBES  = ("vdd", "vss") + tuple(INNER.values()) + tuple(UPPER.values()) + (BIAS,)
 
 # limit directions of the figures that rows read, for the values printed when none is valid
-CURRENT_DIRECTIONS = {"stop_current_excess_pct": "max"}
+CURRENT_DIRECTIONS = {"stop_current_ratio": "max"}
 OUTPUT_DIRECTIONS  = {"restart_gap_db": "max"}
 STRESS_DIRECTIONS  = {"lv_stress_v": "max", "hv_stress_v": "max"}
 
@@ -49,7 +49,7 @@ STRESS_DIRECTIONS  = {"lv_stress_v": "max", "hv_stress_v": "max"}
 # ------------------------------------------------------------------------------
 
 def currents(table):
-    """VDD current in Settle and at the end of the stop, in mA, and the excess in percent."""
+    """VDD current in Settle and at the end of the stop, in mA, and their ratio."""
     settle = power.vector(table, SETTLE)
     if np.ptp(settle) != 0:
         raise waveform.WaveformError(f"{SETTLE} is not one operating-point value")
@@ -62,7 +62,7 @@ def currents(table):
     return {
         "settle_current_ma":       1e3 * settle,
         "stop_current_ma":         1e3 * stop,
-        "stop_current_excess_pct": 100 * (stop / settle - 1),
+        "stop_current_ratio":      stop / settle,
     }
 
 

@@ -126,7 +126,7 @@ def test_every_figure(tmp_path, monkeypatch, capsys):
     assert "no valid value" not in text
     assert figures["settle_current_ma"] == pytest.approx(2.0)
     assert figures["stop_current_ma"] == pytest.approx(2.08, rel=1e-3)
-    assert figures["stop_current_excess_pct"] == pytest.approx(4.0, abs=0.05)
+    assert figures["stop_current_ratio"] == pytest.approx(1.04, abs=5e-4)
     assert figures["steady_dbm"] == pytest.approx(10.0, abs=0.01)
     assert figures["restart_gap_db"] == pytest.approx(-20 * math.log10(0.98), abs=0.01)
     assert figures["lv_stress_v"] == pytest.approx(1.45)
@@ -138,13 +138,13 @@ def test_every_figure(tmp_path, monkeypatch, capsys):
 
 def test_stop_current_just_past_ten_percent(tmp_path, monkeypatch, capsys):
     figures, _ = run(tmp_path, monkeypatch, capsys, waves(stop_ratio=1.1005))
-    assert figures["stop_current_excess_pct"] == pytest.approx(10.05, abs=0.01)
-    assert figures["stop_current_excess_pct"] > 10
+    assert figures["stop_current_ratio"] == pytest.approx(1.1005, abs=1e-4)
+    assert figures["stop_current_ratio"] > 1.1
 
 
-def test_stop_current_below_settle_is_negative(tmp_path, monkeypatch, capsys):
+def test_stop_current_below_settle_stays_positive(tmp_path, monkeypatch, capsys):
     figures, _ = run(tmp_path, monkeypatch, capsys, waves(stop_ratio=0.5))
-    assert figures["stop_current_excess_pct"] == pytest.approx(-50, abs=0.05)
+    assert figures["stop_current_ratio"] == pytest.approx(0.5, abs=5e-4)
 
 
 def test_restart_gap_either_side_of_steady(tmp_path, monkeypatch, capsys):
@@ -194,7 +194,7 @@ def test_diagnostics_each_side(tmp_path, monkeypatch, capsys):
 # Missing and garbled input
 # ------------------------------------------------------------------------------
 
-ROWS = ("lv_stress_v", "hv_stress_v", "stop_current_excess_pct", "restart_gap_db")
+ROWS = ("lv_stress_v", "hv_stress_v", "stop_current_ratio", "restart_gap_db")
 
 
 def assert_rows_fail(figures, text, rows=ROWS):
@@ -238,7 +238,7 @@ def test_missing_settle_current_fails_its_row(tmp_path, monkeypatch, capsys):
 @pytest.mark.parametrize("settle", [0.0, -2e-3])
 def test_settle_current_not_positive_fails_its_row(tmp_path, monkeypatch, capsys, settle):
     figures, text = run(tmp_path, monkeypatch, capsys, waves(settle=settle))
-    assert_rows_fail(figures, text, ("stop_current_excess_pct",))
+    assert_rows_fail(figures, text, ("stop_current_ratio",))
     assert "settle_current_ma" not in figures
     assert figures["restart_gap_db"] < 99
 
@@ -248,7 +248,7 @@ def test_settle_current_that_moves_fails_its_row(tmp_path, monkeypatch, capsys):
     key = ("settle_vdd", "notype")
     values[key] = values[key] * np.linspace(1, 1.01, len(values[key]))
     figures, text = run(tmp_path, monkeypatch, capsys, values)
-    assert_rows_fail(figures, text, ("stop_current_excess_pct",))
+    assert_rows_fail(figures, text, ("stop_current_ratio",))
 
 
 def test_run_that_ends_early_fails(tmp_path, monkeypatch, capsys):
@@ -262,4 +262,4 @@ def test_run_that_ends_early_fails(tmp_path, monkeypatch, capsys):
 def test_no_output_fails_the_restart_row(tmp_path, monkeypatch, capsys):
     figures, text = run(tmp_path, monkeypatch, capsys, waves(restart=0.0))
     assert_rows_fail(figures, text, ("restart_gap_db",))
-    assert figures["stop_current_excess_pct"] < 99
+    assert figures["stop_current_ratio"] < 99
