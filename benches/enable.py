@@ -1,0 +1,375 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# benches/enable.py
+# Wake, disable and stress of one burst
+# ------------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+import time as clock
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import pout as pout_bench  # noqa: E402
+from canstack import kit  # noqa: E402
+from canstack.measure import envelope, power, stack, stress, waveform  # noqa: E402
+
+POUT_DECK   = os.path.join(ROOT, "benches", "pout.sp")
+ENABLE_DECK = os.path.join(ROOT, "benches", "enable.sp")
+POUT_WAVES  = "pout.data"
+RAW         = "enable.raw"
+DUT         = "XDUT"
+OUTPUT      = "rfout"
+
+F0     = pout_bench.F0
+PERIOD = pout_bench.PERIOD
+
+# sequencer edges of the deck, s
+TX_ON    = 0.0
+EN_ON    = 25e-9
+PRE_OFF  = 100e-9
+MUTE_OFF = 125e-9
+TX_OFF   = 220e-9
+MUTE_ON  = 225e-9
+EN_OFF   = 250e-9
+TSTOP    = 300e-9
+EDGES    = {"en_on": EN_ON, "pre_off": PRE_OFF, "mute_off": MUTE_OFF, "mute_on": MUTE_ON,
+            "en_off": EN_OFF, "tstop": TSTOP}
+
+BAND_DB   = 0.5     # Burst Driver Architecture, section 3.3
+DROP_DB   = 20.0
+LEVEL_AT  = (200e-9, 219e-9)
+REACH     = 1e-12   # s, how close the last time point must come to the stop
+
+# a limit-crossing value for the ns figures, whose rows lie above power.FAILING
+FAILING_NS = 999.0
+
+BIAS    = ("xdut.vcn", "xdut.vcp")
+GATED   = "xdut.vddlg"
+PROBES  = (OUTPUT, "vss") + BIAS + (GATED,)
+
+TIME_DIRECTIONS   = {"wake_ns": "max", "disable_ns": "max"}
+STRESS_DIRECTIONS = {"lv_stress_v": "max", "hv_stress_v": "max"}
+
+# ngspice notes these on its way to an operating point, which it then finds
+STEPPING = re.compile(r"(dynamic|true|spice3|last) gmin step(ping)? failed|klu refactor failed",
+                      re.IGNORECASE)
+FAILED   = re.compile(r"failed|aborted|timestep too small", re.IGNORECASE)
+PARAM    = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+SUFFIX   = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+class SimulationError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def read(path):
+    with open(path) as handle:
+        return handle.read()
+
+
+def rooted_includes(deck):
+    """DECK with each relative .include made absolute from the project's root."""
+    def absolute(match):
+        path = match.group(2)
+        return match.group(1) + (path if os.path.isabs(path) else os.path.join(ROOT, path))
+    return re.sub(r"^(\.include[ \t]+)(\S+)[ \t]*$", absolute, deck, flags=re.IGNORECASE | re.MULTILINE)
+
+
+def replace_once(deck, pattern, text, what):
+    found = re.findall(pattern, deck, flags=re.IGNORECASE | re.MULTILINE)
+    if len(found) != 1:
+        raise SimulationError(f"the deck holds {len(found)} {what} lines, not one")
+    return re.sub(pattern, lambda _: text, deck, flags=re.IGNORECASE | re.MULTILINE)
+
+
+def with_stop(deck, stop):
+    return replace_once(deck, r"^\.param[ \t]+tstop[ \t]*=.*$", f".param tstop    = {stop * 1e9:.6g}n",
+                        ".param tstop")
+
+
+def with_saves(deck, names):
+    """DECK saving only the node voltages NAMES, in place of every circuit node."""
+    saves = " ".join(f"v({name})" for name in names)
+    return replace_once(deck, r"^\.save[ \t]+nointernals[ \t]*$", f".save {saves}", ".save nointernals")
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a plain number: {text!r}")
+    return float(match.group(1)) * SUFFIX[match.group(2)]
+
+
+def deck_edges(deck):
+    """Plain-number .param values of DECK that name sequencer edges."""
+    values = {}
+    for name, text in PARAM.findall(deck):
+        if name.lower() in EDGES:
+            values[name.lower()] = number(text)
+    return values
+
+
+def log_failures(text):
+    """Lines of an ngspice log that report a failure, its stepping notes aside."""
+    return [line.strip() for line in text.splitlines()
+            if FAILED.search(line) and not STEPPING.search(line)]
+
+
+def simulate(deck, folder, name):
+    """Runs DECK in FOLDER and returns the core-seconds that ngspice took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        output = stack.run(deck, folder, name)
+    except (stack.MeasureError, kit.KitError) as error:
+        raise SimulationError(str(error))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    failures = log_failures(output)
+    if failures:
+        raise SimulationError(f"ngspice reports a failure on {name}.sp: {failures[0]}")
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+
+# ------------------------------------------------------------------------------
+# Final value from the pout run
+# ------------------------------------------------------------------------------
+
+def final_amplitude(path):
+    """Fundamental of the output over the second pout window, held to the first."""
+    table = waveform.read_table(path, [OUTPUT])
+    count = power.WINDOW_PERIODS
+    amplitudes = []
+    for start in (pout_bench.START, pout_bench.START + count * PERIOD):
+        samples = waveform.resample(table["time"], table[OUTPUT], F0, start, count, power.PER_PERIOD)
+        amplitudes.append(abs(waveform.fft_harmonics(samples, count, (1,))[1]))
+    first, second = amplitudes
+    gap = power.gap_db(first ** 2, second ** 2)
+    if gap > power.WINDOW_GAP_DB:
+        raise waveform.WaveformError(f"the pout windows' fundamentals differ by {gap:.4f} dB, "
+                                     f"more than {power.WINDOW_GAP_DB} dB, so the final value "
+                                     "has not settled")
+    return second, float(table["time"][-1])
+
+
+def amplitude_dbm(amplitude):
+    return waveform.dbm(amplitude ** 2 / (2 * pout_bench.LOAD.resistance))
+
+
+# ------------------------------------------------------------------------------
+# Enable run
+# ------------------------------------------------------------------------------
+
+def read_run(path, found, stop):
+    """The enable waveforms, which must reach STOP."""
+    table = waveform.read_raw(path, sorted(set(stress.vectors(found)) | set(PROBES)))
+    end = float(table["time"][-1])
+    if end < stop - REACH:
+        raise waveform.WaveformError(f"the enable run ends at {end * 1e9:.4f} ns, "
+                                     f"before its stop at {stop * 1e9:.4f} ns")
+    return table
+
+
+def level_db(ends, amplitudes, final, moment):
+    """Output amplitude of the last period ending by MOMENT, in dB against FINAL."""
+    index = np.searchsorted(ends, moment, side="right") - 1
+    if index < 0:
+        raise waveform.WaveformError(f"no carrier period ends by {moment * 1e9:.4g} ns")
+    if not amplitudes[index] > 0:
+        return -300.0
+    return 20 * math.log10(amplitudes[index] / final)
+
+
+def timing_figures(table, final, stop):
+    """wake_ns, disable_ns where the run holds it, and the output levels before TX_EN falls."""
+    ends, amplitudes = envelope.periods(table["time"], table[OUTPUT], F0, TX_ON, stop)
+    values, failures = {}, []
+    try:
+        values["wake_ns"] = 1e9 * envelope.wake(ends, amplitudes, final, TX_ON, TX_OFF, BAND_DB)
+    except envelope.EnvelopeError as error:
+        failures.append(("wake_ns", error))
+    if stop >= TSTOP:
+        try:
+            values["disable_ns"] = 1e9 * envelope.disable(ends, amplitudes, final, TX_OFF, DROP_DB)
+        except envelope.EnvelopeError as error:
+            failures.append(("disable_ns", error))
+    levels = {f"level_{round(moment * 1e9)}_db": level_db(ends, amplitudes, final, moment)
+              for moment in LEVEL_AT}
+    return values, levels, failures
+
+
+def bias_figures(table):
+    """VCN and VCP at the end of PRE and at the release, and the gated VDDL's turn-on peak."""
+    time = table["time"]
+    values = {}
+    for moment, label in ((PRE_OFF, "pre"), (MUTE_OFF, "release")):
+        for node in BIAS:
+            name = node.split(".")[-1]
+            values[f"{name}_{label}_v"] = float(np.interp(moment, time, table[node] - table["vss"]))
+    inside = (time >= EN_ON) & (time <= MUTE_OFF)
+    gated = (table[GATED] - table["vss"])[inside]
+    if gated.size == 0:
+        raise waveform.WaveformError("no time point between EN rising and MUTE falling")
+    values["vddlg_peak_v"] = float(np.max(gated))
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def measure(raw, found, final, stop):
+    """Lines of figures from the enable waveforms RAW.
+
+    FINAL is the output amplitude of the pout run, or the error that left it
+    without one.
+    """
+    directions = dict(TIME_DIRECTIONS)
+    if stop < TSTOP:
+        del directions["disable_ns"]
+    text = []
+    try:
+        table = read_run(raw, found, stop)
+    except waveform.WaveformError as error:
+        return [power.lines(failing_times(directions) | power.failing(STRESS_DIRECTIONS),
+                            reason=error)]
+
+    # wake and disable against the pout run's final value
+    if isinstance(final, Exception):
+        text.append(power.lines(failing_times(directions), reason=final))
+        levels = {}
+    else:
+        try:
+            values, levels, failures = timing_figures(table, final, stop)
+            text.append(power.lines(values))
+            for name, error in failures:
+                text.append(power.lines(failing_times({name: directions[name]}), reason=error))
+        except waveform.WaveformError as error:
+            text.append(power.lines(failing_times(directions), reason=error))
+            levels = {}
+
+    # stress over the whole run
+    try:
+        worst = stress.worst(table, found, 0.0, stop)
+        text.append(power.lines(stress.figures(worst)))
+        text += [f"worst {kind.upper()}: {worst[kind].describe()}" for kind in ("lv", "hv")]
+    except waveform.WaveformError as error:
+        text.append(power.lines(power.failing(STRESS_DIRECTIONS), reason=error))
+
+    # diagnostics
+    try:
+        text.append(power.lines(levels | bias_figures(table)))
+    except waveform.WaveformError as error:
+        text.append(f"no diagnostics: {error}")
+    return [line for line in text if line]
+
+
+def failing_times(directions):
+    return {name: FAILING_NS if direction == "max" else -FAILING_NS
+            for name, direction in directions.items()}
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def pout_run(folder, header, netlist):
+    """Final amplitude (or the error that voids it) and the pout run's figures."""
+    deck = stack.with_includes(rooted_includes(read(POUT_DECK)), [header, netlist])
+    core = simulate(deck, folder, "pout")
+    path = os.path.join(folder, POUT_WAVES)
+    figures = {"pout_core_s": core}
+    try:
+        final, end = final_amplitude(path)
+        figures["final_dbm"] = amplitude_dbm(final)
+        figures["pout_sim_ns"] = 1e9 * end
+    except waveform.WaveformError as error:
+        final = error
+    finally:
+        remove(path)
+    return final, figures
+
+
+def enable_run(folder, header, netlist, found, stop):
+    deck = read(ENABLE_DECK)
+    names = sorted(set(stress.vectors(found)) | set(PROBES))
+    deck = with_saves(with_stop(rooted_includes(deck), stop), names)
+    deck = stack.with_includes(deck, [header, netlist])
+    core = simulate(deck, folder, "enable")
+    return core
+
+
+def remove(path):
+    try:
+        os.remove(path)
+    except OSError:
+        pass
+
+
+def arguments(argv, environment=os.environ):
+    """Stop time of the enable run: --stop, else the tstop parameter of signoff sim --at, else TSTOP."""
+    default = TSTOP * 1e9
+    if "SIGNOFF_TSTOP" in environment:
+        try:
+            default = number(environment["SIGNOFF_TSTOP"]) * 1e9
+        except ValueError as error:
+            sys.exit(f"enable: SIGNOFF_TSTOP: {error}")
+    parser = argparse.ArgumentParser(description="enable bench of the burst driver under signoff")
+    parser.add_argument("--stop", type=float, default=default,
+                        help="end of the enable run in ns; below 300 ns disable_ns is left out")
+    args = parser.parse_args(argv)
+    if not (math.isfinite(args.stop) and args.stop * 1e-9 > TX_OFF):
+        parser.error(f"--stop must lie after TX_EN falls at {TX_OFF * 1e9:.0f} ns")
+    return args.stop * 1e-9
+
+
+def main(argv=None):
+    stop = arguments(argv)
+    try:
+        folder, header, netlist = (os.environ[key] for key in
+                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        sys.exit(f"enable: {missing} is not set, run under signoff")
+
+    try:
+        line = stress.instance(read(ENABLE_DECK), DUT)
+        found = stress.devices(read(netlist), line)
+    except (OSError, waveform.WaveformError) as error:
+        sys.exit(f"enable: cannot list the devices of {DUT}: {error}")
+
+    # steady output, then the burst
+    try:
+        final, runs = pout_run(os.path.join(folder, "pout"), header, netlist)
+        enable_folder = os.path.join(folder, "enable")
+        runs["enable_core_s"] = enable_run(enable_folder, header, netlist, found, stop)
+    except (SimulationError, stack.MeasureError, OSError) as error:
+        sys.exit(f"enable: {error}")
+
+    started = clock.process_time()
+    raw = os.path.join(enable_folder, RAW)
+    try:
+        text = measure(raw, found, final, stop)
+    finally:
+        remove(raw)
+    runs["enable_sim_ns"] = stop * 1e9
+    text.append(power.lines(runs))
+    if stop < TSTOP:
+        text.append(f"disable_ns left out: the run stops at {stop * 1e9:.6g} ns")
+    text.append(f"post_cpu_s = {clock.process_time() - started:.3f}")
+    text.append(f"post_peak_mb = {resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024:.1f}")
+    print("\n".join(text))
+
+
+if __name__ == "__main__":
+    main()
