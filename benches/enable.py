@@ -10,7 +10,6 @@ import os
 import re
 import resource
 import sys
-import time as clock
 
 import numpy as np
 
@@ -193,7 +192,9 @@ def level_db(ends, amplitudes, final, moment):
 
 def timing_figures(table, final, stop):
     """wake_ns, disable_ns where the run holds it, and the output levels before TX_EN falls."""
-    ends, amplitudes = envelope.periods(table["time"], table[OUTPUT], F0, TX_ON, stop)
+    # the last time point can fall a rounding error short of the stop
+    end = float(table["time"][-1])
+    ends, amplitudes = envelope.periods(table["time"], table[OUTPUT], F0, TX_ON, end)
     values, failures = {}, []
     try:
         values["wake_ns"] = 1e9 * envelope.wake(ends, amplitudes, final, TX_ON, TX_OFF, BAND_DB)
@@ -261,7 +262,7 @@ def measure(raw, found, final, stop):
 
     # stress over the whole run
     try:
-        worst = stress.worst(table, found, 0.0, stop)
+        worst = stress.worst(table, found, 0.0, float(table["time"][-1]))
         text.append(power.lines(stress.figures(worst)))
         text += [f"worst {kind.upper()}: {worst[kind].describe()}" for kind in ("lv", "hv")]
     except waveform.WaveformError as error:
@@ -305,9 +306,7 @@ def enable_run(folder, header, netlist, found, stop):
     deck = read(ENABLE_DECK)
     names = sorted(set(stress.vectors(found)) | set(PROBES))
     deck = with_saves(with_stop(rooted_includes(deck), stop), names)
-    deck = stack.with_includes(deck, [header, netlist])
-    core = simulate(deck, folder, "enable")
-    return core
+    return simulate(stack.with_includes(deck, [header, netlist]), folder, "enable")
 
 
 def remove(path):
@@ -356,7 +355,6 @@ def main(argv=None):
     except (SimulationError, stack.MeasureError, OSError) as error:
         sys.exit(f"enable: {error}")
 
-    started = clock.process_time()
     raw = os.path.join(enable_folder, RAW)
     try:
         text = measure(raw, found, final, stop)
@@ -366,8 +364,11 @@ def main(argv=None):
     text.append(power.lines(runs))
     if stop < TSTOP:
         text.append(f"disable_ns left out: the run stops at {stop * 1e9:.6g} ns")
-    text.append(f"post_cpu_s = {clock.process_time() - started:.3f}")
-    text.append(f"post_peak_mb = {resource.getrusage(resource.RUSAGE_SELF).ru_maxrss / 1024:.1f}")
+
+    # the script's own cost, both waveform readings included
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    text.append(power.lines({"post_cpu_s": own.ru_utime + own.ru_stime,
+                             "post_peak_mb": own.ru_maxrss / 1024}))
     print("\n".join(text))
 
 

@@ -170,6 +170,14 @@ def test_stop_at_230_ns_leaves_out_the_disable(tmp_path):
     assert values["wake_ns"] == pytest.approx(1e9 * period_end_after(140.1e-9), abs=1e-3)
 
 
+def test_last_point_a_rounding_error_short_of_the_stop(tmp_path):
+    table = burst()
+    table["time"][-1] -= 1e-21
+    values, _ = run(tmp_path, table)
+    assert values["disable_ns"] == pytest.approx(1e9 * (period_end_after(226.1e-9) - bench.TX_OFF),
+                                                 abs=1e-3)
+
+
 def test_run_short_of_its_stop_fails(tmp_path):
     values, text = run(tmp_path, burst(stop=290e-9))
     assert "before its stop" in text
