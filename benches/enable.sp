@@ -21,7 +21,8 @@
 .param period   = {1/f0}
 .param edge     = 30p
 
-* sequencer edges, on the 25 ns cycle of the 40 MHz clock
+* Sequencer edges on the 25 ns cycle of the 40 MHz clock. A cycle holds exactly
+* 60 carrier periods, so each of these edges falls on a rising edge of RFIN_N.
 .param en_on    = 25n
 .param pre_off  = 100n
 .param mute_off = 125n
@@ -58,7 +59,8 @@ XDUT   VDD VDDL VSS RFIN_P RFIN_N EN PRE MUTE OUTP OUTN burst_driver
 XNET   OUTP OUTN RFOUT load_network
 RLOAD  RFOUT 0 50
 
-* circuit nodes and branch currents only, for the stress of every device
+* benches/enable.py narrows this to the nodes that the stress and its probes read,
+* which keeps the raw file near 55 MB
 .save nointernals
 
 .control
