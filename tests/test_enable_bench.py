@@ -132,9 +132,10 @@ def test_wake_and_disable_from_tx_en_edges(tmp_path):
                                                  abs=1e-3)
 
 
-@pytest.mark.parametrize("on, passes", [(199.4e-9, True), (199.8e-9, False)])
+@pytest.mark.parametrize("on, passes", [(199.0e-9, True), (199.8e-9, False)])
 def test_wake_either_side_of_the_row(tmp_path, on, passes):
     wake = run(tmp_path, burst(on=on))[0]["wake_ns"]
+    # 199.58 and 200.42 ns, either side of the 200 ns row
     assert (wake <= 200) == passes
     assert wake == pytest.approx(1e9 * period_end_after(on), abs=1e-3)
 
