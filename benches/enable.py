@@ -130,8 +130,11 @@ def log_failures(text):
 def simulate(deck, folder, name):
     """Runs DECK in FOLDER and returns the core-seconds that ngspice took."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # a burst takes minutes at the ff corners; the bench's own minutes in the
+    # configuration bound it, not a time-out here
     try:
-        output = stack.run(deck, folder, name)
+        output = stack.run(deck, folder, name, timeout=None)
     except (stack.MeasureError, kit.KitError) as error:
         raise SimulationError(str(error))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -73,8 +73,11 @@ class Predriver:
         if count < 1 or abs(count * gate["finger_width"] - width) > 1e-6:
             raise ValueError(f"gate device {width} um is not a whole number of {gate['finger_width']} um fingers")
 
-        # gated VDDL
-        lines = [spice.mos("GATE", "VDDL", "ENH", "VDDLG", "VSS", gate["device"], width,
+        # gated VDDL, its gate turned on through an rppd so that VDDLG rises over
+        # about 10 ns: a faster rise rings the VDDL bond wire, and the drives
+        # parking high kick each MP1 gate above VDD through CC
+        lines = [spice.rppd("RGATE", "ENH", "ENG", "VSS", gate["resistor_width"], gate["resistor_length"]),
+                 spice.mos("GATE", "VDDL", "ENG", "VDDLG", "VSS", gate["device"], width,
                            gate["length"], count)]
 
         # mute

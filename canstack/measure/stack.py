@@ -47,8 +47,8 @@ def with_includes(deck, includes):
     return "\n".join([title] + lines + [body])
 
 
-def run(deck, folder, name="run"):
-    """Runs DECK in batch mode in FOLDER and returns its output."""
+def run(deck, folder, name="run", timeout=TIMEOUT):
+    """Runs DECK in batch mode in FOLDER and returns its output; TIMEOUT None waits for it."""
     os.makedirs(folder, exist_ok=True)
     spiceinit(folder)
     with open(os.path.join(folder, name + ".sp"), "w") as handle:
@@ -56,11 +56,11 @@ def run(deck, folder, name="run"):
     environment = dict(os.environ, PDK=kit.KIT)
     try:
         result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=TIMEOUT)
+                                capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
         raise MeasureError("ngspice not found")
     except subprocess.TimeoutExpired:
-        raise MeasureError(f"ngspice ran past {TIMEOUT} s on {name}.sp")
+        raise MeasureError(f"ngspice ran past {timeout} s on {name}.sp")
     output = result.stdout + result.stderr
     with open(os.path.join(folder, name + ".log"), "w") as handle:
         handle.write(output)
