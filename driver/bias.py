@@ -239,7 +239,7 @@ class LevelShifter:
     """Internal mute, EN and gated PRE, from VDDL to VDD on cross-coupled HV latches."""
 
     name  = "level_shifter"
-    ports = ["EN", "MUTE", "PRE", "LOSS", "MUTEI", "MUTEH", "MUTEHB", "ENH", "ENHB", "PREH", "PREHB",
+    ports = ["EN", "MUTE", "PRE", "LOSS", "MUTEI", "ENB", "MUTEH", "MUTEHB", "ENH", "ENHB", "PREH", "PREHB",
              "VDD", "VDDL", "VSS"]
 
     def __init__(self, sizes):
@@ -270,7 +270,17 @@ class LevelShifter:
             spice.mos("MNRN2", "ACTIVE", "MUTE", "VSS", "VSS", "nmos", n_width, length),
             spice.mos("MNRN3", "ACTIVE", "LOSS", "VSS", "VSS", "nmos", n_width, length),
         ]
-        lines += inverter("MIM", "MUTEI", "ACTIVE")
+
+        # MUTEI drives the MUTE gates of every drive, so it is buffered to the
+        # sharp edge that the drives were sized with
+        stages = table["mute_buffer"]
+        if len(stages) % 2 == 0:
+            raise ValueError("the MUTEI buffer needs an odd number of inverters")
+        nets = ["ACTIVE"] + [f"MB{index}" for index in range(1, len(stages))] + ["MUTEI"]
+        for index, width in enumerate(stages):
+            lines += [spice.mos(f"MIM{index}P", nets[index + 1], nets[index], "VDDL", "VDDL", "pmos",
+                                2 * width, length),
+                      spice.mos(f"MIM{index}N", nets[index + 1], nets[index], "VSS", "VSS", "nmos", width, length)]
 
         # PRE gated with EN
         lines += [

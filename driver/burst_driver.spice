@@ -13,13 +13,13 @@
 * ------------------------------------------------------------------------------
 * Internal mute, EN and gated PRE, at VDDL and VDD level
 * ------------------------------------------------------------------------------
-XSHIFT  EN MUTE PRE LOSS MUTEI MUTEH MUTEHB ENH ENHB PREH PREHB VDD VDDL VSS level_shifter
+XSHIFT  EN MUTE PRE LOSS MUTEI ENB MUTEH MUTEHB ENH ENHB PREH PREHB VDD VDDL VSS level_shifter
 
 * ------------------------------------------------------------------------------
 * Pre-driver and carrier-loss detector on the gated VDDL
 * ------------------------------------------------------------------------------
 XPRE    RFIN_P RFIN_N MUTEI ENH VDDL VDDLG VSS GNA GNB DPA DPB DREP DREPB predriver
-XDET    RFIN_P RFIN_N REF VDDLG VSS LOSS carrier_detector
+XDET    RFIN_P RFIN_N REF ENB VDDLG VSS LOSS carrier_detector
 XDVDDL  VDDLG VSS decap_vddl
 
 * ------------------------------------------------------------------------------

@@ -13,7 +13,7 @@ if ROOT not in sys.path:
 from canstack import spice  # noqa: E402
 from canstack.logic import Logic  # noqa: E402
 
-PORTS  = ["RFINP", "RFINN", "REF", "VDDLG", "VSS", "LOSS"]
+PORTS  = ["RFINP", "RFINN", "REF", "ENB", "VDDLG", "VSS", "LOSS"]
 INPUTS = {"P": "RFINP", "N": "RFINN"}
 
 
@@ -58,6 +58,10 @@ class CarrierDetector:
         lines += logic.inverter("RAWI", "RAW", "RAWB", table["input_n"], table["input_p"])
         lines += [spice.mos("MCH", "HOLD", "RAWB", "VDDLG", "VDDLG", "pmos", table["charge_p"], 0.13),
                   self.sink("MDH", "HOLD", table["hold_fingers"])]
+
+        # REF's fall at power-down couples into the floating hold node through
+        # the sink's gate-drain capacitance, about -0.4 V, so ENB clamps it to VSS
+        lines.append(spice.mos("MRH", "HOLD", "ENB", "VSS", "VSS", "nmos", table["input_n"], 0.13))
         if table.get("hold_cap_side", 0) > 0:
             lines.append(spice.cap_cmim("CH", "HOLD", "VSS", table["hold_cap_side"], table["hold_cap_side"]))
         lines += logic.inverter("OUT1", "HOLD", "HOLDB", table["input_n"], table["input_p"])
