@@ -36,15 +36,23 @@ def supply(table):
 
 
 def figures(parts):
-    """Each run's total and parts, and supply_ua as the larger total of the runs."""
+    """Each run's total and parts, and supply_ua as the larger bound of the runs.
+
+    At the slow and typical corners the leakage is a few nA, less than the
+    charge that the running carrier still moves through the supplies in the
+    window, so a supply's mean can come out negative. The bound adds the
+    magnitudes of the VDD and VDDL means, so it is never below the current
+    drawn from both together and never negative.
+    """
     values = {}
-    totals = {}
+    bounds = {}
     for run, currents in parts.items():
-        totals[run] = sum(currents.values())
-        values[f"supply_{run}_ua"] = totals[run]
+        values[f"supply_{run}_ua"] = sum(currents.values())
+        bounds[run] = sum(abs(amperes) for amperes in currents.values())
+        values[f"supply_{run}_bound_ua"] = bounds[run]
         for name, amperes in currents.items():
             values[f"supply_{run}_{name}_ua"] = amperes
-    values["supply_ua"] = max(totals.values())
+    values["supply_ua"] = max(bounds.values())
     return values
 
 

@@ -71,6 +71,16 @@ def test_parts_and_totals(tmp_path, monkeypatch, capsys):
     assert figures["supply_pre_high_ua"] == pytest.approx(1.3, rel=1e-4)
 
 
+def test_bound_adds_magnitudes(tmp_path, monkeypatch, capsys):
+    # a supply that returns charge in the window counts by its magnitude
+    figures, _ = run(tmp_path, monkeypatch, capsys, low=(-0.002, 0.001), high=(0.003, -0.004))
+    assert figures["supply_pre_low_ua"] == pytest.approx(-0.001, rel=1e-3)
+    assert figures["supply_pre_low_bound_ua"] == pytest.approx(0.003, rel=1e-3)
+    assert figures["supply_pre_high_bound_ua"] == pytest.approx(0.007, rel=1e-3)
+    assert figures["supply_ua"] == pytest.approx(0.007, rel=1e-3)
+    assert figures["supply_ua"] > 0
+
+
 def test_larger_run_in_either_order(tmp_path, monkeypatch, capsys):
     figures, _ = run(tmp_path, monkeypatch, capsys, low=(0.3, 0.2), high=(0.9, 0.4))
     assert figures["supply_ua"] == pytest.approx(1.3, rel=1e-4)
@@ -78,8 +88,8 @@ def test_larger_run_in_either_order(tmp_path, monkeypatch, capsys):
     assert figures["supply_ua"] == pytest.approx(1.3, rel=1e-4)
 
 
-def test_larger_total_not_larger_part(tmp_path, monkeypatch, capsys):
-    # PRE high has the larger VDD part, PRE low the larger total
+def test_larger_bound_not_larger_part(tmp_path, monkeypatch, capsys):
+    # PRE high has the larger VDD part, PRE low the larger bound
     figures, _ = run(tmp_path, monkeypatch, capsys, low=(0.5, 1.0), high=(0.8, 0.1))
     assert figures["supply_ua"] == pytest.approx(1.5, rel=1e-4)
 
