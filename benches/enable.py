@@ -10,6 +10,7 @@ import os
 import re
 import resource
 import sys
+import tomllib
 
 import numpy as np
 
@@ -19,10 +20,12 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import pout as pout_bench  # noqa: E402
 from canstack import kit  # noqa: E402
-from canstack.measure import envelope, power, stack, stress, waveform  # noqa: E402
+from canstack.measure import envelope, passive, power, stack, stress, timing, waveform  # noqa: E402
 
 POUT_DECK   = os.path.join(ROOT, "benches", "pout.sp")
 ENABLE_DECK = os.path.join(ROOT, "benches", "enable.sp")
+NETWORK     = os.path.join(ROOT, "benches", "load_network.sp")
+SIZES       = os.path.join(ROOT, "driver", "sizes.toml")
 POUT_WAVES  = "pout.data"
 RAW         = "enable.raw"
 DUT         = "XDUT"
@@ -57,6 +60,13 @@ PROBES  = (OUTPUT, "vss") + BIAS + (GATED,)
 
 TIME_DIRECTIONS   = {"wake_ns": "max", "disable_ns": "max"}
 STRESS_DIRECTIONS = {"lv_stress_v": "max", "hv_stress_v": "max"}
+RISE_DIRECTIONS   = {"vcn_rise_ratio": "max"}
+
+# VCN's rise early in PRE, on the fast feed alone: the interval ends well below
+# the gated VDDL plus a threshold, where the fast replica starts to conduct
+FEED          = "xdut.xbias.fns"
+RISE          = (0.2, 0.8)      # V
+CAP_FREQUENCY = 10e6            # Hz
 
 # ngspice notes these on its way to an operating point, which it then finds
 STEPPING = re.compile(r"(dynamic|true|spice3|last) gmin step(ping)? failed|klu refactor failed",
@@ -230,14 +240,113 @@ def bias_figures(table):
 
 
 # ------------------------------------------------------------------------------
+# VCN's rise against the hand value
+# ------------------------------------------------------------------------------
+
+# The node capacitance is read with VCN held at the middle of the rise by a
+# source, EN, PRE and MUTE high and the carrier stopped, so both replicas are
+# off as they are during the rise. The gated VDDL sits at its final level here,
+# which it may not yet have reached early in the rise.
+CAP_DECK = """\
+* vcn_cap, VCN node of burst_driver in Precharge, small signal
+.include {network}
+
+VVDD   VDD    0 {{vdd}}
+VVDDL  VDDL   0 {{vddl}}
+VRFP   RFIN_P 0 0
+VRFN   RFIN_N 0 {{vddl}}
+VEN    EN     0 {{vddl}}
+VPRE   PRE    0 {{vddl}}
+VMUTE  MUTE   0 {{vddl}}
+XDUT   VDD VDDL 0 RFIN_P RFIN_N EN PRE MUTE OUTP OUTN burst_driver
+XNET   OUTP OUTN RFOUT load_network
+RLOAD  RFOUT 0 50
+VHOLD  xdut.vcn 0 DC {level:.6g} AC 1
+
+.control
+ac lin 1 {frequency:.6g} {frequency:.6g}
+let vcn_cap_f = -imag(i(vhold)) / (2 * pi * {frequency:.6g})
+print vcn_cap_f
+.endc
+.end
+"""
+
+
+# The feed's pMOS switch MFNS is left out of the hand value, and its drop is
+# printed beside the figures.
+def feed_resistance(section, sizes):
+    """Hand resistance in ohm of the VCN fast feed: squares times the sheet resistance, and both heads."""
+    model = kit.rppd_model(section)
+    width, length = sizes["feed_width"], sizes["feed_length"]
+    return model["sheet"] * length / (width + model["width_offset"]) + 2 * model["head"] / width
+
+
+def hand_slope(vdd, level, resistance, capacitance):
+    """Slope in V/ns of a node at LEVEL charged from VDD through RESISTANCE into CAPACITANCE."""
+    if not (resistance > 0 and capacitance > 0):
+        raise waveform.WaveformError(f"no hand slope from {resistance:.4g} ohm and {capacitance:.4g} F")
+    return 1e-9 * (vdd - level) / (resistance * capacitance)
+
+
+def first_crossing(time, values, level, start, stop):
+    try:
+        found = timing.crossings(time, values, level, True, start, stop)
+    except timing.TimingError as error:
+        raise waveform.WaveformError(str(error))
+    if len(found) == 0:
+        raise waveform.WaveformError(f"VCN does not rise through {level:g} V between "
+                                     f"{start * 1e9:.4g} ns and {stop * 1e9:.4g} ns")
+    return float(found[0])
+
+
+def rise_slope(time, values, start, stop, bounds=RISE):
+    """Mean slope in V/ns of VALUES over its first rise through BOUNDS, and the crossing times."""
+    low, high = bounds
+    first = first_crossing(time, values, low, start, stop)
+    middle = first_crossing(time, values, (low + high) / 2, first, stop)
+    last = first_crossing(time, values, high, middle, stop)
+    return 1e-9 * (high - low) / (last - first), (first, middle, last)
+
+
+def rise_figures(table, resistance, capacitance):
+    """VCN's slope over RISE, the hand slope and their ratio, with the feed switch's drop and the
+    fast replica's largest gate-source voltage over the rise."""
+    time = table["time"]
+    vss = table["vss"]
+    vcn = table["xdut.vcn"] - vss
+    slope, (first, middle, last) = rise_slope(time, vcn, EN_ON, PRE_OFF)
+    vdd = float(np.interp(middle, time, table["vdd"] - vss))
+    hand = hand_slope(vdd, sum(RISE) / 2, resistance, capacitance)
+    _, replica = waveform.clip(time, vcn - (table[GATED] - vss), first, last)
+    return {
+        "vcn_slope_v_per_ns": slope,
+        "vcn_hand_v_per_ns":  hand,
+        "vcn_rise_ratio":     slope / hand,
+        "vcn_rise_ns":        1e9 * (last - first),
+        "vcn_cap_pf":         1e12 * capacitance,
+        "vcn_feed_ohm":       resistance,
+        "vcn_switch_drop_v":  vdd - float(np.interp(middle, time, table[FEED] - vss)),
+        "vcn_replica_vgs_v":  float(np.max(replica)),
+    }
+
+
+def with_feed(table, raw):
+    """TABLE with the fast feed's node from RAW, read apart so that a driver without it fails only the rise."""
+    feed = waveform.read_raw(raw, [FEED])
+    return dict(table, **{FEED: np.interp(table["time"], feed["time"], feed[FEED])})
+
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
-def measure(raw, found, final, stop):
+def measure(raw, found, final, stop, rise=None):
     """Lines of figures from the enable waveforms RAW.
 
     FINAL is the output amplitude of the pout run, or the error that left it
-    without one.
+    without one. RISE is the fast feed's hand resistance and VCN's capacitance,
+    or the error that left it without them; without RISE the VCN rise is not
+    measured.
     """
     directions = dict(TIME_DIRECTIONS)
     if stop < TSTOP:
@@ -246,8 +355,10 @@ def measure(raw, found, final, stop):
     try:
         table = read_run(raw, found, stop)
     except waveform.WaveformError as error:
-        return [power.lines(failing_times(directions) | power.failing(STRESS_DIRECTIONS),
-                            reason=error)]
+        failing = failing_times(directions) | power.failing(STRESS_DIRECTIONS)
+        if rise is not None:
+            failing |= power.failing(RISE_DIRECTIONS)
+        return [power.lines(failing, reason=error)]
 
     # wake and disable against the pout run's final value
     if isinstance(final, Exception):
@@ -270,6 +381,15 @@ def measure(raw, found, final, stop):
         text += [f"worst {kind.upper()}: {worst[kind].describe()}" for kind in ("lv", "hv")]
     except waveform.WaveformError as error:
         text.append(power.lines(power.failing(STRESS_DIRECTIONS), reason=error))
+
+    # VCN's rise on the fast feed
+    if isinstance(rise, Exception):
+        text.append(power.lines(power.failing(RISE_DIRECTIONS), reason=rise))
+    elif rise is not None:
+        try:
+            text.append(power.lines(rise_figures(with_feed(table, raw), *rise)))
+        except waveform.WaveformError as error:
+            text.append(power.lines(power.failing(RISE_DIRECTIONS), reason=error))
 
     # diagnostics
     try:
@@ -307,9 +427,34 @@ def pout_run(folder, header, netlist):
 
 def enable_run(folder, header, netlist, found, stop):
     deck = read(ENABLE_DECK)
-    names = sorted(set(stress.vectors(found)) | set(PROBES))
+    names = sorted(set(stress.vectors(found)) | set(PROBES) | {FEED})
     deck = with_saves(with_stop(rooted_includes(deck), stop), names)
     return simulate(stack.with_includes(deck, [header, netlist]), folder, "enable")
+
+
+def cap_run(folder, header, netlist):
+    """VCN's node capacitance in F from the small-signal run at the middle of the rise."""
+    deck = CAP_DECK.format(network=NETWORK, level=sum(RISE) / 2, frequency=CAP_FREQUENCY)
+    simulate(stack.with_includes(deck, [header, netlist]), folder, "vcn_cap")
+    try:
+        text = read(os.path.join(folder, "vcn_cap.log"))
+        return stack.figures(text, ["vcn_cap_f"])["vcn_cap_f"]
+    except (OSError, stack.MeasureError) as error:
+        raise SimulationError(f"vcn_cap: {error}")
+
+
+def rise_inputs(header, capacitance):
+    """The fast feed's hand resistance at the header's corner and CAPACITANCE, or the error."""
+    try:
+        with open(SIZES, "rb") as handle:
+            sizes = tomllib.load(handle)["replica_bias"]["fast_n"]
+        section = passive.corner_sections(header)["res"]
+        resistance = feed_resistance(section, sizes)
+    except (OSError, KeyError, tomllib.TOMLDecodeError, stack.MeasureError, kit.KitError) as error:
+        return waveform.WaveformError(f"no hand resistance of the VCN feed: {error}")
+    if not capacitance > 0:
+        return waveform.WaveformError(f"VCN's capacitance reads {capacitance:.4g} F")
+    return resistance, capacitance
 
 
 def remove(path):
@@ -350,6 +495,12 @@ def main(argv=None):
     except (OSError, waveform.WaveformError) as error:
         sys.exit(f"enable: cannot list the devices of {DUT}: {error}")
 
+    # VCN's capacitance; a failed run fails only the rise figures
+    try:
+        rise = rise_inputs(header, cap_run(os.path.join(folder, "vcn_cap"), header, netlist))
+    except SimulationError as error:
+        rise = waveform.WaveformError(f"no capacitance of VCN: {error}")
+
     # steady output, then the burst
     try:
         final, runs = pout_run(os.path.join(folder, "pout"), header, netlist)
@@ -360,7 +511,7 @@ def main(argv=None):
 
     raw = os.path.join(enable_folder, RAW)
     try:
-        text = measure(raw, found, final, stop)
+        text = measure(raw, found, final, stop, rise)
     finally:
         remove(raw)
     runs["enable_sim_ns"] = stop * 1e9
