@@ -457,6 +457,14 @@ def rise_inputs(header, capacitance):
     return resistance, capacitance
 
 
+def rise_run(folder, header, netlist):
+    """Inputs of the rise figures, or the error; a failed small-signal run fails only those figures."""
+    try:
+        return rise_inputs(header, cap_run(folder, header, netlist))
+    except (SimulationError, stack.MeasureError, OSError) as error:
+        return waveform.WaveformError(f"no capacitance of VCN: {error}")
+
+
 def remove(path):
     try:
         os.remove(path)
@@ -495,13 +503,8 @@ def main(argv=None):
     except (OSError, waveform.WaveformError) as error:
         sys.exit(f"enable: cannot list the devices of {DUT}: {error}")
 
-    # VCN's capacitance; a failed run fails only the rise figures
-    try:
-        rise = rise_inputs(header, cap_run(os.path.join(folder, "vcn_cap"), header, netlist))
-    except SimulationError as error:
-        rise = waveform.WaveformError(f"no capacitance of VCN: {error}")
-
-    # steady output, then the burst
+    # VCN's capacitance, the steady output, then the burst
+    rise = rise_run(os.path.join(folder, "vcn_cap"), header, netlist)
     try:
         final, runs = pout_run(os.path.join(folder, "pout"), header, netlist)
         enable_folder = os.path.join(folder, "enable")

@@ -6,6 +6,7 @@
 import importlib.util
 import math
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -250,6 +251,45 @@ def test_rise_inputs_refuse_a_bad_capacitance_or_header(tmp_path):
         assert isinstance(enable.rise_inputs(str(header), value), WaveformError)
     header.write_text(".lib /kit/cornerCAP.lib cap_typ\n")
     assert isinstance(enable.rise_inputs(str(header), 7e-12), WaveformError)
+
+
+def fake_run(output):
+    def run(deck, folder, name="run", timeout=None):
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, name + ".log"), "w") as handle:
+            handle.write(output)
+        return output
+    return run
+
+
+@pytest.mark.parametrize("output, match", [
+    ("Note: no analysis\n", "not printed"),
+    ("vcn_cap_f = 6.8e-12\nvcn_cap_f = 6.8e-12\n", "twice"),
+    ("vcn_cap_f = -nan\n", "not a number|nan"),
+    ("vcn_cap_f = 6.8e-12\nac simulation(s) aborted\n", "failure"),
+])
+def test_garbled_capacitance_run_fails_the_rise(tmp_path, monkeypatch, output, match):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerRES.lib res_typ\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    monkeypatch.setattr(enable.stack, "run", fake_run(output))
+    rise = enable.rise_run(str(tmp_path / "vcn_cap"), str(header), str(netlist))
+    assert isinstance(rise, WaveformError)
+    assert re.search(match, str(rise))
+
+
+def test_failed_capacitance_run_fails_the_rise(tmp_path, monkeypatch):
+    def failing(deck, folder, name="run", timeout=None):
+        raise enable.stack.MeasureError(f"ngspice failed on {name}.sp: exit code 1")
+
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerRES.lib res_typ\n")
+    monkeypatch.setattr(enable.stack, "run", failing)
+    rise = enable.rise_run(str(tmp_path / "vcn_cap"), str(header), str(header))
+    assert isinstance(rise, WaveformError) and "exit code 1" in str(rise)
+    rise = enable.rise_run(str(tmp_path / "vcn_cap"), str(header), str(tmp_path / "missing.spice"))
+    assert isinstance(rise, WaveformError)
 
 
 def test_vcn_capacitance_holds_at_least_its_decap(tmp_path, netlists):
