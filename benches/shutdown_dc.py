@@ -92,17 +92,13 @@ def driver_netlist(folder):
     text = read(os.path.join(folder, f"{TOP}.spice"))
     while True:
         subckts, _ = subcircuits(text)
-        called = {words_model(words) for _, body in subckts.values() for _, words in body
-                  if words[0][0] == "x"}
+        called = {stress.split_call(number, words)[1] for _, body in subckts.values()
+                  for number, words in body if words[0][0] == "x"}
         missing = sorted(called - set(subckts) - set(stress.KINDS) - set(stress.KIT_PASSIVES))
         if not missing:
             return text
         for cell in missing:
             text += read(os.path.join(folder, f"{cell}.spice"))
-
-
-def words_model(words):
-    return stress.split_call(0, words)[1]
 
 
 def subcircuits(text):
@@ -198,6 +194,9 @@ def expand(subckts, globals_, cell, path, outer, found, parents):
         if letter == "x":
             nodes, child = stress.split_call(number, words)
             if child in subckts:
+                if multiplier(number, words) != 1:
+                    raise LeakageError(f"line {number}: {words[0]} multiplies {child}, "
+                                       "whose device currents would read one copy")
                 expand(subckts, globals_, child, name, [net(node) for node in nodes], found,
                        parents + (cell,))
             else:
@@ -483,7 +482,8 @@ def measure(corner, out, netlists):
             figures[f"sum_gap_{state}_{name}_pct"] = 100 * gaps[f"{state}_{name}"]
         total = sum(supply.values())
         figures[f"op_{state}_ua"] = 1e6 * total
-        ratios[state] = total / sum(running[run].values())
+        mean = sum(running[run].values())
+        ratios[state] = total / mean if mean else math.inf
         figures[f"op_over_transient_{state}"] = ratios[state]
         if high:
             static_gaps[state] = sum_gap(sum(static[run].values()), total)

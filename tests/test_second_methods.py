@@ -422,6 +422,8 @@ def test_unreadable_device_on_a_supply_fails(line):
 def test_unknown_element_or_cell_fails():
     with pytest.raises(leakage.LeakageError):
         small_devices(CELLS.replace(".ends inner", "Z1 VDD A zz\n.ends inner"))
+    with pytest.raises(leakage.LeakageError, match="multiplies"):
+        small_devices(CELLS.replace("XIN VDD VDDL VSS NODE inner", "XIN VDD VDDL VSS NODE inner m=2"))
     with pytest.raises(leakage.LeakageError, match="missing_cell"):
         small_devices(CELLS.replace("XIN VDD VDDL VSS NODE inner", "XIN VDD VDDL VSS NODE missing_cell"))
 
