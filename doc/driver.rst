@@ -10,10 +10,13 @@ every instance is a cell that driver/cells.py writes from driver/sizes.toml. Two
 output stacks at M = 2 drive OUTP and OUTN in antiphase. Each nMOS switch gate
 is driven directly from the pre-driver, and each pMOS switch gate through the
 coupling capacitor CC, with its DC level set through RB. The replica bias gives
-the cascode gates VCN and VCP and the level VBP at the far end of RB. The cells
-that are not yet laid out (predriver, replica_bias, level_shifter, gate_clamp)
-are written as netlists only and are placed ahead of the top schematic in
-build/netlist/burst_driver.spice. Only kit devices appear in the block.
+the cascode gates VCN and VCP and the level VBP at the far end of RB, and charges
+them fast during PRE. EN opens every static path through the power-down cell, and
+a carrier-loss detector mutes the stacks when an RFIN input stops. The cells that
+are not yet laid out (predriver, carrier_detector, replica_bias, level_shifter,
+power_down, gate_clamp) are written as netlists only and are placed ahead of the
+top schematic in build/netlist/burst_driver.spice. Only kit devices appear in the
+block.
 
 The instances of the top schematic are listed below.
 
@@ -26,16 +29,22 @@ The instances of the top schematic are listed below.
      - Function
    * - XSHIFT
      - level_shifter
-     - MUTE to VDD level (MUTEH, MUTEHB), forced high while EN is low
+     - internal mute MUTEI (MUTE, not EN or LOSS) at VDDL level and as MUTEH, MUTEHB; EN as ENH, ENHB; PRE gated with EN as PREH, PREHB
    * - XPRE
      - predriver
      - gated VDDL (VDDLG), nMOS and pMOS drives of each side, replica drive DREP and DREPB
+   * - XDET
+     - carrier_detector
+     - LOSS while either RFIN input rests at one level
    * - XDVDDL
      - decap_vddl
      - 10 pF on VDDLG
    * - XBIAS
      - replica_bias
-     - reference, mirror, VCN and VCP replicas, MUTE-gated bleeders, VBP generator
+     - reference, mirror, VCN and VCP replicas, fast-charge sections, MUTE-gated bleeders, VBP generator
+   * - XOFF
+     - power_down
+     - bias supply switch VDDB, clamps of REF, VCN and VCP while EN is low
    * - XDVCN, XDVCP
      - decap_bias
      - 5 pF on VCN to VSS and on VCP to VDD
@@ -59,9 +68,7 @@ The instances of the top schematic are listed below.
 ======
 
 The pins are those of the Burst Driver Architecture, section 1.1, in the order
-below. EN reaches only the level shifter so far and PRE reaches replica_bias,
-where nothing uses it yet. The fast charge and the power-down path come with the
-next cells, and the gate of the VDDL device is tied to VDD until then.
+below.
 
 .. list-table::
    :header-rows: 1
@@ -83,13 +90,13 @@ next cells, and the gate of the VDDL device is tied to VDD until then.
      - carrier of stacks A and B
    * - EN
      - input
-     - forces the internal MUTEH high while low
+     - turns the gate device, the bias supply and the bias nodes on; mutes while low
    * - PRE
      - input
-     - not used yet
+     - switches the fast-charge sections on, only while EN is high
    * - MUTE
      - input
-     - parks the drives, clamps RB to VDD, turns the bleeders on
+     - with LOSS, parks the drives, clamps RB to VDD, turns the bleeders on
    * - OUTP, OUTN
      - output
      - differential RF output
@@ -98,7 +105,8 @@ next cells, and the gate of the VDDL device is tied to VDD until then.
 ============
 
 The pre-driver runs from VDDLG, a copy of VDDL gated by an HV nMOS of 1,100 um
-whose gate is at VDD, and decoupled by decap_vddl after the device. Each side has
+whose gate is driven from ENH through an rppd of about 5 kohm, and decoupled by
+decap_vddl after the device. Each side has
 two paths from its RFIN input. The nMOS drive is a NAND2 of RFIN and the inverse
 of MUTE followed by an inverter onto the MN1 gate (GNA, GNB). The pMOS drive is a
 NOR2 of RFIN and MUTE followed by an inverter onto the bottom plate of CC (DPA,
@@ -113,6 +121,13 @@ turns the other switch off. The last inverters are sized for a fanout of 3.35
 onto MN1 and onto 0.8 times MP1, and the first gates for a taper of 1.5 from
 them. With a taper of 3 the switch gates saw ramps of about 150 ps at ss_hot,
 and the driver gave 5.6 dBm there.
+
+The rppd on the gate device's gate makes VDDLG rise over about 10 ns when EN
+rises. Driven straight from ENH, VDDLG came up within 2 ns, its inrush rang the
+VDDL bond wire, and the drives that park high as VDDLG rises kicked each MP1
+gate about 0.8 V above VDD through CC. That kick lifted XPA to 3.55 V and gave
+the pMOS bleeder switch 3.63 V of gate-drain voltage at tt. With the rppd, XPA
+peaked at 3.38 V in a 40 ns run of the burst's start at tt on commit db9724f.
 
 The gate device is wider than the 10 ohm of the plan. Each point of its width
 was traded on the pout bench against the fanout, because the drop across it
@@ -269,9 +284,15 @@ and was still rising at the end of the run.
      - -0.550
      - -0.489
 
-The clamp needs a VDD-level MUTE. level_shifter is a cross-coupled pair of HV
-pMOS with HV nMOS pull-downs and draws no static current. Its input logic runs
-from the ungated VDDL and asserts MUTEH when MUTE is high or EN is low.
+The clamp needs a VDD-level MUTE. level_shifter holds three cross-coupled pairs
+of HV pMOS with HV nMOS pull-downs, for the internal mute, EN and PRE, and draws
+no static current. Its input logic runs from the ungated VDDL. The internal mute
+MUTEI is high when MUTE is high, EN is low or the carrier-loss detector raises
+LOSS, and it drives the pre-driver's MUTE gates through three inverters, because
+those gates hold about 110 um of LV devices. PRE is gated with EN before it is
+shifted, so PRE alone opens nothing (Design Review of the Burst Driver Plan,
+finding 12). LOSS comes from the gated VDDL, which floats once EN is low, so the
+NOR3 that forms the internal mute takes ENB on its pMOS nearest the supply.
 
 5 Replica Bias
 ==============

@@ -75,8 +75,11 @@ class Predriver:
 
         # gated VDDL, its gate turned on through an rppd so that VDDLG rises over
         # about 10 ns: a faster rise rings the VDDL bond wire, and the drives
-        # parking high kick each MP1 gate above VDD through CC
+        # parking high kick each MP1 gate above VDD through CC. A MIM cap holds
+        # the gate still at the carrier, which the rppd alone would let follow VDDLG.
+        side = gate["gate_cap_side"]
         lines = [spice.rppd("RGATE", "ENH", "ENG", "VSS", gate["resistor_width"], gate["resistor_length"]),
+                 spice.cap_cmim("CGATE", "ENG", "VSS", side, side),
                  spice.mos("GATE", "VDDL", "ENG", "VDDLG", "VSS", gate["device"], width,
                            gate["length"], count)]
 

@@ -384,7 +384,7 @@ def test_stepping_notes_pass(line):
 
 
 def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch):
-    def failing(deck, folder, name="run"):
+    def failing(deck, folder, name="run", timeout=None):
         raise stack.MeasureError(f"ngspice failed on {name}.sp: exit code 1")
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)
@@ -400,7 +400,7 @@ def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch):
 
 
 def test_failure_in_the_log_exits_non_zero(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench.stack, "run", lambda deck, folder, name="run": " meas tran x failed!\n")
+    monkeypatch.setattr(bench.stack, "run", lambda deck, folder, name="run", timeout=None: " meas tran x failed!\n")
     with pytest.raises(bench.SimulationError, match="failed"):
         bench.simulate("title\n.end\n", str(tmp_path), "enable")
 

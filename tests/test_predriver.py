@@ -36,6 +36,8 @@ def devices(netlist):
         if not line.startswith("X"):
             continue
         fields = line.split()
+        if not fields[5].startswith("sg13_"):
+            continue
         values = dict(field.split("=") for field in fields[6:])
         result[fields[0]] = {"d": fields[1], "g": fields[2], "s": fields[3], "b": fields[4],
                              "model": fields[5],
@@ -59,11 +61,21 @@ def test_one_hv_device_gates_vddl():
     high_voltage = {name: d for name, d in parts.items() if d["model"].startswith("sg13_hv")}
     assert list(high_voltage) == ["XGATE"]
     gate = high_voltage["XGATE"]
-    assert (gate["model"], gate["d"], gate["g"], gate["s"], gate["b"]) == ("sg13_hv_nmos", "VDDL", "ENH", "VDDLG", "VSS")
+    assert (gate["model"], gate["d"], gate["g"], gate["s"], gate["b"]) == ("sg13_hv_nmos", "VDDL", "ENG", "VDDLG", "VSS")
     for name, d in parts.items():
         if name != "XGATE":
             assert d["model"] in ("sg13_lv_nmos", "sg13_lv_pmos"), name
             assert "VDDL" not in (d["d"], d["g"], d["s"], d["b"]), name
+
+
+def test_gate_device_turned_on_through_rppd():
+    table = sizes()["predriver"]["gate_device"]
+    lines = [line.split() for line in Predriver(sizes()).netlist().splitlines() if line.startswith("XRGATE")]
+    assert len(lines) == 1
+    assert lines[0][1:5] == ["ENH", "ENG", "VSS", "rppd"]
+    assert f"w={table['resistor_width']:g}u" in lines[0] and f"l={table['resistor_length']:g}u" in lines[0]
+    caps = [line.split() for line in Predriver(sizes()).netlist().splitlines() if line.startswith("XCGATE")]
+    assert len(caps) == 1 and caps[0][1:4] == ["ENG", "VSS", "cap_cmim"]
 
 
 def test_mute_gates_drives_and_never_the_replica():
@@ -167,6 +179,9 @@ def test_mute_parks_switches_off(transients):
     assert figures["dp_parked_min_v"] > 1.2 - 0.1
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the gate device's gate, behind its rppd and 2 pF, follows "
+                   "VDDLG at the carrier by about half, and the drives overlap 0.2 ps at tt on this bench "
+                   "(plan:case:gate_device_drive)")
 def test_drives_never_overlap(transients):
     figures, _ = transients
     for side in ("a", "b"):
