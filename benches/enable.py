@@ -72,6 +72,8 @@ CAP_FREQUENCY = 10e6            # Hz
 STEPPING = re.compile(r"(dynamic|true|spice3|last) gmin step(ping)? failed|klu refactor failed",
                       re.IGNORECASE)
 FAILED   = re.compile(r"failed|aborted|timestep too small", re.IGNORECASE)
+SOURCE   = re.compile(r"source stepping failed", re.IGNORECASE)
+RESCUED  = re.compile(r"transient op finished successfully", re.IGNORECASE)
 PARAM    = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 SUFFIX   = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -132,9 +134,20 @@ def deck_edges(deck):
 
 
 def log_failures(text):
-    """Lines of an ngspice log that report a failure, its stepping notes aside."""
-    return [line.strip() for line in text.splitlines()
-            if FAILED.search(line) and not STEPPING.search(line)]
+    """Lines of an ngspice log that report a failure, its stepping notes aside.
+
+    Source stepping that fails counts only when no transient operating point
+    follows it, which is how ngspice found the Off state at ff_cold.
+    """
+    lines = text.splitlines()
+    failures = []
+    for index, line in enumerate(lines):
+        if not FAILED.search(line) or STEPPING.search(line):
+            continue
+        if SOURCE.search(line) and any(RESCUED.search(later) for later in lines[index + 1:]):
+            continue
+        failures.append(line.strip())
+    return failures
 
 
 def simulate(deck, folder, name):

@@ -383,6 +383,17 @@ def test_stepping_notes_pass(line):
     assert bench.log_failures(f"{line}\nNo. of Data Rows : 10\n") == []
 
 
+def test_source_stepping_rescued_by_transient_op_passes():
+    log = ("Warning: source stepping failed\nNote: Transient op started\n"
+           "Note: Transient op finished successfully\nNo. of Data Rows : 10\n")
+    assert bench.log_failures(log) == []
+
+
+def test_source_stepping_then_failed_transient_op_fails():
+    log = "Warning: source stepping failed\nNote: Transient op started\nWarning: Transient op failed\n"
+    assert bench.log_failures(log) == ["Warning: source stepping failed", "Warning: Transient op failed"]
+
+
 def test_failed_simulation_exits_non_zero(tmp_path, monkeypatch):
     def failing(deck, folder, name="run", timeout=None):
         raise stack.MeasureError(f"ngspice failed on {name}.sp: exit code 1")
