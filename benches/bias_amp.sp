@@ -9,10 +9,11 @@
 * period and toggle with on-fraction {duty} after it. The open copy holds DREP
 * at its mean, (1 - D) VDDLG.
 *
-* XRB is the cell in Transmit. Its VBP carries the two RB clamps, RB and CC of
-* each side, with the pMOS drive held at VDDL. XOL is the same cell with the
-* op-amp's inverting gate on its own port VS. LB closes the loop at DC and CB
-* feeds the test signal, so the loop gain is -v(vno)/v(vs).
+* EN is high at VDD level, the fast charge is off and VDDB sits on each copy's
+* supply. XRB is the cell in Transmit. Its VBP carries the two RB clamps, RB and
+* CC of each side, with the pMOS drive held at VDDL. XOL is the same cell with
+* the op-amp's inverting gate on its own port VS. LB closes the loop at DC and
+* CB feeds the test signal, so the loop gain is -v(vno)/v(vs).
 
 .csparam tstop   = {tstop}
 .csparam settled = {settled}
@@ -20,19 +21,23 @@
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-VVDD   VDD   0    {vdd}
-VBLK   VDD   VDDB 0
-VVDDLG VDDLG 0    {vddlg}
-VMUTE  MUTE  0    0
-VMTHB  MUTEHB 0   {vdd}
-VMUTH  MUTEH 0    0
-VDRV   DRV   0    {vddl}
-VDC    DC    0    {(1-duty)*vddlg}
+VVDD   VDD    0    {vdd}
+VBLK   VDD    VDDM 0
+VVDDLG VDDLG  0    {vddlg}
+VMUTE  MUTE   0    0
+VMTHB  MUTEHB 0    {vdd}
+VMUTH  MUTEH  0    0
+VENH   ENH    0    {vdd}
+VPREH  PREH   0    0
+VPREHB PREHB  0    {vdd}
+VDRV   DRV    0    {vddl}
+VDC    DC     0    {(1-duty)*vddlg}
 
 * ------------------------------------------------------------------------------
 * Cell in Transmit and its load
 * ------------------------------------------------------------------------------
-XRB  VDDB VDDLG 0 MUTE MUTEHB 0 0 DREP DREPB VCN VCP VBP XNA XNB XPA XPB replica_bias
+XRB  VDDM VDDM VDDLG 0 REF MUTE MUTEHB ENH PREH PREHB DREP DREPB VCN VCP VBP XNA XNB XPA XPB
++    replica_bias
 XKA  VDD VBP RBFA MUTEH MUTEHB gate_clamp
 XKB  VDD VBP RBFB MUTEH MUTEHB gate_clamp
 XRBA GPA RBFA gate_bias_resistor
@@ -43,7 +48,8 @@ XCCB GPB DRV coupling_cap
 * ------------------------------------------------------------------------------
 * Open copy for the loop gain
 * ------------------------------------------------------------------------------
-XOL  VDD VDDLG 0 MUTE MUTEHB 0 0 DC DC OCN OCP VBPO OXNA OXNB OXPA OXPB VNO VS replica_open
+XOL  VDD VDD VDDLG 0 OREF MUTE MUTEHB ENH PREH PREHB DC DC OCN OCP VBPO OXNA OXNB OXPA OXPB VNO VS
++    replica_open
 XOKA VDD VBPO ORBFA MUTEH MUTEHB gate_clamp
 XOKB VDD VBPO ORBFB MUTEH MUTEHB gate_clamp
 XORA OGPA ORBFA gate_bias_resistor

@@ -51,9 +51,16 @@ AMP_NAMES  = ("amp_ua", "vbp_dc_v", "loop_dc_db", "ugf_hz", "pm_deg", "vbp_v", "
 DC_NAMES = ("vcn_v", "vcp_v", "vbp_v", "xna_v", "xnb_v", "xpa_v", "xpb_v", "gpa_v", "sp_v",
             "bleed_na_ua", "bleed_nb_ua", "bleed_pa_ua", "bleed_pb_ua", "replica_n_ua",
             "replica_p_ua", "vdd_ua", "vddlg_ua", "vddl_ua")
-SHIFTER_NAMES = tuple(f"static_{index}_na" for index in range(1, 5)) + \
-    tuple(f"muteh_{index}_v" for index in range(1, 5)) + tuple(f"mutehb_{index}_v" for index in range(1, 5))
-SHIFTER_STATES = ((1, 1), (1, 0), (0, 1), (0, 0))   # EN, MUTE of copies 1 to 4
+
+# level shifter: copy k rests with EN, MUTE, PRE and LOSS the bits of k - 1
+SHIFTER_INPUTS  = ("en", "mute", "pre", "loss")
+SHIFTER_OUTPUTS = ("mutei", "muteh", "mutehb", "enh", "enhb", "preh", "prehb")
+SHIFTER_NETS    = ("MI", "MH", "MHB", "EH", "EHB", "PH", "PHB")
+SHIFTER_STATES  = tuple(tuple((index >> bit) & 1 for bit in (3, 2, 1, 0)) for index in range(16))
+SHIFTER_NAMES   = tuple(f"static_{index}_na" for index in range(1, 17)) + \
+    tuple(f"{output}_{index}_v" for output in SHIFTER_OUTPUTS for index in range(1, 17))
+SHIFTER_BAND    = 0.050   # V, an output from its rail
+SHIFTER_STATIC  = 50.0    # nA, VDD and VDDL together
 
 
 # ------------------------------------------------------------------------------
@@ -212,34 +219,93 @@ def amplifier(corner, folder, duty, vddlg, sizes):
     return values
 
 
+def shifter_logic(enable, mute, pre, loss):
+    """Logic level of each level shifter output for one input state."""
+    mutei = int(bool(mute or not enable or loss))
+    preh = int(bool(pre and enable))
+    return {"mutei": mutei, "muteh": mutei, "mutehb": 1 - mutei,
+            "enh": int(bool(enable)), "enhb": 1 - int(bool(enable)), "preh": preh, "prehb": 1 - preh}
+
+
+def shifter_misses(levels, state, vdd, vddl, band=SHIFTER_BAND):
+    """Outputs in LEVELS (name to volts) that sit more than BAND from the rail STATE asks for."""
+    misses = []
+    for name, high in shifter_logic(*state).items():
+        if name not in levels:
+            misses.append(f"{name} missing")
+            continue
+        rail = (vddl if name == "mutei" else vdd) if high else 0.0
+        if not abs(levels[name] - rail) <= band:
+            misses.append(f"{name} {levels[name]:.3f} V, not {rail:g} V")
+    return misses
+
+
+def shifter_copies():
+    """The copies at rest of bias_shifter.sp, one a state of SHIFTER_STATES."""
+    lines = ["* level_shifter copies at rest, written by benches/bias_char.py"]
+    for index, state in enumerate(SHIFTER_STATES, start=1):
+        inputs = [f"VL{index}" if bit else "0" for bit in state]
+        outputs = [f"{net}{index}" for net in SHIFTER_NETS]
+        lines += [f"VD{index} VD{index} 0 {{vdd}}", f"VL{index} VL{index} 0 {{vddl}}",
+                  f"XS{index} {' '.join(inputs + outputs)} VD{index} VL{index} 0 level_shifter"]
+    return "\n".join(lines) + "\n"
+
+
+SHIFTER_COLUMNS = ("v(pre)", "v(mute)", "v(loss)", "v(en)") + tuple(f"v({name})" for name in SHIFTER_OUTPUTS)
+
+# name: input, its sense, earliest time, output, its sense
+SHIFTER_EDGES = {
+    "precharge_preh":  ("v(pre)", True, 0.5e-9, "v(preh)", True),
+    "precharge_prehb": ("v(pre)", True, 0.5e-9, "v(prehb)", False),
+    "charged_preh":    ("v(pre)", False, 3.5e-9, "v(preh)", False),
+    "charged_prehb":   ("v(pre)", False, 3.5e-9, "v(prehb)", True),
+    "release_mutei":   ("v(mute)", False, 6.5e-9, "v(mutei)", False),
+    "release_muteh":   ("v(mute)", False, 6.5e-9, "v(muteh)", False),
+    "release_mutehb":  ("v(mute)", False, 6.5e-9, "v(mutehb)", True),
+    "loss_muteh":      ("v(loss)", True, 9.5e-9, "v(muteh)", True),
+    "loss_mutehb":     ("v(loss)", True, 9.5e-9, "v(mutehb)", False),
+    "return_muteh":    ("v(loss)", False, 12.5e-9, "v(muteh)", False),
+    "mute_muteh":      ("v(mute)", True, 15.5e-9, "v(muteh)", True),
+    "mute_mutehb":     ("v(mute)", True, 15.5e-9, "v(mutehb)", False),
+    "disable_enh":     ("v(en)", False, 18.5e-9, "v(enh)", False),
+    "disable_enhb":    ("v(en)", False, 18.5e-9, "v(enhb)", True),
+    "enable_enh":      ("v(en)", True, 24.5e-9, "v(enh)", True),
+    "enable_preh":     ("v(en)", True, 24.5e-9, "v(preh)", True),
+}
+GATED = (22.0e-9, 25.0e-9)   # s, PRE high with EN low
+
+
 def shifter(corner, folder):
-    output = run(deck("bias_shifter.sp", folder), folder)
+    output = run(deck("bias_shifter.sp", folder, {"states.spice": shifter_copies()}), folder)
+    if "shifter run done" not in output:
+        raise MeasureError(f"bias_shifter.sp stopped early in {folder}")
     values = figures(output, SHIFTER_NAMES)
     vdd, vddl = corner["vdd"], corner["vddl"]
 
-    # logic levels at rest
-    for index, (enable, mute) in enumerate(SHIFTER_STATES, start=1):
-        muted = mute or not enable
-        high, high_bar = values[f"muteh_{index}_v"], values[f"mutehb_{index}_v"]
-        if abs(high - (vdd if muted else 0)) > 0.05 or abs(high_bar - (0 if muted else vdd)) > 0.05:
-            raise MeasureError(f"level shifter at EN={enable} MUTE={mute}: MUTEH {high:.3f} V, "
-                               f"MUTEHB {high_bar:.3f} V")
+    # logic levels and current at rest
+    for index, state in enumerate(SHIFTER_STATES, start=1):
+        levels = {name: values[f"{name}_{index}_v"] for name in SHIFTER_OUTPUTS}
+        misses = shifter_misses(levels, state, vdd, vddl)
+        if misses:
+            inputs = " ".join(f"{name.upper()}={bit}" for name, bit in zip(SHIFTER_INPUTS, state))
+            raise MeasureError(f"level shifter at {inputs}: {', '.join(misses)}")
+    static = max(values[f"static_{index}_na"] for index in range(1, 17))
 
-    table = read_table(os.path.join(folder, "waves.txt"), ("v(mute)", "v(en)", "v(muteh)", "v(mutehb)"))
+    # edges of the switching copy
+    table = read_table(os.path.join(folder, "waves.txt"), SHIFTER_COLUMNS)
     time = table["time"]
-    edges = {
-        "release_muteh": ("v(mute)", False, 0.5e-9, "v(muteh)", False),
-        "release_mutehb": ("v(mute)", False, 0.5e-9, "v(mutehb)", True),
-        "mute_muteh": ("v(mute)", True, 5.5e-9, "v(muteh)", True),
-        "mute_mutehb": ("v(mute)", True, 5.5e-9, "v(mutehb)", False),
-        "disable_muteh": ("v(en)", False, 15.5e-9, "v(muteh)", True),
-        "disable_mutehb": ("v(en)", False, 15.5e-9, "v(mutehb)", False),
-    }
     delays = {}
-    for name, (data, rising_in, after, output_name, rising_out) in edges.items():
-        delays[name] = measure.delay(time, table[data], table[output_name], vddl / 2, vdd / 2,
+    for name, (data, rising_in, after, output_name, rising_out) in SHIFTER_EDGES.items():
+        level_out = (vddl if output_name == "v(mutei)" else vdd) / 2
+        delays[name] = measure.delay(time, table[data], table[output_name], vddl / 2, level_out,
                                      after, rising_in, rising_out)
-    return {"static_na": max(values[f"static_{index}_na"] for index in range(1, 5)),
+
+    # PRE with EN low must leave PREH at VSS
+    window = (time >= GATED[0]) & (time <= GATED[1])
+    gated = float(table["v(preh)"][window].max()) if window.any() else math.nan
+    if not gated <= SHIFTER_BAND:
+        raise MeasureError(f"PREH reached {gated:.3f} V while PRE was high with EN low")
+    return {"static_na": static, "gated_preh_mv": 1e3 * gated,
             **{f"delay_{name}_ps": 1e12 * value for name, value in delays.items()}}
 
 

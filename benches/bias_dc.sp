@@ -7,22 +7,26 @@
 * {vddl}), the cell netlists and point.spice ahead of this text. point.spice
 * sets {muted}, 1 for Settle and 0 for Transmit.
 *
+* EN is high, PRE and LOSS are low, so the fast charge is off and replica_bias
+* draws on VDD directly, with its switched supply VDDB on the metered rail.
 * MN1 and MP1 are off. In Settle the bleeders hold MN2 and MP2, and in Transmit
 * they are off, so the second point gives the block's own current with the
 * stacks idle. Side A has its output at the rail that stresses its switch drain
 * most (OUTA of stack_n at VDD, of stack_p at VSS), side B at VDD/2. DREP rests
 * high (D = 0), so VBP sits at VDD. The pMOS drive rests parked at VDDL.
 * VBLK carries every current that the block draws from VDD, the bleeders'
-* included.
+* included, onto the metered rail VDDM.
 
 * ------------------------------------------------------------------------------
 * Supplies and controls
 * ------------------------------------------------------------------------------
 VVDD   VDD   0     {vdd}
-VBLK   VDD   VDDB  0
+VBLK   VDD   VDDM  0
 VVDDLG VDDLG 0     {vddl}
 VVDDL  VDDL  0     {vddl}
 VEN    EN    0     {vddl}
+VPRE   PRE   0     0
+VLOSS  LOSS  0     0
 VMUTE  MUTE  0     {muted*vddl}
 VDREP  DREP  0     {vddl}
 VDREPB DREPB 0     0
@@ -31,12 +35,13 @@ VDRV   DRV   0     {vddl}
 * ------------------------------------------------------------------------------
 * Bias block and its decoupling
 * ------------------------------------------------------------------------------
-XLS  EN MUTE MUTEH MUTEHB VDDB VDDL 0 level_shifter
-XRB  VDDB VDDLG 0 MUTE MUTEHB EN 0 DREP DREPB VCN VCP VBP BXNA BXNB BXPA BXPB replica_bias
+XLS  EN MUTE PRE LOSS MUTEI MUTEH MUTEHB ENH ENHB PREH PREHB VDDM VDDL 0 level_shifter
+XRB  VDDM VDDM VDDLG 0 REF MUTEI MUTEHB ENH PREH PREHB DREP DREPB VCN VCP VBP BXNA BXNB BXPA BXPB
++    replica_bias
 XDCN VCN 0 decap_bias
 XDCP VCP 0 decap_bias
-XKA  VDDB VBP RBFA MUTEH MUTEHB gate_clamp
-XKB  VDDB VBP RBFB MUTEH MUTEHB gate_clamp
+XKA  VDDM VBP RBFA MUTEH MUTEHB gate_clamp
+XKB  VDDM VBP RBFB MUTEH MUTEHB gate_clamp
 XRBA GPA RBFA gate_bias_resistor
 XRBB GPB RBFB gate_bias_resistor
 XCCA GPA DRV coupling_cap
@@ -67,7 +72,7 @@ let xpa_v = v(xpa)
 let xpb_v = v(xpb)
 let gpa_v = v(gpa)
 let sp_v = v(xrb.sp)
-let ref_v = v(xrb.ref)
+let ref_v = v(ref)
 let bleed_na_ua = -1e6 * i(vsna)
 let bleed_nb_ua = -1e6 * i(vsnb)
 let bleed_pa_ua = 1e6 * i(vspa)

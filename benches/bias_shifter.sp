@@ -1,48 +1,41 @@
-* bias_shifter.sp, delay and static current of the MUTE level shifter
+* bias_shifter.sp, delay and static current of the level shifter
 * ------------------------------------------------------------------------------
 * benches/bias_shifter.sp
-* level_shifter at rest in four input states and switching its loads
+* level_shifter at rest in sixteen input states and switching its loads
 * ------------------------------------------------------------------------------
-* benches/bias_char.py includes the corner and the cell netlists ahead of this
-* text. Copies 1 to 4 rest with EN and MUTE at (1, 1), (1, 0), (0, 1) and
-* (0, 0), each on its own supplies, and the operating point gives their static
-* current. The switching copy drives the MUTEH and MUTEHB loads of the block
-* (two gate_clamp cells and the pMOS bleeder switches of replica_bias). MUTE
-* falls at 1 ns, rises at 6 ns and falls again at 11 ns, then EN falls at 16 ns,
-* each with 50 ps edges.
+* benches/bias_char.py includes the corner, the cell netlists and states.spice
+* ahead of this text. states.spice holds copies 1 to 16, each at rest on its own
+* supplies VDk and VLk with one combination of EN, MUTE, PRE and LOSS, and its
+* outputs on MIk, MHk, MHBk, EHk, EHBk, PHk and PHBk. The operating point gives
+* their levels and static current.
+*
+* The switching copy drives the loads that it has in the block: the bleeder,
+* fast-charge and op-amp switches of replica_bias, power_down and two gate_clamp
+* cells. Every input edge takes 50 ps. The block starts in Settle. PRE is high
+* from 1 ns to 4 ns, MUTE falls at 7 ns, LOSS is high from 10 ns to 13 ns, MUTE
+* rises at 16 ns and EN falls at 19 ns. PRE rises at 22 ns, while EN is still
+* low, and EN rises again at 25 ns.
 
 .param edge = 50p
-
-* ------------------------------------------------------------------------------
-* Copies at rest
-* ------------------------------------------------------------------------------
-VD1 VD1 0 {vdd}
-VL1 VL1 0 {vddl}
-XS1 VL1 VL1 H1 HB1 VD1 VL1 0 level_shifter
-VD2 VD2 0 {vdd}
-VL2 VL2 0 {vddl}
-XS2 VL2 0 H2 HB2 VD2 VL2 0 level_shifter
-VD3 VD3 0 {vdd}
-VL3 VL3 0 {vddl}
-XS3 0 VL3 H3 HB3 VD3 VL3 0 level_shifter
-VD4 VD4 0 {vdd}
-VL4 VL4 0 {vddl}
-XS4 0 0 H4 HB4 VD4 VL4 0 level_shifter
 
 * ------------------------------------------------------------------------------
 * Switching copy and its loads
 * ------------------------------------------------------------------------------
 VVDD   VDD   0 {vdd}
 VVDDL  VDDL  0 {vddl}
-VMUTE  MUTE  0 PWL(0 {vddl} 1n {vddl} {1n+edge} 0 6n 0 {6n+edge} {vddl} 11n {vddl} {11n+edge} 0)
-VEN    EN    0 PWL(0 {vddl} 16n {vddl} {16n+edge} 0)
+VPRE   PRE   0 PWL(0 0 1n 0 {1n+edge} {vddl} 4n {vddl} {4n+edge} 0 22n 0 {22n+edge} {vddl})
+VMUTE  MUTE  0 PWL(0 {vddl} 7n {vddl} {7n+edge} 0 16n 0 {16n+edge} {vddl})
+VLOSS  LOSS  0 PWL(0 0 10n 0 {10n+edge} {vddl} 13n {vddl} {13n+edge} 0)
+VEN    EN    0 PWL(0 {vddl} 19n {vddl} {19n+edge} 0 25n 0 {25n+edge} {vddl})
 VDREP  DREP  0 {vddl}
 VDREPB DREPB 0 0
 VBIAS  VBP   0 {vdd - 0.3}
-XT  EN MUTE MUTEH MUTEHB VDD VDDL 0 level_shifter
-XRB VDD VDDL 0 MUTE MUTEHB EN 0 DREP DREPB VCN VCP VBPI XNA XNB XPA XPB replica_bias
-XKA VDD VBP RBFA MUTEH MUTEHB gate_clamp
-XKB VDD VBP RBFB MUTEH MUTEHB gate_clamp
+XT   EN MUTE PRE LOSS MUTEI MUTEH MUTEHB ENH ENHB PREH PREHB VDD VDDL 0 level_shifter
+XRB  VDD VDDB VDDL 0 REF MUTEI MUTEHB ENH PREH PREHB DREP DREPB VCN VCP VBPI XNA XNB XPA XPB
++    replica_bias
+XOFF VDD VDDB 0 ENH ENHB REF VCN VCP power_down
+XKA  VDD VBP RBFA MUTEH MUTEHB gate_clamp
+XKB  VDD VBP RBFB MUTEH MUTEHB gate_clamp
 RXNA XNA 0 100k
 RXNB XNB 0 100k
 RXPA XPA VDD 100k
@@ -50,35 +43,23 @@ RXPB XPB VDD 100k
 
 .control
 op
-let static_1_na = -1e9 * (i(vd1) + i(vl1))
-let static_2_na = -1e9 * (i(vd2) + i(vl2))
-let static_3_na = -1e9 * (i(vd3) + i(vl3))
-let static_4_na = -1e9 * (i(vd4) + i(vl4))
-let muteh_1_v = v(h1)
-let muteh_2_v = v(h2)
-let muteh_3_v = v(h3)
-let muteh_4_v = v(h4)
-let mutehb_1_v = v(hb1)
-let mutehb_2_v = v(hb2)
-let mutehb_3_v = v(hb3)
-let mutehb_4_v = v(hb4)
-print static_1_na
-print static_2_na
-print static_3_na
-print static_4_na
-print muteh_1_v
-print muteh_2_v
-print muteh_3_v
-print muteh_4_v
-print mutehb_1_v
-print mutehb_2_v
-print mutehb_3_v
-print mutehb_4_v
-tran 1p 21n 0 5p
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  let static_{$k}_na = -1e9 * (i(vd$k) + i(vl$k))
+  let mutei_{$k}_v = v(mi$k)
+  let muteh_{$k}_v = v(mh$k)
+  let mutehb_{$k}_v = v(mhb$k)
+  let enh_{$k}_v = v(eh$k)
+  let enhb_{$k}_v = v(ehb$k)
+  let preh_{$k}_v = v(ph$k)
+  let prehb_{$k}_v = v(phb$k)
+  print static_{$k}_na mutei_{$k}_v muteh_{$k}_v mutehb_{$k}_v
+  print enh_{$k}_v enhb_{$k}_v preh_{$k}_v prehb_{$k}_v
+end
+tran 1p 28n 0 5p
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata waves.txt v(mute) v(en) v(muteh) v(mutehb)
+wrdata waves.txt v(pre) v(mute) v(loss) v(en) v(mutei) v(muteh) v(mutehb) v(enh) v(enhb) v(preh) v(prehb)
 echo "shifter run done"
 .endc
 .end
