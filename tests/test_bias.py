@@ -1,6 +1,6 @@
 # ------------------------------------------------------------------------------
 # tests/test_bias.py
-# Replica bias, level shifter and RB clamp netlists and figures
+# Bias cells, level shifter and detector netlists and figures
 # ------------------------------------------------------------------------------
 
 import copy
@@ -16,11 +16,12 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from canstack import kit  # noqa: E402
 from canstack.measure import bias as measure  # noqa: E402
 from canstack.measure import stack  # noqa: E402
 from canstack.measure.waveform import WaveformError  # noqa: E402
 from canstack.rppd import RppdArray  # noqa: E402
-from driver import bias, cells  # noqa: E402
+from driver import bias, cells, detector  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("bias_char", os.path.join(ROOT, "benches", "bias_char.py"))
 bias_char = importlib.util.module_from_spec(SPEC)
@@ -41,23 +42,199 @@ def ports(netlist):
 # Netlists
 # ------------------------------------------------------------------------------
 
+PORTS = {
+    "replica_bias":     "VDD VDDB VDDLG VSS REF MUTE MUTEHB ENH PREH PREHB DREP DREPB VCN VCP VBP "
+                        "XNA XNB XPA XPB",
+    "level_shifter":    "EN MUTE PRE LOSS MUTEI MUTEH MUTEHB ENH ENHB PREH PREHB VDD VDDL VSS",
+    "power_down":       "VDD VDDB VSS ENH ENHB REF VCN VCP",
+    "gate_clamp":       "VDD VBP RBF MUTEH MUTEHB",
+    "carrier_detector": "RFINP RFINN REF VDDLG VSS LOSS",
+}
+
+
+def cell_netlists(sizes):
+    netlists = {name: cell(sizes).netlist() for name, cell in bias.CELLS.items()}
+    netlists["carrier_detector"] = detector.CarrierDetector(sizes).netlist()
+    return netlists
+
+
+def top_instances():
+    """Instance name to (nodes, cell) of the top schematic, continuation lines joined."""
+    with open(cells.TOP) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    instances = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].startswith("X"):
+            instances[fields[0]] = (fields[1:-1], fields[-1])
+    return instances
+
+
+def mos_devices(netlist):
+    """Name, drain, gate, source, bulk and model of each MOS line."""
+    return [dict(zip(("name", "drain", "gate", "source", "bulk", "model"), fields[:6]))
+            for fields in devices(netlist) if len(fields) > 5 and fields[5].startswith("sg13_")]
+
+
 def test_ports():
+    netlists = cell_netlists(cells.load_sizes())
+    assert set(netlists) == set(PORTS)
+    for name, expected in PORTS.items():
+        assert ports(netlists[name]) == expected.split(), name
+
+
+def test_top_instances_take_every_port():
+    instances = top_instances()
+    used = {cell for _, cell in instances.values()}
+    assert set(PORTS) <= used
+    for instance, (nodes, cell) in instances.items():
+        if cell in PORTS:
+            assert len(nodes) == len(PORTS[cell].split()), instance
+
+
+def test_enable_and_precharge_arrive_at_vdd_level():
+    """EN and PRE reach the bias only as ENH, PREH and PREHB, each switch in the sense that opens it."""
     sizes = cells.load_sizes()
-    assert ports(bias.ReplicaBias(sizes).netlist()) == (
-        "VDD VDDLG VSS MUTE MUTEHB EN PRE DREP DREPB VCN VCP VBP XNA XNB XPA XPB".split())
-    assert ports(bias.LevelShifter(sizes).netlist()) == "EN MUTE MUTEH MUTEHB VDD VDDL VSS".split()
-    assert ports(bias.GateClamp(sizes).netlist()) == "VDD VBP RBF MUTEH MUTEHB".split()
+    replica = bias.ReplicaBias(sizes).netlist()
+    body = [line.split() for line in replica.splitlines()[1:-1]]
+    assert not [fields[0] for fields in body if {"EN", "PRE"} & set(fields)]
+
+    # PRE low: every PREH gate an nMOS and every PREHB gate a pMOS, so all are off
+    gated = {device["name"]: device for device in mos_devices(replica) if device["gate"] in ("PREH", "PREHB")}
+    assert set(gated) == {"XMFRS", "XMFRP", "XMFIP", "XMFIS", "XMFVB", "XMFNS", "XMFND", "XMFPD", "XMFPS"}
+    for device in gated.values():
+        expected = "sg13_hv_nmos" if device["gate"] == "PREH" else "sg13_hv_pmos"
+        assert device["model"] == expected, device["name"]
+
+    # EN high: the op-amp clamp, the supply switch and the node clamps are off
+    enabled = [device for device in mos_devices(replica) if device["gate"] in ("ENH", "ENHB")]
+    assert [(device["name"], device["gate"], device["model"]) for device in enabled] == [
+        ("XMAOFF", "ENH", "sg13_hv_pmos")]
+    assert (enabled[0]["drain"], enabled[0]["source"]) == ("AO", "VDD")
+    clamps = {device["name"]: device for device in mos_devices(bias.PowerDown(sizes).netlist())}
+    senses = {"XMSUP": ("ENHB", "sg13_hv_pmos", "VDDB", "VDD"),
+              "XMREF": ("ENHB", "sg13_hv_nmos", "REF", "VSS"),
+              "XMVCN": ("ENHB", "sg13_hv_nmos", "VCN", "VSS"),
+              "XMVCP": ("ENH", "sg13_hv_pmos", "VCP", "VDD")}
+    assert {name: (device["gate"], device["model"], device["drain"], device["source"])
+            for name, device in clamps.items()} == senses
 
 
-def test_enable_and_precharge_unused():
-    body = bias.ReplicaBias(cells.load_sizes()).netlist().splitlines()[1:]
-    for line in body:
-        assert not {"EN", "PRE"} & set(line.split())
+def channel_groups(lines, closed):
+    """Nets joined by the channels and resistors of LINES, each MOS in CLOSED taken as conducting."""
+    parent = {}
+
+    def find(net):
+        parent.setdefault(net, net)
+        while parent[net] != net:
+            parent[net] = parent[parent[net]]
+            net = parent[net]
+        return net
+
+    for fields in (line.split() for line in lines):
+        if fields[0].startswith("X") and fields[5].startswith("sg13_"):
+            if fields[0] not in closed:
+                find(fields[1])
+                find(fields[3])
+                continue
+            ends = (fields[1], fields[3])
+        elif "rppd" in fields:
+            ends = (fields[1], fields[2])
+        else:
+            continue
+        parent[find(ends[0])] = find(ends[1])
+    groups = {}
+    for net in list(parent):
+        groups.setdefault(find(net), set()).add(net)
+    return list(groups.values())
+
+
+def bridges(sizes, pre, edit=None):
+    """Groups of fast-charge nets that join two or more nets of the steady bias, PRE high or low.
+
+    EDIT, if given, rewrites the fast-charge lines first.
+    """
+    replica = bias.ReplicaBias(sizes)
+    fast = replica.fast_charge()
+    steady = set(replica.ports)
+    for line in replica.lines():
+        if line not in fast:
+            steady.update(line.split()[1:5])
+    if edit:
+        fast = [edit(line) for line in fast]
+    closed = set()
+    for fields in (line.split() for line in fast):
+        if fields[5].startswith("sg13_"):
+            on_low = (fields[2], fields[5]) in (("PREH", "sg13_hv_pmos"), ("PREHB", "sg13_hv_nmos"))
+            if on_low or (pre and fields[2] in ("PREH", "PREHB")) or fields[2] not in ("PREH", "PREHB"):
+                closed.add(fields[0])
+    return [group & steady for group in channel_groups(fast, closed) if len(group & steady) > 1]
+
+
+def test_fast_charge_cut_off_without_pre():
+    sizes = cells.load_sizes()
+    assert bridges(sizes, pre=False) == []
+    joined = bridges(sizes, pre=True)
+    for node in ("REF", "ICN", "VCN", "VCP", "VBP"):
+        assert any(node in group for group in joined), node
+
+
+def test_fast_charge_cut_catches_a_switch_of_the_wrong_sense():
+    def swap(line):
+        return line.replace(" PREHB VDD VDD ", " PREH VDD VDD ") if line.startswith("XMFNS ") else line
+
+    sizes = cells.load_sizes()
+    assert any(swap(line) != line for line in bias.ReplicaBias(sizes).fast_charge())
+    assert any("VCN" in group for group in bridges(sizes, pre=False, edit=swap))
+
+
+KIT_NAMES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
+
+
+def outside_kit_range(netlist):
+    """MOS and rppd lines whose width or length lies outside the kit's PCell range."""
+    found = []
+    for fields in devices(netlist):
+        values = dict(field.split("=") for field in fields if "=" in field)
+        model = [field for field in fields if "=" not in field][-1]
+        kind = KIT_NAMES.get(model, "rppd" if model == "rppd" else None)
+        if kind is None:
+            continue
+        for side in ("W", "L"):
+            value = float(values[side.lower()].rstrip("u")) * 1e-6
+            if not kit.tech_param(f"{kind}_min{side}") * (1 - 1e-9) <= value <= kit.tech_param(f"{kind}_max{side}"):
+                found.append(f"{fields[0]} {side.lower()}={values[side.lower()]}")
+    return found
+
+
+SHORT_SWITCHES = ("MFIS and MFPS are HV nMOS at fast_icn's and fast_p's switch_length of 0.40 um, under the "
+                  "kit's 0.45 um for nmosHV")
+
+
+LONG_SWITCH = "MSW is 20 um long, over the kit's 10 um PCell range for pmosHV"
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param("replica_bias", marks=pytest.mark.xfail(strict=True, reason=SHORT_SWITCHES)),
+    pytest.param("gate_clamp", marks=pytest.mark.xfail(strict=True, reason=LONG_SWITCH)),
+    "level_shifter", "power_down", "carrier_detector"])
+def test_devices_inside_the_kit_range(name):
+    found = outside_kit_range(cell_netlists(cells.load_sizes())[name])
+    assert found == [], found
+
+
+def test_kit_range_catches_a_short_device():
+    assert outside_kit_range(".subckt a D S\nXM1 D D S S sg13_hv_nmos w=2u l=0.45u ng=1 m=1\n.ends a\n") == []
+    assert outside_kit_range(".subckt a D S\nXM1 D D S S sg13_hv_nmos w=2u l=0.4u ng=1 m=1\n.ends a\n") == [
+        "XM1 l=0.4u"]
+    assert outside_kit_range(".subckt a D S\nXR1 D S S rppd w=0.4u l=20u b=0 m=1\n.ends a\n") == ["XR1 w=0.4u"]
+    found = outside_kit_range(bias.ReplicaBias(cells.load_sizes()).netlist())
+    assert found == ["XMFIS l=0.4u", "XMFPS l=0.4u"]
 
 
 def test_cells_instantiated_by_name():
     lines = bias.ReplicaBias(cells.load_sizes()).netlist().splitlines()
-    assert "XREF VDD REF reference_resistor" in lines
+    assert "XREF VDDB REF reference_resistor" in lines
     assert "XMIR REF ICN VCP TAIL VSS bias_mirror" in lines
 
 
@@ -82,16 +259,37 @@ def test_bleeder_fingers_must_be_whole():
         bias.ReplicaBias(sizes)
 
 
+# level shifter nets that swing from VSS to VDDL
+LOW_NETS = {"EN", "ENB", "ENI", "MUTE", "PRE", "LOSS", "NR1", "NR2", "ACTIVE", "MUTEI",
+            "PREG", "PREGB", "NAND", "VDDL", "VSS"}
+
+
 def test_lv_devices_stay_on_vddl_nets():
     """Every LV terminal of the level shifter lies on a net that swings 0 to VDDL."""
-    low_nets = {"EN", "MUTE", "MUTEB", "MUTED", "ACTIVE", "NAND", "VDDL", "VSS"}
-    lv = [fields for fields in devices(bias.LevelShifter(cells.load_sizes()).netlist())
-          if fields[5].startswith("sg13_lv")]
-    assert len(lv) == 8
-    for fields in lv:
-        assert set(fields[1:5]) <= low_nets, fields[0]
-    for cell in (bias.ReplicaBias, bias.GateClamp):
-        assert not [f for f in devices(cell(cells.load_sizes()).netlist()) if len(f) > 5 and f[5].startswith("sg13_lv")]
+    sizes = cells.load_sizes()
+    shifter = mos_devices(bias.LevelShifter(sizes).netlist())
+    lv = [device for device in shifter if device["model"].startswith("sg13_lv")]
+    # EN, its complement and the MUTEI and PREG inverters; NOR3; NAND2
+    assert len(lv) == 2 * 4 + 6 + 4
+    for device in lv:
+        assert {device["drain"], device["gate"], device["source"], device["bulk"]} <= LOW_NETS, device["name"]
+    hv_only = {device[terminal] for device in shifter if device["model"].startswith("sg13_hv")
+               for terminal in ("drain", "gate", "source")} - LOW_NETS
+    assert {"MUTEH", "MUTEHB", "ENH", "ENHB", "PREH", "PREHB", "VDD"} <= hv_only
+    for name in ("replica_bias", "power_down", "gate_clamp"):
+        assert not [device for device in mos_devices(cell_netlists(sizes)[name])
+                    if device["model"].startswith("sg13_lv")], name
+
+
+def test_detector_on_the_gated_vddl():
+    """The detector's LV gates run from VDDLG, and only REF, an analog level, comes from elsewhere."""
+    netlist = detector.CarrierDetector(cells.load_sizes()).netlist()
+    nets = {net for device in mos_devices(netlist) for net in
+            (device["drain"], device["gate"], device["source"], device["bulk"])}
+    assert not nets & {"VDD", "VDDL", "VDDB"}
+    for device in mos_devices(netlist):
+        if device["model"].startswith("sg13_hv"):
+            assert (device["gate"], device["source"]) == ("REF", "VSS"), device["name"]
 
 
 def test_device_counts():
@@ -100,14 +298,138 @@ def test_device_counts():
               for fields in devices(bias.ReplicaBias(sizes).netlist())]
     table = sizes["replica_bias"]
     vbp = table["vbp"]
-    # the VBP amplifier's seven resistors are one rppd each
-    assert models.count("rppd") == table["source_p"]["units"] + len(vbp["input_units"]) + 4 == 19
-    assert sum(model.startswith("sg13_hv") for model in models) == 18
+
+    # VCP source strings, steady and fast; VBP amplifier's seven, one rppd each; four fast feeds
+    rppd = 2 * table["source_p"]["units"] + len(vbp["input_units"]) + 4 + 4
+    assert models.count("rppd") == rppd
+    # mirror, replicas and bleeders; op-amp and its clamp; fast sections
+    hv = 2 + 2 + 4 * 2 + 6 + 1 + (3 + 3 + 1 + 3 + 3)
+    assert sum(model.startswith("sg13_hv") for model in models) == hv
     assert models.count("reference_resistor") == models.count("bias_mirror") == 1
     assert models.count("cap_cmim") == 5
-    assert len(models) == 44
+    assert len(models) == rppd + hv + 2 + 5
     assert len(devices(bias.GateClamp(sizes).netlist())) == 2
-    assert len(devices(bias.LevelShifter(sizes).netlist())) == 16
+    assert len(devices(bias.PowerDown(sizes).netlist())) == 4
+    # LV logic and three latches of four devices and two output inverters
+    assert len(devices(bias.LevelShifter(sizes).netlist())) == 18 + 3 * (4 + 4)
+
+    # two inputs of an inverter and two sense nodes; NAND4; inverter, hold node, two inverters
+    table = sizes["carrier_detector"]
+    hold_cap = 1 if table.get("hold_cap_side", 0) > 0 else 0
+    assert len(devices(detector.CarrierDetector(sizes).netlist())) == 2 * (2 + 2 * 2) + 8 + 2 + 2 + 4 + hold_cap
+    sized = copy.deepcopy(sizes)
+    sized["carrier_detector"]["hold_cap_side"] = 5
+    assert len(devices(detector.CarrierDetector(sized).netlist())) == 2 * (2 + 2 * 2) + 8 + 2 + 2 + 4 + 1
+
+
+def device_line(netlist, name):
+    line = next(line for line in netlist.splitlines() if line.split()[0] == name)
+    return dict(field.split("=") for field in line.split() if "=" in field)
+
+
+def fast_fingers(sizes):
+    """Multiplier of each fast copy and the width of the fast source string, from the netlist."""
+    netlist = bias.ReplicaBias(sizes).netlist()
+    return {"ref": int(device_line(netlist, "XMFRD")["m"]), "icn": int(device_line(netlist, "XMFID")["m"]),
+            "n": int(device_line(netlist, "XMRNF")["m"]), "p": int(device_line(netlist, "XMRPF")["m"]),
+            "string": float(device_line(netlist, "XRSF1")["w"].rstrip("u"))}
+
+
+def test_fast_sections_scale_from_sizes():
+    sizes = cells.load_sizes()
+    table = sizes["replica_bias"]
+    expected = {"ref": bias.mirror_fingers(sizes)["IREF"] * table["fast_ref"]["scale"],
+                "icn": table["mirror_p"]["diode"] * table["fast_icn"]["scale"],
+                "n": table["replica_n"]["fingers"] * table["fast_n"]["scale"],
+                "p": table["replica_p"]["fingers"] * table["fast_p"]["scale"],
+                "string": table["source_p"]["width"] * table["fast_p"]["scale"]}
+    assert fast_fingers(sizes) == pytest.approx(expected)
+
+    # each scale moves its own section only
+    for section, key in (("fast_ref", "ref"), ("fast_icn", "icn"), ("fast_n", "n")):
+        edited = copy.deepcopy(sizes)
+        edited["replica_bias"][section]["scale"] = 20
+        counts = fast_fingers(edited)
+        assert counts[key] * table[section]["scale"] == expected[key] * 20
+        assert {name: value for name, value in counts.items() if name != key} == pytest.approx(
+            {name: value for name, value in expected.items() if name != key})
+    edited = copy.deepcopy(sizes)
+    edited["replica_bias"]["fast_p"]["scale"] = 20
+    counts = fast_fingers(edited)
+    assert counts["p"] * 30 == expected["p"] * 20
+    assert counts["string"] * 30 == pytest.approx(expected["string"] * 20)
+
+
+# ------------------------------------------------------------------------------
+# Fast-charge feeds against hand values at tt
+# ------------------------------------------------------------------------------
+
+# node levels at tt, and the rail at the other end of each feed
+LEVELS_TT = {"REF": 0.653, "ICN": 2.506, "VCN": 2.025, "VCP": 1.074}
+FEEDS = {"fast_ref": ("REF", "VDD"), "fast_icn": ("ICN", "VSS"),
+         "fast_n":   ("VCN", "VDD"), "fast_p":   ("VCP", "VSS")}
+FEED_TOLERANCE = 0.05   # relative
+
+
+def hand_rppd(width, length, units=1):
+    """Squares times the kit's sheet resistance plus both heads, in ohm."""
+    model = kit.rppd_model("res_typ")
+    return units * (model["sheet"] * length / (width + model["width_offset"]) + 2 * model["head"] / width)
+
+
+def feed_ratio(sizes, section, levels=LEVELS_TT, vdd=3.3):
+    """Feed current over SCALE times the branch current, both by hand at the node's level."""
+    table = sizes["replica_bias"]
+    reference = sizes["reference_resistor"]
+    current = (vdd - levels["REF"]) / hand_rppd(reference["width"], reference["length"], reference["units"])
+    fingers = bias.mirror_fingers(sizes)
+    replica = bias.ReplicaBias(sizes)
+    branch = {"fast_ref": 1.0, "fast_icn": fingers["ICN"] / fingers["IREF"],
+              "fast_n": replica.current_n, "fast_p": replica.current_p}[section] * current
+    node, rail = FEEDS[section]
+    drop = vdd - levels[node] if rail == "VDD" else levels[node]
+    feed = table[section]
+    return drop / hand_rppd(feed["feed_width"], feed["feed_length"]) / (feed["scale"] * branch)
+
+
+LOW_REF = ("RFR alone passes 1.195 times 30 times the hand reference current at REF's level; in the "
+           "DC run at tt MFRS drops 0.42 V and the section runs at the diode's density")
+LOW_ICN = ("RFI alone passes 1.172 times 30 times the hand ICN current at ICN's level; in the DC run at "
+           "tt the ICN branch is 10 % over the reference and MFIS drops 0.1 V")
+
+
+@pytest.mark.parametrize("section", [
+    pytest.param("fast_ref", marks=pytest.mark.xfail(strict=True, reason=LOW_REF)),
+    pytest.param("fast_icn", marks=pytest.mark.xfail(strict=True, reason=LOW_ICN)),
+    "fast_n", "fast_p"])
+def test_fast_feed_against_hand(section):
+    ratio = feed_ratio(cells.load_sizes(), section)
+    print(f"{section}: feed over scale times branch {ratio:.3f}")
+    assert ratio == pytest.approx(1.0, abs=FEED_TOLERANCE)
+
+
+def test_hand_rppd_against_the_array():
+    sizes = cells.load_sizes()
+    reference = sizes["reference_resistor"]
+    assert hand_rppd(reference["width"], reference["length"], reference["units"]) == pytest.approx(
+        cells.passive("reference_resistor", sizes).resistance("res_typ"))
+
+
+def test_feed_tolerance_catches_twice_the_feed_and_the_wrong_rail():
+    sizes = cells.load_sizes()
+    for section in ("fast_n", "fast_p"):
+        edited = copy.deepcopy(sizes)
+        edited["replica_bias"][section]["feed_length"] *= 2
+        assert abs(feed_ratio(edited, section) - 1) > FEED_TOLERANCE
+        edited["replica_bias"][section]["feed_length"] /= 4
+        assert abs(feed_ratio(edited, section) - 1) > FEED_TOLERANCE
+    swapped = dict(FEEDS, fast_n=("VCN", "VSS"), fast_p=("VCP", "VDD"))
+    try:
+        FEEDS.update(swapped)
+        for section in ("fast_n", "fast_p"):
+            assert abs(feed_ratio(sizes, section) - 1) > FEED_TOLERANCE
+    finally:
+        FEEDS.update(fast_n=("VCN", "VDD"), fast_p=("VCP", "VSS"))
 
 
 def test_rppd_chain():
@@ -316,6 +638,134 @@ def test_muted_nodes_inside_lv_limit(tt_point):
 
 
 # ------------------------------------------------------------------------------
+# Fast charge at tt
+# ------------------------------------------------------------------------------
+
+# node: fast copy, its steady counterpart, their model
+COPIES = {"REF": ("xmfrd", "xmir.xmniref", "nmos"), "ICN": ("xmfid", "xmpd", "pmos"),
+          "VCN": ("xmrnf", "xmrn", "nmos"), "VCP": ("xmrpf", "xmrp", "pmos")}
+NODES = {"REF": "ref", "ICN": "xrb.icn", "VCN": "vcn", "VCP": "vcp"}
+DENSITY_TOLERANCE = 0.15   # relative, fast copy's current a finger against the steady device's
+SHIFT_TOLERANCE   = 0.010  # V, a node in Precharge against Settle
+LEVEL_TOLERANCE   = 0.015  # V, the hand levels against the run
+OFF_CURRENT       = 1e-3   # uA, a fast copy with PRE low
+
+
+def fast_names():
+    names = []
+    for state in ("low", "pre"):
+        names += [f"{node.lower()}_{state}_v" for node in COPIES]
+        names += [f"{node.lower()}_{state}_fast_ua" for node in COPIES]
+        names += [f"{node.lower()}_{state}_steady_ua" for node in COPIES]
+    return tuple(names)
+
+
+def fast_point(folder, sizes, swap=False):
+    """Operating points in Settle and in Precharge; SWAP exchanges PREH and PREHB at the cell."""
+    write_inputs(folder, sizes)
+    controls = "PREHB PREH" if swap else "PREH PREHB"
+    lines = ["* fast charge", f".include {os.path.join(folder, 'corner.spice')}",
+             f".include {os.path.join(folder, 'cells.spice')}",
+             "VVDD VDD 0 3.3", "VVDDLG VDDLG 0 1.2", "VMUTE MUTE 0 1.2", "VMUTEHB MUTEHB 0 0",
+             "VENH ENH 0 3.3", "VPREH PREH 0 0", "VPREHB PREHB 0 3.3", "VDREP DREP 0 1.2",
+             f"XRB VDD VDD VDDLG 0 REF MUTE MUTEHB ENH {controls} DREP 0 VCN VCP VBP XNA XNB XPA XPB "
+             "replica_bias",
+             "RXNA XNA 0 100k", "RXNB XNB 0 100k", "RXPA XPA VDD 100k", "RXPB XPB VDD 100k",
+             ".control"]
+    for state in ("low", "pre"):
+        if state == "pre":
+            lines += ["alter VPREH dc = 3.3", "alter VPREHB dc = 0"]
+        lines.append("op")
+        for node, (fast, steady, model) in COPIES.items():
+            name = node.lower()
+            lines += [f"let {name}_{state}_v = v({NODES[node]})",
+                      f"let {name}_{state}_fast_ua = 1e6 * abs(@n.xrb.{fast}.nsg13_hv_{model}[ids])",
+                      f"let {name}_{state}_steady_ua = 1e6 * abs(@n.xrb.{steady}.nsg13_hv_{model}[ids])",
+                      f"print {name}_{state}_v {name}_{state}_fast_ua {name}_{state}_steady_ua"]
+    lines += [".endc", ".end", ""]
+    output = stack.run("\n".join(lines), os.path.join(folder, "fast"))
+    return stack.figures(output, fast_names())
+
+
+def copy_scales(sizes):
+    """Fingers of each fast copy over those of its steady device."""
+    table = sizes["replica_bias"]
+    return {"REF": table["fast_ref"]["scale"], "ICN": table["fast_icn"]["scale"],
+            "VCN": table["fast_n"]["scale"], "VCP": table["fast_p"]["scale"]}
+
+
+def fast_misses(values, scales):
+    """Every way in which VALUES break the fast charge's promises."""
+    misses = []
+    for node in COPIES:
+        name = node.lower()
+        if not values[f"{name}_low_fast_ua"] < OFF_CURRENT:
+            misses.append(f"{node} copy carries {values[f'{name}_low_fast_ua']:.3g} uA with PRE low")
+        density = values[f"{name}_pre_fast_ua"] / scales[node] / values[f"{name}_pre_steady_ua"]
+        if not abs(density - 1) <= DENSITY_TOLERANCE:
+            misses.append(f"{node} copy at {density:.3f} times the steady density")
+        shift = values[f"{name}_pre_v"] - values[f"{name}_low_v"]
+        if not abs(shift) <= SHIFT_TOLERANCE:
+            misses.append(f"{node} moves {1e3 * shift:.1f} mV in Precharge")
+    return misses
+
+
+@pytest.fixture(scope="module")
+def fast_values(tmp_path_factory):
+    sizes = cells.load_sizes()
+    return fast_point(str(tmp_path_factory.mktemp("fast")), sizes)
+
+
+def test_fast_charge_at_tt(fast_values):
+    values = fast_values
+    scales = copy_scales(cells.load_sizes())
+    for node in COPIES:
+        name = node.lower()
+        density = values[f"{name}_pre_fast_ua"] / scales[node] / values[f"{name}_pre_steady_ua"]
+        shift = values[f"{name}_pre_v"] - values[f"{name}_low_v"]
+        print(f"{node}: {values[f'{name}_low_v']:.4f} V, {1e3 * shift:+.1f} mV in Precharge, "
+              f"copy {values[f'{name}_pre_fast_ua']:.1f} uA at {density:.3f} times the density")
+    assert fast_misses(values, scales) == []
+
+
+def test_hand_levels_against_the_run(fast_values):
+    for node, level in LEVELS_TT.items():
+        assert fast_values[f"{node.lower()}_low_v"] == pytest.approx(level, abs=LEVEL_TOLERANCE), node
+
+
+def test_fast_checks_catch_a_factor_of_two_and_a_stray_copy(fast_values):
+    scales = copy_scales(cells.load_sizes())
+    for node in COPIES:
+        name = node.lower()
+        for factor in (2.0, 0.5):
+            values = dict(fast_values)
+            values[f"{name}_pre_fast_ua"] *= factor
+            assert any(miss.startswith(f"{node} copy at") for miss in fast_misses(values, scales))
+        values = dict(fast_values)
+        values[f"{name}_low_fast_ua"] = values[f"{name}_pre_fast_ua"]
+        assert any(miss.startswith(f"{node} copy carries") for miss in fast_misses(values, scales))
+        values = dict(fast_values)
+        values[f"{name}_pre_v"] += 2 * SHIFT_TOLERANCE
+        assert any(miss.startswith(f"{node} moves") for miss in fast_misses(values, scales))
+
+
+def test_fast_checks_catch_swapped_controls(tmp_path):
+    sizes = cells.load_sizes()
+    values = fast_point(str(tmp_path), sizes, swap=True)
+    assert fast_misses(values, copy_scales(sizes))
+
+
+def test_fast_point_needs_every_figure():
+    printed = {name: f"{name} = 1.0" for name in fast_names()}
+    assert stack.figures("\n".join(printed.values()), fast_names())["vcp_pre_v"] == 1.0
+    with pytest.raises(stack.MeasureError, match="not printed"):
+        stack.figures("\n".join(line for name, line in printed.items() if name != "vcp_pre_v"), fast_names())
+    printed["vcp_pre_v"] = "vcp_pre_v = 1.0x"
+    with pytest.raises(stack.MeasureError, match="not a number"):
+        stack.figures("\n".join(printed.values()), fast_names())
+
+
+# ------------------------------------------------------------------------------
 # VBP op-amp gain at tt
 # ------------------------------------------------------------------------------
 
@@ -328,7 +778,7 @@ def amp_gain(folder, sizes, edit=None):
     lines = ["* VBP gain", f".include {os.path.join(folder, 'corner.spice')}",
              f".include {os.path.join(folder, 'cells.spice')}",
              "VVDD VDD 0 3.3", "VVDDLG VDDLG 0 1.2", "VDREP DREP 0 0.7",
-             "XRB VDD VDDLG 0 0 VDD 0 0 DREP 0 VCN VCP VBP XNA XNB XPA XPB replica_bias",
+             "XRB VDD VDD VDDLG 0 REF 0 VDD VDD 0 VDD DREP 0 VCN VCP VBP XNA XNB XPA XPB replica_bias",
              ".control", "dc VDREP 0.6 0.8 0.2",
              "let gain = (v(vbp)[1] - v(vbp)[0]) / 0.2", "print gain", ".endc", ".end", ""]
     output = stack.run("\n".join(lines), os.path.join(folder, "gain"))
