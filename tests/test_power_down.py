@@ -202,7 +202,8 @@ LEAKY = ("the level shifter alone draws 50.6 nA at ff_hot with EN, PRE and LOSS 
          "49.1 nA of it from VDDL")
 
 
-@pytest.mark.parametrize("name", ["tt", pytest.param("ff_hot", marks=pytest.mark.xfail(strict=True, reason=LEAKY))])
+@pytest.mark.parametrize("name", [
+    "tt", pytest.param("ff_hot", marks=pytest.mark.xfail(strict=True, reason=LEAKY))])
 def test_static_current(points, name):
     _, values = points(name)
     for config in ("t", "a"):
