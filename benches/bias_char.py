@@ -60,7 +60,6 @@ SHIFTER_STATES  = tuple(tuple((index >> bit) & 1 for bit in (3, 2, 1, 0)) for in
 SHIFTER_NAMES   = tuple(f"static_{index}_na" for index in range(1, 17)) + \
     tuple(f"{output}_{index}_v" for output in SHIFTER_OUTPUTS for index in range(1, 17))
 SHIFTER_BAND    = 0.050   # V, an output from its rail
-SHIFTER_STATIC  = 50.0    # nA, VDD and VDDL together
 
 
 # ------------------------------------------------------------------------------
@@ -279,7 +278,12 @@ def shifter(corner, folder):
     output = run(deck("bias_shifter.sp", folder, {"states.spice": shifter_copies()}), folder)
     if "shifter run done" not in output:
         raise MeasureError(f"bias_shifter.sp stopped early in {folder}")
-    values = figures(output, SHIFTER_NAMES)
+    table = read_table(os.path.join(folder, "waves.txt"), SHIFTER_COLUMNS)
+    return shifter_figures(corner, figures(output, SHIFTER_NAMES), table)
+
+
+def shifter_figures(corner, values, table):
+    """Static current, gated PREH and delays from the operating point VALUES and the waveforms TABLE."""
     vdd, vddl = corner["vdd"], corner["vddl"]
 
     # logic levels and current at rest
@@ -292,7 +296,6 @@ def shifter(corner, folder):
     static = max(values[f"static_{index}_na"] for index in range(1, 17))
 
     # edges of the switching copy
-    table = read_table(os.path.join(folder, "waves.txt"), SHIFTER_COLUMNS)
     time = table["time"]
     delays = {}
     for name, (data, rising_in, after, output_name, rising_out) in SHIFTER_EDGES.items():

@@ -5,7 +5,9 @@
 
 import importlib.util
 import os
+import re
 
+import numpy as np
 import pytest
 
 from canstack import kit
@@ -23,7 +25,7 @@ CORNERS = ("tt", "ff_hot")
 STATES  = bias_char.SHIFTER_STATES
 OUTPUTS = bias_char.SHIFTER_OUTPUTS
 BAND    = bias_char.SHIFTER_BAND     # V
-STATIC  = bias_char.SHIFTER_STATIC   # nA
+STATIC  = 50.0                       # nA, VDD and VDDL together
 PROBE   = 1e9                        # ohm, each power_down output to VDD/2
 CLAMPED = ("ref", "vcn", "vcp")
 FREE    = 0.5                        # V, least distance of an unclamped node from its clamp rail
@@ -333,3 +335,104 @@ def test_run_without_power_down_fails(tmp_path):
     sizes = cells.load_sizes()
     with pytest.raises(stack.MeasureError):
         rest(corner, str(tmp_path), cells.NETLISTS["level_shifter"](sizes))
+
+
+# ------------------------------------------------------------------------------
+# Bench figures on made-up waveforms
+# ------------------------------------------------------------------------------
+
+BENCH = os.path.join(ROOT, "benches", "bias_shifter.sp")
+UNITS = {"n": 1e-9, "p": 1e-12}
+
+
+def bench_inputs(vddl=VDDL):
+    """Time and value points of PRE, MUTE, LOSS and EN in bias_shifter.sp."""
+    with open(BENCH) as handle:
+        text = handle.read()
+    edge = re.search(r"^\.param\s+edge\s*=\s*(\d+)([np])", text, re.M)
+    edge = float(edge.group(1)) * UNITS[edge.group(2)]
+
+    def value(token):
+        token = token.strip("{}")
+        token = re.sub(r"(\d+(?:\.\d+)?)([np])\b",
+                       lambda match: f"({match.group(1)}*{UNITS[match.group(2)]})", token)
+        return float(eval(token, {"__builtins__": {}}, {"edge": edge, "vddl": vddl}))
+
+    points = {}
+    for name in ("PRE", "MUTE", "LOSS", "EN"):
+        body = re.search(rf"^V{name}\s+{name}\s+0\s+PWL\((.*)\)\s*$", text, re.M).group(1).split()
+        values = [value(token) for token in body]
+        points[name.lower()] = (np.array(values[0::2]), np.array(values[1::2]))
+    return points
+
+
+def made_up_waves(delay=300e-12, vdd=VDD, vddl=VDDL, stuck=None):
+    """Waveforms of the bench with every output following its logic DELAY after the inputs."""
+    time = np.arange(0, 28e-9, 1e-12)
+    inputs = bench_inputs(vddl)
+    table = {"time": time}
+    for name, (times, values) in inputs.items():
+        table[f"v({name})"] = np.interp(time, times, values)
+    late = {name: np.interp(time - delay, times, values) > vddl / 2 for name, (times, values) in inputs.items()}
+    mutei = late["mute"] | ~late["en"] | late["loss"]
+    preh = late["pre"] & late["en"]
+    levels = {"mutei": mutei, "muteh": mutei, "mutehb": ~mutei, "enh": late["en"], "enhb": ~late["en"],
+              "preh": preh if stuck is None else preh | stuck(time), "prehb": ~preh}
+    assert set(levels) == set(OUTPUTS)
+    for name, high in levels.items():
+        table[f"v({name})"] = np.where(high, vddl if name == "mutei" else vdd, 0.0)
+    return table
+
+
+def resting_values(vdd=VDD, vddl=VDDL):
+    values = {}
+    for index, state in enumerate(STATES, start=1):
+        values[f"static_{index}_na"] = 1.0 + index
+        for name, level in ideal(state).items():
+            values[f"{name}_{index}_v"] = level
+    return values
+
+
+def test_bench_figures_on_made_up_waves():
+    corner = {"vdd": VDD, "vddl": VDDL}
+    figures = bias_char.shifter_figures(corner, resting_values(), made_up_waves())
+    assert figures["static_na"] == pytest.approx(1.0 + len(STATES))
+    assert figures["gated_preh_mv"] == 0.0
+    delays = {name: value for name, value in figures.items() if name.startswith("delay_")}
+    assert set(delays) == {f"delay_{name}_ps" for name in bias_char.SHIFTER_EDGES}
+    for name, value in delays.items():
+        assert value == pytest.approx(300.0, abs=2.0), name
+
+
+def test_bench_edges_follow_the_schedule():
+    """Each timed edge is the first of its input and sense after its start time."""
+    inputs = bench_inputs()
+    for name, (data, rising, after, _, _) in bias_char.SHIFTER_EDGES.items():
+        times, values = inputs[data[2:-1]]
+        edges = [times[index] for index in range(len(times) - 1)
+                 if (values[index + 1] > values[index]) == rising and values[index + 1] != values[index]]
+        following = [time for time in edges if time >= after]
+        assert following and following[0] - after < 1e-9, name
+
+
+def test_bench_figures_fail_on_preh_without_enable():
+    corner = {"vdd": VDD, "vddl": VDDL}
+    table = made_up_waves(stuck=lambda time: (time > 23e-9) & (time < 23.2e-9))
+    with pytest.raises(stack.MeasureError, match="PREH"):
+        bias_char.shifter_figures(corner, resting_values(), table)
+
+
+def test_bench_figures_fail_on_a_state_off_its_rail():
+    corner = {"vdd": VDD, "vddl": VDDL}
+    values = resting_values()
+    values["enhb_3_v"] = VDD - 0.06
+    with pytest.raises(stack.MeasureError, match="EN=0 MUTE=0 PRE=1 LOSS=0: enhb"):
+        bias_char.shifter_figures(corner, values, made_up_waves())
+
+
+def test_bench_figures_fail_on_a_missing_edge():
+    corner = {"vdd": VDD, "vddl": VDDL}
+    table = made_up_waves()
+    table["v(enh)"] = np.full_like(table["time"], VDD)
+    with pytest.raises(bias_char.WaveformError):
+        bias_char.shifter_figures(corner, resting_values(), table)
