@@ -246,7 +246,8 @@ def shifter_copies():
         inputs = [f"VL{index}" if bit else "0" for bit in state]
         outputs = [f"{net}{index}" for net in SHIFTER_NETS]
         lines += [f"VD{index} VD{index} 0 {{vdd}}", f"VL{index} VL{index} 0 {{vddl}}",
-                  f"XS{index} {' '.join(inputs + outputs)} VD{index} VL{index} 0 level_shifter"]
+                  f"XS{index} {' '.join(inputs + outputs[:1] + [f'EB{index}'] + outputs[1:])} "
+                  f"VD{index} VL{index} 0 level_shifter"]
     return "\n".join(lines) + "\n"
 
 

@@ -35,7 +35,7 @@ VDRV   DRV   0     {vddl}
 * ------------------------------------------------------------------------------
 * Bias block and its decoupling
 * ------------------------------------------------------------------------------
-XLS  EN MUTE PRE LOSS MUTEI MUTEH MUTEHB ENH ENHB PREH PREHB VDDM VDDL 0 level_shifter
+XLS  EN MUTE PRE LOSS MUTEI ENB MUTEH MUTEHB ENH ENHB PREH PREHB VDDM VDDL 0 level_shifter
 XRB  VDDM VDDM VDDLG 0 REF MUTEI MUTEHB ENH PREH PREHB DREP DREPB VCN VCP VBP BXNA BXNB BXPA BXPB
 +    replica_bias
 XDCN VCN 0 decap_bias

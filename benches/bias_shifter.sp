@@ -30,7 +30,7 @@ VEN    EN    0 PWL(0 {vddl} 19n {vddl} {19n+edge} 0 25n 0 {25n+edge} {vddl})
 VDREP  DREP  0 {vddl}
 VDREPB DREPB 0 0
 VBIAS  VBP   0 {vdd - 0.3}
-XT   EN MUTE PRE LOSS MUTEI MUTEH MUTEHB ENH ENHB PREH PREHB VDD VDDL 0 level_shifter
+XT   EN MUTE PRE LOSS MUTEI ENB MUTEH MUTEHB ENH ENHB PREH PREHB VDD VDDL 0 level_shifter
 XRB  VDD VDDB VDDL 0 REF MUTEI MUTEHB ENH PREH PREHB DREP DREPB VCN VCP VBPI XNA XNB XPA XPB
 +    replica_bias
 XOFF VDD VDDB 0 ENH ENHB REF VCN VCP power_down

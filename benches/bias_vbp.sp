@@ -36,7 +36,7 @@ VLOSS  LOSS  0    0
 * ------------------------------------------------------------------------------
 * Bias block, clamps and gate networks
 * ------------------------------------------------------------------------------
-XLS  EN MUTE PRE LOSS MUTEI MUTEH MUTEHB ENH ENHB PREH PREHB VDDM VDDL 0 level_shifter
+XLS  EN MUTE PRE LOSS MUTEI ENB MUTEH MUTEHB ENH ENHB PREH PREHB VDDM VDDL 0 level_shifter
 XRB  VDDM VDDM VDDLG 0 REF MUTEI MUTEHB ENH PREH PREHB DREP DREPB VCN VCP VBP XNA XNB XPA XPB
 +    replica_bias
 XDCN VCN 0 decap_bias

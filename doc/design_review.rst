@@ -40,7 +40,7 @@ architecture.
      - CC passes no DC, so each MP1 gate drifts to VBP while muted. The first swing after release gives MP1 a Vsg of 1.52 to 1.57 V or a Vgd of 1.85 to 1.9 V.
      - serious
      - MUTE parks the nMOS drive low and the pMOS drive high. An HV pMOS clamp holds the far end of RB at VDD until release, then hands it to VBP (section 2.2).
-     - enable bench, spec:lv_stress_wake at every corner, not built yet
+     - enable bench, spec:lv_stress_wake at every corner: met at tt, ss_hot and ff_hot, missed at ff_cold by the NAND2 of the pre-driver when MUTE rises, not by the release (enable bench on commit dc68ca3, Burst Driver Circuit, section 15)
    * - 2
      - VBP one LV pMOS threshold below VDD puts the MP1 gate-drain peak at 1.61 V (ff_hot) and 1.52 V (ff_cold).
      - serious
@@ -50,12 +50,12 @@ architecture.
      - A switch held off for more than about 100 ns leaves its cascode on leakage, and XN settles at 1.53 to 1.56 V (XP 0.3 V low).
      - serious
      - MUTE-gated bleeders hold MN2 and MP2 at the replica's current density outside Transmit (section 2.1).
-     - enable bench, spec:lv_stress_wake, and a DC run of the muted state at ff_cold, neither built yet
+     - enable bench, spec:lv_stress_wake; the muted-state operating point at ff_cold (tests/test_muted_dc.py), XN at 1.293 V
    * - 4
      - A fast-charge resistor leaves VCN 0.27 V short at ss_hot or overshoots to 2.29 V at ff_cold (XN 1.61 V). The 50 ns PRE was shorter than the charge time.
      - serious
      - A 30 times wider replica copy at 30 times the current charges each node to the replica's own level. PRE lasts three clock cycles, 75 ns (sections 2.4, 2.6).
-     - enable bench, spec:wake and spec:lv_stress_wake at ss_hot and ff_cold, not built yet
+     - enable bench, spec:wake at every corner (126.3 to 127.1 ns), and the planted fault no_fast_charge at ss_hot (enable bench on commit dc68ca3, Burst Driver Circuit, section 15)
    * - 5
      - A half-width nMOS switch raises H2 to only about -34 dBc, so the fault may never fail spec:h2 (limit -25 dBc).
      - serious
@@ -80,7 +80,7 @@ architecture.
      - The HV stress rows counted bulk junctions. MP2 bulk-drain reaches 3.39 V, which fails any design at 3.3 V.
      - serious
      - Every stress row is the largest of abs Vgs, Vgd, Vgb and Vds, fixed before the specification was locked. HV rows allow 3.6 V for bond-wire ring, LV rows 1.5 V.
-     - pout bench: HV stress 3.54 to 3.56 V, LV 1.37 to 1.48 V on the schematic. The enable bench is not built yet
+     - pout bench: HV stress 3.54 to 3.56 V, LV 1.37 to 1.48 V on the schematic. Enable bench: HV stress 3.53 to 3.57 V over a whole burst (Burst Driver Circuit, section 15)
    * - 10
      - With hard switching no point met 10 dBm and 30 % together at ss_hot. The best gave 9.5 dBm and 28 %.
      - serious
@@ -95,7 +95,7 @@ architecture.
      - PRE was not gated with EN, so EN low with PRE high drew about 1 mA.
      - minor
      - PRE is gated with EN inside the block (section 2.5).
-     - shutdown bench with PRE high, not built yet
+     - shutdown bench with PRE high at every corner, at most 0.33 uA (Burst Driver Circuit, section 17)
    * - 13
      - The pre-driver limits its input, so a drive-amplitude sweep or a two-tone input gives no back-off.
      - minor
@@ -105,7 +105,7 @@ architecture.
      - RB CC was missing from the wake budget, and the first cycles after release carried a 0.55 V offset.
      - minor
      - The clamp of finding 1, and an RB CC line in the wake budget (section 3.3).
-     - enable bench, spec:wake, not built yet
+     - enable bench, spec:wake (enable bench on commit dc68ca3, Burst Driver Circuit, section 15)
 
 3 Cases from the Second Plan Reading
 ====================================
@@ -173,8 +173,9 @@ the supply current.
 3.4 Pending Rows
 ----------------
 
-The rows below stand on the pending list. Each stays until its part and bench case
-exist and pass.
+The rows below were put on the pending list. plan:case:wake_final_value and
+plan:case:carrier_stop left it when the enable and carrier_stop benches were built
+(Burst Driver Circuit, sections 15 and 16), and plan:case:vbp_duty stays.
 
 ::
 
@@ -214,12 +215,12 @@ runs. No limit was changed.
      - The 1 Gohm that holds the MP1 gate at VDD sets its level only by the starting state. From a true shutdown the gate swings 3.21 to 4.28 V and MP1 never turns on. After a disable from a driving state it sits near 2.3 V, MP1 conducts, and MN1 leaks 2.0 to 2.3 uA at ff_hot.
      - serious
      - No change to the study, where the 1 Gohm stands in for the clamp and VBP of the architecture (section 2.2), which set the level in every mode. The shutdown state of VCN, VCP and VBP is set by the power-down path (section 2.5).
-     - enable bench from a true shutdown at every corner, and the shutdown bench after a disable, not built yet
+     - enable bench from Off at every corner (Burst Driver Circuit, section 15); its disable runs to 300 ns, and the shutdown bench starts from the Off operating point, not from a disable
    * - S3
      - Switching on the gated VDDL abruptly draws about 54 mA through the 1 nH bond wire at ss_hot and can pull the always-on VDDL down to 0.35 V with 1 pF local decoupling.
      - serious
      - The gate device must turn on over a few ns, and the always-on VDDL needs its own decoupling. The study models the device as a fixed resistor.
-     - enable bench with the drawn gate device at ss_hot and ff_cold, not built yet
+     - enable bench at every corner: the gate device turns on through 2.5 kohm and 2 pF, and VDDLG peaks at 1.27 V at ff_cold. The always-on VDDL has no decoupling of its own (Burst Driver Circuit, sections 3 and 15)
    * - S4
      - A dead time made from gate delays spreads 1.87 times over the corners (fanout-3 delay 43 to 86 ps). The study shows the opposite need: at the chosen sizes 15, 25 and 35 ps give 30.29, 29.09 and 26.67 % at ss_hot but 30.78, 31.77 and 32.52 % at ff_hot.
      - serious
@@ -269,17 +270,17 @@ reasoned without numbers. No limit was changed.
      - With the carrier stopped in the pMOS-on state and MUTE low, the whole tail flows through VBP's load, VBP falls to 1.19 to 1.60 V and the gates follow within 1.2 to 1.5 us, so MP1 passes 1.5 V and the other side's MP1 conducts.
      - serious
      - With the difference amplifier VBP cannot fall below VDD - a VDDLG, the gate's own low level, so a stopped carrier leaves MP1 at about k VDDL of gate drive, inside the LV row. The carrier-loss mute of the next cells must still turn the conducting stack off.
-     - carrier_stop bench with stops of 10 us in each rest state, not built yet (plan:case:carrier_stop)
+     - carrier_stop bench, 150 ns stops at each rest state and corner, with the carrier-loss mute (Burst Driver Circuit, section 16); stops of 10 us not run
    * - D3
      - With the gate device at about 3 ohm the VDDL bond wire and decap_vddl form a tank of Q 3.2. A 0.2 ns turn-on of the gate overshoots VDDLG to 1.88 V at ff_cold, 1.41 V for 1 ns and 1.27 V for 10 ns.
      - minor
      - The gate must rise in 10 ns or more when EN drives it (finding S3 asks a few ns for the same device). Its driver is built with the power-down path.
-     - enable bench with the VDDLG peak and pre-driver stress at ff_cold and ff_hot, not built yet (plan:case:vddlg_turn_on)
+     - enable bench, vddlg_peak_v at most 1.27 V at ff_cold and ff_hot, with the gate device turned on through an rppd (enable bench on commit dc68ca3, Burst Driver Circuit, section 15)
    * - D4
      - With the gate device's gate at VDD, the pre-driver and the VCN replica stay supplied when EN is low. An off LV nMOS leaks 8.5 nA/um at ff_hot, so 100 um of pre-driver costs 0.85 uA, and the 10 uA replica alone breaks the 2 uA row.
      - serious
      - The gate device is driven from EN through the level shifter, and the reference, replicas and bleeders are opened by EN, in the power-down path (Burst Driver Architecture, section 2.5).
-     - shutdown bench at every corner, not built yet (plan:bench:shutdown)
+     - shutdown bench at every corner (Burst Driver Circuit, section 17)
    * - D5
      - The falling edge keeps under 1 ps of dead time at the fast corners, so mismatch in the skewed gates can make it negative, with shoot-through and a loss of zero-voltage switching that no row sees.
      - minor
@@ -320,7 +321,7 @@ are those of the Burst Driver Architecture.
      - At the 5 ps step the schematic costs about 0.8 to 1.1 core-s/ns, and lumped wiring resistance raised the stacks' cost 1.5 to 1.7 times. At 1.6 core-s/ns the 4,349 ns table takes 58 minutes on 2 cores before DRC, LVS and extraction. The twotone run was also short, because its signal repeats every 80 ns, not 40.
      - serious
      - The no_fast_charge fault runs at ss_hot only, as an own-test fault stopped at 230 ns. The table counts both carrier-stop polarities and a 100 ns twotone run, 4,211 ns in all, which breaks even at 1.35 core-s/ns on 2 cores (section 3.6).
-     - the no_fast_charge fault at ss_hot in the revised CI table, with core-s/ns and CI time at every landing, in the wake work item, not built yet
+     - the no_fast_charge fault in CI, an own test at ss_hot stopped at 230 ns; core-s/ns and the simulated ns of a CI run in Burst Driver Circuit, section 18
    * - 25
      - The step limit was confirmed on Pout and efficiency alone. The half_width_nmos fault's H2 lies 0.001 dB inside its row at ss_hot and the LV stress 0.02 V inside at ff_cold, so the step can decide a verdict.
      - serious
@@ -408,3 +409,53 @@ columns do. No requirement was eased.
      - minor
      - The planted fault cut_inner_tie cuts the last A group of stack_p from its tie, and lvs of stack_p must fail.
      - the cut_inner_tie fault in CI
+
+8 Cases Found while Building Wake, Carrier Loss and Shutdown
+============================================================
+
+The cases below came up in runs of the enable, carrier_stop and pout benches while
+the fast charge, the power-down path and the carrier-loss detector were built. No
+reviewer took part. Each run was ``signoff sim`` on the schematic or a 17 to 60 ns
+run of the same netlist outside signoff, on the commit named in the circuit
+document. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - W1
+     - REF and ICN carry a few pF of mirror gates and take about 150 ns on their 10 uA branches, so after PRE the replicas lost their current and VCP drifted from 1.12 to 1.40 V at ss_hot.
+     - serious
+     - REF and ICN get fast-charge sections of their own diodes, at 30 times the current during PRE.
+     - Settle and Precharge operating points; enable bench vcn_pre_v and vcp_pre_v (Burst Driver Circuit, sections 12 and 15)
+   * - W2
+     - Turned on straight from ENH, VDDLG rose within 2 ns. The drives, parking high as VDDLG rose, kicked each MP1 gate 0.8 V above VDD through CC and lifted XPA to 3.55 V, 3.63 V across the pMOS bleeder switch at tt.
+     - serious
+     - The gate device's gate is driven through 2.5 kohm with 2 pF to VSS, for a rise of about 10 ns. Its gate then follows VDDLG at the carrier by about half, and the pre-driver bench shows 0.2 ps of overlap at tt.
+     - enable bench hv_stress_wake, 3.53 to 3.57 V; plan:case:gate_device_drive and the listed miss of the pre-driver test
+   * - W3
+     - REF's fall at power-down coupled the detector's floating hold node to -0.4 V, 1.60 V across its charging pMOS at ff_cold.
+     - serious
+     - ENB clamps the hold node to VSS while EN is low.
+     - enable bench lv_stress_wake after EN falls
+   * - W4
+     - The drives took MUTE through a minimum inverter, whose 0.6 ns edge on about 110 um of gates raised the release stress at ff_cold from 1.48 to 1.49 V.
+     - minor
+     - MUTEI leaves the level shifter through three tapered inverters.
+     - pout bench lv_stress, 1.480 V at ff_cold
+   * - W5
+     - When MUTE rises after a burst, VDDLG and VSS ring, and the floating inner node of the pre-driver's NAND2 goes 0.13 V below VSS. The RFIN nMOS then sees 1.53 V at ff_cold. With a slower MUTEI the worst device moves to MP1, whose drain the cascode no longer holds while the output rings low.
+     - serious
+     - None found in this work item. Damping decap_vddl, swapping the NAND2 and NOR2 inputs and slowing MUTEI's rise did not bring it under 1.5 V.
+     - enable bench at ff_cold; burst_driver:spec:lv_stress_wake stays listed with its figure
+   * - W6
+     - The plan holds the carrier-loss mute until VBP has settled again, but VBP takes hundreds of ns after a 150 ns stop and the bench restarts for 50 ns.
+     - minor
+     - The mute is released within a few ns of the carrier's return. The gates reach VBP only through 300 kohm and moved by at most 6 mV over a stop.
+     - carrier_stop bench restart_gap and gpa_end_drop_v; plan:case:loss_hold
+

@@ -3,7 +3,7 @@
 # Replica bias, level shifter, power-down and RB clamp netlists
 # ------------------------------------------------------------------------------
 
-from canstack import spice
+from canstack import logic, spice
 from canstack.mirror import Mirror
 
 
@@ -186,31 +186,31 @@ class ReplicaBias:
 
         # REF: a mirror diode of its own, joined to REF through a pass switch
         lines += [
-            spice.mos("MFRS", "FRS", "PREHB", "VDD", "VDD", "pmosHV", fast_ref["switch_width"], fast_ref["switch_length"]),
+            spice.mos("MFRS", "FRS", "PREHB", "VDD", "VDD", "pmosHV", fast_ref["switch_width"], fast_ref["switch_p_length"]),
             spice.rppd("RFR", "FRS", "FRD", "VSS", fast_ref["feed_width"], fast_ref["feed_length"]),
             spice.mos("MFRD", "FRD", "FRD", "VSS", "VSS", mirror["device"], mirror["finger_width"], mirror["length"],
                       1, diode_fingers * fast_ref["scale"]),
-            spice.mos("MFRP", "REF", "PREH", "FRD", "VSS", "nmosHV", fast_ref["switch_width"], fast_ref["switch_length"]),
+            spice.mos("MFRP", "REF", "PREH", "FRD", "VSS", "nmosHV", fast_ref["switch_width"], fast_ref["switch_n_length"]),
         ]
 
         # ICN: a pMOS mirror diode of its own, sunk to VSS
         lines += [
             spice.mos("MFID", "FID", "FID", "VDD", "VDD", mirror_p["device"], mirror_p["finger_width"],
                       mirror_p["length"], 1, mirror_p["diode"] * fast_icn["scale"]),
-            spice.mos("MFIP", "ICN", "PREHB", "FID", "VDD", "pmosHV", fast_icn["switch_width"], fast_icn["switch_length"]),
+            spice.mos("MFIP", "ICN", "PREHB", "FID", "VDD", "pmosHV", fast_icn["switch_width"], fast_icn["switch_p_length"]),
             spice.rppd("RFI", "FID", "FIS", "VSS", fast_icn["feed_width"], fast_icn["feed_length"]),
-            spice.mos("MFIS", "FIS", "PREH", "VSS", "VSS", "nmosHV", fast_icn["switch_width"], fast_icn["switch_length"]),
+            spice.mos("MFIS", "FIS", "PREH", "VSS", "VSS", "nmosHV", fast_icn["switch_width"], fast_icn["switch_n_length"]),
         ]
 
         # VBP held at VDD, from where the op-amp brings it down in Settle
         lines.append(spice.mos("MFVB", "VBP", "PREHB", "VDD", "VDD", "pmosHV", fast_icn["switch_width"],
-                               fast_icn["switch_length"]))
+                               fast_icn["switch_p_length"]))
 
         # VCN: feed from VDD, replica onto VDDLG
         lines += [
-            spice.mos("MFNS", "FNS", "PREHB", "VDD", "VDD", "pmosHV", fast_n["switch_width"], fast_n["switch_length"]),
+            spice.mos("MFNS", "FNS", "PREHB", "VDD", "VDD", "pmosHV", fast_n["switch_width"], fast_n["switch_p_length"]),
             spice.rppd("RFN", "FNS", "VCN", "VSS", fast_n["feed_width"], fast_n["feed_length"]),
-            spice.mos("MFND", "VCN", "PREH", "FND", "VSS", "nmosHV", fast_n["switch_width"], fast_n["switch_length"]),
+            spice.mos("MFND", "VCN", "PREH", "FND", "VSS", "nmosHV", fast_n["switch_width"], fast_n["switch_n_length"]),
             spice.mos("MRNF", "FND", "VCN", "VDDLG", "VSS", replica_n["device"], replica_n["finger_width"],
                       replica_n["length"], 1, replica_n["fingers"] * fast_n["scale"]),
         ]
@@ -221,9 +221,9 @@ class ReplicaBias:
         lines += [
             spice.mos("MRPF", "FPD", "VCP", "SPF", "VDD", replica_p["device"], replica_p["finger_width"],
                       replica_p["length"], 1, replica_p["fingers"] * fast_p["scale"]),
-            spice.mos("MFPD", "VCP", "PREHB", "FPD", "VDD", "pmosHV", fast_p["switch_width"], fast_p["switch_length"]),
+            spice.mos("MFPD", "VCP", "PREHB", "FPD", "VDD", "pmosHV", fast_p["switch_width"], fast_p["switch_p_length"]),
             spice.rppd("RFP", "VCP", "FPS", "VSS", fast_p["feed_width"], fast_p["feed_length"]),
-            spice.mos("MFPS", "FPS", "PREH", "VSS", "VSS", "nmosHV", fast_p["switch_width"], fast_p["switch_length"]),
+            spice.mos("MFPS", "FPS", "PREH", "VSS", "VSS", "nmosHV", fast_p["switch_width"], fast_p["switch_n_length"]),
         ]
         return lines
 
@@ -278,9 +278,12 @@ class LevelShifter:
             raise ValueError("the MUTEI buffer needs an odd number of inverters")
         nets = ["ACTIVE"] + [f"MB{index}" for index in range(1, len(stages))] + ["MUTEI"]
         for index, width in enumerate(stages):
+            p_finger, p_count = logic.fingers(2 * width)
+            n_finger, n_count = logic.fingers(width)
             lines += [spice.mos(f"MIM{index}P", nets[index + 1], nets[index], "VDDL", "VDDL", "pmos",
-                                2 * width, length),
-                      spice.mos(f"MIM{index}N", nets[index + 1], nets[index], "VSS", "VSS", "nmos", width, length)]
+                                p_finger, length, 1, p_count),
+                      spice.mos(f"MIM{index}N", nets[index + 1], nets[index], "VSS", "VSS", "nmos",
+                                n_finger, length, 1, n_count)]
 
         # PRE gated with EN
         lines += [

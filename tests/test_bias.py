@@ -45,10 +45,10 @@ def ports(netlist):
 PORTS = {
     "replica_bias":     "VDD VDDB VDDLG VSS REF MUTE MUTEHB ENH PREH PREHB DREP DREPB VCN VCP VBP "
                         "XNA XNB XPA XPB",
-    "level_shifter":    "EN MUTE PRE LOSS MUTEI MUTEH MUTEHB ENH ENHB PREH PREHB VDD VDDL VSS",
+    "level_shifter":    "EN MUTE PRE LOSS MUTEI ENB MUTEH MUTEHB ENH ENHB PREH PREHB VDD VDDL VSS",
     "power_down":       "VDD VDDB VSS ENH ENHB REF VCN VCP",
     "gate_clamp":       "VDD VBP RBF MUTEH MUTEHB",
-    "carrier_detector": "RFINP RFINN REF VDDLG VSS LOSS",
+    "carrier_detector": "RFINP RFINN REF ENB VDDLG VSS LOSS",
 }
 
 
@@ -207,15 +207,11 @@ def outside_kit_range(netlist):
     return found
 
 
-SHORT_SWITCHES = ("MFIS and MFPS are HV nMOS at fast_icn's and fast_p's switch_length of 0.40 um, under the "
-                  "kit's 0.45 um for nmosHV")
-
-
 LONG_SWITCH = "MSW is 20 um long, over the kit's 10 um PCell range for pmosHV"
 
 
 @pytest.mark.parametrize("name", [
-    pytest.param("replica_bias", marks=pytest.mark.xfail(strict=True, reason=SHORT_SWITCHES)),
+    "replica_bias",
     pytest.param("gate_clamp", marks=pytest.mark.xfail(strict=True, reason=LONG_SWITCH)),
     "level_shifter", "power_down", "carrier_detector"])
 def test_devices_inside_the_kit_range(name):
@@ -228,8 +224,6 @@ def test_kit_range_catches_a_short_device():
     assert outside_kit_range(".subckt a D S\nXM1 D D S S sg13_hv_nmos w=2u l=0.4u ng=1 m=1\n.ends a\n") == [
         "XM1 l=0.4u"]
     assert outside_kit_range(".subckt a D S\nXR1 D S S rppd w=0.4u l=20u b=0 m=1\n.ends a\n") == ["XR1 w=0.4u"]
-    found = outside_kit_range(bias.ReplicaBias(cells.load_sizes()).netlist())
-    assert found == ["XMFIS l=0.4u", "XMFPS l=0.4u"]
 
 
 def test_cells_instantiated_by_name():
@@ -260,7 +254,7 @@ def test_bleeder_fingers_must_be_whole():
 
 
 # level shifter nets that swing from VSS to VDDL
-LOW_NETS = {"EN", "ENB", "ENI", "MUTE", "PRE", "LOSS", "NR1", "NR2", "ACTIVE", "MUTEI",
+LOW_NETS = {"EN", "ENB", "ENI", "MUTE", "PRE", "LOSS", "NR1", "NR2", "ACTIVE", "MB1", "MB2", "MUTEI",
             "PREG", "PREGB", "NAND", "VDDL", "VSS"}
 
 
@@ -269,8 +263,8 @@ def test_lv_devices_stay_on_vddl_nets():
     sizes = cells.load_sizes()
     shifter = mos_devices(bias.LevelShifter(sizes).netlist())
     lv = [device for device in shifter if device["model"].startswith("sg13_lv")]
-    # EN, its complement and the MUTEI and PREG inverters; NOR3; NAND2
-    assert len(lv) == 2 * 4 + 6 + 4
+    # EN, its complement and the PREG inverter; the MUTEI buffer; NOR3; NAND2
+    assert len(lv) == 2 * 3 + 2 * len(sizes["level_shifter"]["mute_buffer"]) + 6 + 4
     for device in lv:
         assert {device["drain"], device["gate"], device["source"], device["bulk"]} <= LOW_NETS, device["name"]
     hv_only = {device[terminal] for device in shifter if device["model"].startswith("sg13_hv")
@@ -311,15 +305,16 @@ def test_device_counts():
     assert len(devices(bias.GateClamp(sizes).netlist())) == 2
     assert len(devices(bias.PowerDown(sizes).netlist())) == 4
     # LV logic and three latches of four devices and two output inverters
-    assert len(devices(bias.LevelShifter(sizes).netlist())) == 18 + 3 * (4 + 4)
+    logic = 2 * 3 + 2 * len(sizes["level_shifter"]["mute_buffer"]) + 6 + 4
+    assert len(devices(bias.LevelShifter(sizes).netlist())) == logic + 3 * (4 + 4)
 
     # two inputs of an inverter and two sense nodes; NAND4; inverter, hold node, two inverters
     table = sizes["carrier_detector"]
     hold_cap = 1 if table.get("hold_cap_side", 0) > 0 else 0
-    assert len(devices(detector.CarrierDetector(sizes).netlist())) == 2 * (2 + 2 * 2) + 8 + 2 + 2 + 4 + hold_cap
+    assert len(devices(detector.CarrierDetector(sizes).netlist())) == 2 * (2 + 2 * 2) + 8 + 2 + 2 + 1 + 4 + hold_cap
     sized = copy.deepcopy(sizes)
     sized["carrier_detector"]["hold_cap_side"] = 5
-    assert len(devices(detector.CarrierDetector(sized).netlist())) == 2 * (2 + 2 * 2) + 8 + 2 + 2 + 4 + 1
+    assert len(devices(detector.CarrierDetector(sized).netlist())) == 2 * (2 + 2 * 2) + 8 + 2 + 2 + 1 + 4 + 1
 
 
 def device_line(netlist, name):

@@ -101,7 +101,7 @@ def deck(corner, netlist):
         sources = {name: pwl(name, vddlg, level if name == side else None) for name in ("P", "N")}
         charged = " ".join(f"v(xd{index}.{node})={vddlg:g}" for node in ("sph", "spl", "snh", "snl"))
         lines += [f"VP{index} P{index} 0 {sources['P']}", f"VN{index} N{index} 0 {sources['N']}",
-                  f"XD{index} P{index} N{index} REF VDDLG 0 LOSS{index} carrier_detector",
+                  f"XD{index} P{index} N{index} REF 0 VDDLG 0 LOSS{index} carrier_detector",
                   f".ic {charged} v(xd{index}.hold)=0"]
         columns += [f"v(loss{index})"]
     lines += [".control", f"tran {STEP:g} {END:g} 0 {STEP:g}", "set wr_singlescale", "set wr_vecnames",
@@ -231,16 +231,11 @@ def check(runs, name, part):
     assert failures == [], "\n".join(failures + report)
 
 
-SLOW = ("each sense node is drained by one bias_mirror finger, 1.25 uA at 10 uA into the 8-finger diode, "
-        "and LOSS rose 16.8 to 17.1 periods after the input rested at tt and 16.2 to 16.6 at ss_hot")
-
-
 @pytest.mark.parametrize("name", ["tt", "ss_hot"])
 def test_running_carrier_keeps_loss_low(runs, name):
     check(runs, name, quiet_misses)
 
 
-@pytest.mark.xfail(strict=True, reason=SLOW)
 @pytest.mark.parametrize("name", ["tt", "ss_hot"])
 def test_resting_input_raises_loss(runs, name):
     check(runs, name, lambda values, vddlg: detect_misses(values))

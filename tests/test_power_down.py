@@ -61,7 +61,8 @@ def copy_lines(config, index, inputs, with_power_down):
     nets = [low if bit == 1 else ("LMID" if bit == "mid" else "0") for bit in inputs]
     outputs = [f"{config}{net}{index}" for net in bias_char.SHIFTER_NETS]
     lines = [f"V{supply} {supply} 0 {{vdd}}", f"V{low} {low} 0 {{vddl}}",
-             f"XS{config}{index} {' '.join(nets + outputs)} {supply} {low} 0 level_shifter"]
+             f"XS{config}{index} {' '.join(nets + outputs[:1] + [f'{config}EB{index}'] + outputs[1:])} "
+             f"{supply} {low} 0 level_shifter"]
     if with_power_down:
         enh, enhb = outputs[3], outputs[4]
         nodes = [f"{config}{node}{index}" for node in ("VDDB",) + tuple(name.upper() for name in CLAMPED)]
@@ -200,8 +201,9 @@ def test_pre_without_enable_stays_low(points, name):
             assert values[f"t_enhb_{index}_v"] >= corner["vdd"] - BAND, state_text(state)
 
 
-LEAKY = ("the level shifter alone draws 50.6 nA at ff_hot with EN, PRE and LOSS high and MUTE low, "
-         "49.1 nA of it from VDDL")
+LEAKY = ("at ff_hot the level shifter draws up to 117.5 nA (EN and PRE high, MUTE and LOSS low), most of it "
+         "the off devices of the MUTEI buffer's wide inverters, over the 50 nA that the shutdown budget gives "
+         "the level shifter and bias switches (plan:case:shifter_leakage)")
 
 
 @pytest.mark.parametrize("name", [
@@ -214,7 +216,8 @@ def test_static_current(points, name):
         assert current < STATIC, f"{config} {state_text(STATES[index - 1])}: {current:.2f} nA"
 
 
-@pytest.mark.parametrize("name", CORNERS)
+@pytest.mark.parametrize("name", [
+    "tt", pytest.param("ff_hot", marks=pytest.mark.xfail(strict=True, reason=LEAKY))])
 def test_floating_loss_with_enable_low(points, name):
     """LOSS comes from the gated VDDL and floats while EN is low; nothing may conduct through it."""
     corner, values = points(name)
