@@ -13,6 +13,11 @@
 
 .include benches/load_network.sp
 
+* Every node gets 1 Tohm to ground. With EN low much of the block floats, and at
+* ff_cold the operating point with PRE high was not found without it. The shunts
+* draw at most about 1 nA from the supplies, which counts in supply_ua.
+.option rshunt=1e12
+
 .param f0      = 2.4e9
 .param period  = {1/f0}
 .param edge    = 30p

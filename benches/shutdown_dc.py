@@ -327,6 +327,8 @@ def control(devices, states=STATES):
 
 def op_deck(deck, devices):
     deck = static_inputs(deck)
+    # the bench's node shunts would take current that no device accounts for
+    deck = replace_once(deck, r"^\.option rshunt\b.*$", "", ".option rshunt lines")
     deck = replace_once(deck, r"^\.save\b.*$", "", ".save lines")
     return replace_once(deck, r"^\.control\b.*?^\.endc\b.*?$", control(devices), ".control blocks",
                         re.IGNORECASE | re.MULTILINE | re.DOTALL)
@@ -442,6 +444,7 @@ def transient(folder, includes, static=False):
     deck = enable_bench.rooted_includes(read(DECK))
     if static:
         deck = static_inputs(deck)
+        deck = replace_once(deck, r"^\.option rshunt\b.*$", "", ".option rshunt lines")
     simulate(stack.with_includes(deck, includes), folder, "shutdown")
     result = {}
     for run, name in shutdown_post.RUNS.items():

@@ -330,10 +330,10 @@ class LevelShifter:
 # ------------------------------------------------------------------------------
 
 class PowerDown:
-    """Bias supply switch and the clamps that hold the bias nodes off while EN is low."""
+    """Bias supply switch and the clamps that hold the bias nodes and VDDLG off while EN is low."""
 
     name  = "power_down"
-    ports = ["VDD", "VDDB", "VSS", "ENH", "ENHB", "REF", "VCN", "VCP"]
+    ports = ["VDD", "VDDB", "VSS", "ENH", "ENHB", "REF", "VCN", "VCP", "VDDLG"]
 
     def __init__(self, sizes):
         self.table = sizes["replica_bias"]["power_down"]
@@ -345,6 +345,12 @@ class PowerDown:
             spice.mos("MREF", "REF", "ENHB", "VSS", "VSS", "nmosHV", table["clamp_width"], table["clamp_n_length"]),
             spice.mos("MVCN", "VCN", "ENHB", "VSS", "VSS", "nmosHV", table["clamp_width"], table["clamp_n_length"]),
             spice.mos("MVCP", "VCP", "ENH", "VDD", "VDD", "pmosHV", table["clamp_width"], table["clamp_p_length"]),
+
+            # VDDLG held at VSS, so that the pre-driver and the detector rest at
+            # defined levels; a floating domain left ngspice without an
+            # operating point at ff_cold. It is weak, because it fights the
+            # gate device for the 10 ns that the device takes to turn off.
+            spice.mos("MVDL", "VDDLG", "ENHB", "VSS", "VSS", "nmosHV", table["gated_width"], table["gated_length"]),
         ]
 
     def netlist(self):

@@ -27,7 +27,7 @@ XDVDDL  VDDLG VSS decap_vddl
 * ------------------------------------------------------------------------------
 XBIAS   VDD VDDB VDDLG VSS REF MUTEI MUTEHB ENH PREH PREHB DREP DREPB VCN VCP VBP
 +       XNA XNB XPA XPB replica_bias
-XOFF    VDD VDDB VSS ENH ENHB REF VCN VCP power_down
+XOFF    VDD VDDB VSS ENH ENHB REF VCN VCP VDDLG power_down
 XDVCN   VCN VSS decap_bias
 XDVCP   VCP VDD decap_bias
 

@@ -46,7 +46,7 @@ PORTS = {
     "replica_bias":     "VDD VDDB VDDLG VSS REF MUTE MUTEHB ENH PREH PREHB DREP DREPB VCN VCP VBP "
                         "XNA XNB XPA XPB",
     "level_shifter":    "EN MUTE PRE LOSS MUTEI ENB MUTEH MUTEHB ENH ENHB PREH PREHB VDD VDDL VSS",
-    "power_down":       "VDD VDDB VSS ENH ENHB REF VCN VCP",
+    "power_down":       "VDD VDDB VSS ENH ENHB REF VCN VCP VDDLG",
     "gate_clamp":       "VDD VBP RBF MUTEH MUTEHB",
     "carrier_detector": "RFINP RFINN REF ENB VDDLG VSS LOSS",
 }
@@ -303,7 +303,7 @@ def test_device_counts():
     assert models.count("cap_cmim") == 5
     assert len(models) == rppd + hv + 2 + 5
     assert len(devices(bias.GateClamp(sizes).netlist())) == 2
-    assert len(devices(bias.PowerDown(sizes).netlist())) == 4
+    assert len(devices(bias.PowerDown(sizes).netlist())) == 5
     # LV logic and three latches of four devices and two output inverters
     logic = 2 * 3 + 2 * len(sizes["level_shifter"]["mute_buffer"]) + 6 + 4
     assert len(devices(bias.LevelShifter(sizes).netlist())) == logic + 3 * (4 + 4)

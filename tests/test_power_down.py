@@ -27,7 +27,7 @@ OUTPUTS = bias_char.SHIFTER_OUTPUTS
 BAND    = bias_char.SHIFTER_BAND     # V
 STATIC  = 50.0                       # nA, VDD and VDDL together
 PROBE   = 1e9                        # ohm, each power_down output to VDD/2
-CLAMPED = ("ref", "vcn", "vcp")
+CLAMPED = ("ref", "vcn", "vcp", "vddlg")
 FREE    = 0.5                        # V, least distance of an unclamped node from its clamp rail
 
 # copies: level_shifter with power_down (t) and alone (a), one a state, and
@@ -136,7 +136,7 @@ def levels(values, config, index):
 def clamp_misses(values, config, index, enable, vdd, band=BAND):
     """power_down outputs away from what EN asks: clamps on and the supply off, or the reverse."""
     misses = []
-    rails = {"ref": 0.0, "vcn": 0.0, "vcp": vdd}
+    rails = {"ref": 0.0, "vcn": 0.0, "vcp": vdd, "vddlg": 0.0}
     for node, rail in rails.items():
         level = values[f"{config}_{node}_{index}_v"]
         if not enable and not abs(level - rail) <= band:
