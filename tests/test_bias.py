@@ -115,7 +115,8 @@ def test_enable_and_precharge_arrive_at_vdd_level():
     senses = {"XMSUP": ("ENHB", "sg13_hv_pmos", "VDDB", "VDD"),
               "XMREF": ("ENHB", "sg13_hv_nmos", "REF", "VSS"),
               "XMVCN": ("ENHB", "sg13_hv_nmos", "VCN", "VSS"),
-              "XMVCP": ("ENH", "sg13_hv_pmos", "VCP", "VDD")}
+              "XMVCP": ("ENH", "sg13_hv_pmos", "VCP", "VDD"),
+              "XMVDL": ("ENHB", "sg13_hv_nmos", "VDDLG", "VSS")}
     assert {name: (device["gate"], device["model"], device["drain"], device["source"])
             for name, device in clamps.items()} == senses
 

@@ -76,7 +76,7 @@ def control_lines(config, index, with_power_down):
     names = copy_names(config, index, with_power_down)
     nets = [f"{config}{net}{index}" for net in bias_char.SHIFTER_NETS]
     if with_power_down:
-        nets += [f"{config}{node}{index}" for node in ("REF", "VCN", "VCP", "VDDB")]
+        nets += [f"{config}{node.upper()}{index}" for node in CLAMPED + ("vddb",)]
     lines = [f"let {names[0]} = -1e9 * (i(v{supply}) + i(v{low}))"]
     lines += [f"let {name} = v({net})" for name, net in zip(names[1:], nets)]
 
@@ -295,16 +295,19 @@ def test_check_fails_a_missing_output():
 
 
 def test_clamp_check_both_senses():
-    def point(enable, ref, vcn, vcp, vddb):
-        return {"t_ref_1_v": ref, "t_vcn_1_v": vcn, "t_vcp_1_v": vcp, "t_vddb_1_v": vddb}
+    def point(enable, ref, vcn, vcp, vddlg, vddb):
+        return {"t_ref_1_v": ref, "t_vcn_1_v": vcn, "t_vcp_1_v": vcp, "t_vddlg_1_v": vddlg,
+                "t_vddb_1_v": vddb}
 
-    assert clamp_misses(point(0, 0.0, 0.0, VDD, 1.65), "t", 1, 0, VDD) == []
-    assert clamp_misses(point(1, 1.65, 1.65, 1.65, VDD), "t", 1, 1, VDD) == []
+    assert clamp_misses(point(0, 0.0, 0.0, VDD, 0.0, 1.65), "t", 1, 0, VDD) == []
+    assert clamp_misses(point(1, 1.65, 1.65, 1.65, 1.65, VDD), "t", 1, 1, VDD) == []
     # clamps of the wrong sense, the supply switch on with EN low
-    assert len(clamp_misses(point(1, 0.0, 0.0, VDD, VDD), "t", 1, 1, VDD)) == 3
-    assert len(clamp_misses(point(0, 1.65, 1.65, 1.65, VDD), "t", 1, 0, VDD)) == 4
-    assert clamp_misses(point(0, 0.051, 0.0, VDD, 1.65), "t", 1, 0, VDD) == [
+    assert len(clamp_misses(point(1, 0.0, 0.0, VDD, 0.0, VDD), "t", 1, 1, VDD)) == 4
+    assert len(clamp_misses(point(0, 1.65, 1.65, 1.65, 1.65, VDD), "t", 1, 0, VDD)) == 5
+    assert clamp_misses(point(0, 0.051, 0.0, VDD, 0.0, 1.65), "t", 1, 0, VDD) == [
         "ref 0.051 V, not clamped to 0 V"]
+    assert clamp_misses(point(0, 0.0, 0.0, VDD, 0.051, 1.65), "t", 1, 0, VDD) == [
+        "vddlg 0.051 V, not clamped to 0 V"]
 
 
 def test_worst_static_in_both_orders():
