@@ -17,6 +17,10 @@
 
 .include benches/load_network.sp
 
+* Every node gets 1 Tohm to ground. With EN low much of the block floats, and at
+* ff_cold ngspice found no operating point of the Off state without it.
+.option rshunt=1e12
+
 .param f0       = 2.4e9
 .param period   = {1/f0}
 .param edge     = 30p
