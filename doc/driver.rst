@@ -316,6 +316,9 @@ When MUTE falls, the gate charge of the cascodes moves VCP by about 0.3 V and VC
 by about 0.1 V within a nanosecond, and the replicas, at 10 uA into 5 pF, bring
 them back only over tens of ns. The pout windows read the driver in that state.
 
+The fast-charge sections that bring these nodes up during PRE, and the
+power-down path that opens them while EN is low, are described in section 12.
+
 6 Pout Bench
 ============
 
@@ -873,6 +876,13 @@ estimated -34 dBc before filtering (finding 5), and the sizing bench gave -27.1
 dBc at tt. The network is set by the architecture, and the design is not made
 weaker to catch the fault.
 
+With the wake cells (section 14) the fault is caught. In ``signoff run`` within
+.ci/run on a clean clone of commit 33111c8, signoff 1.6c, 2026-12-21, H2 with the
+fault read -24.35 dBc at ss_hot, 0.65 dB past the row, and -31.9 dBc at best
+elsewhere. Which of the changes of section 14 moved it was not isolated. The
+margin of 0.65 dB is more than the 0.017 dB that the step moved this figure in
+section 6.1, and the pending list no longer carries the fault.
+
 11 Driver with Extracted Stacks
 ===============================
 
@@ -1042,7 +1052,490 @@ same element values but may attach some capacitors to other pieces of the same
 net, which moved the efficiency by up to 0.01 points and H2 by up to 0.13 dB
 between two runs of the study on the stacks drawn before.
 
-12 Open Items
+12 Fast Charge and Power-down
+=============================
+
+With a 10 uA reference, REF, ICN, VCN and VCP each carry a few pF and would take
+hundreds of ns to come up after EN rises. During PRE a fast-charge section
+stands beside each of them: a copy 30 times wider of the mirror diode or of the
+replica, fed 30 times the branch current at the node's level, and switched onto
+the node by HV switches on PREH and PREHB. At equal current density each section
+holds its node at the level that the steady circuit will hold, so nothing
+overshoots when PRE falls. Each section is fed through its own rppd resistor,
+scaled from reference_resistor for the voltage across it, because a mirror 30
+times wider would add about 3 pF to REF or ICN. REF and ICN get sections of their
+own diode devices, joined to the node through a pass switch. VCN's section feeds
+a replica on VDDLG from VDD, and VCP's sinks a replica on its own rppd string to
+VSS. VBP is held at VDD during PRE, from where the op-amp brings it down in
+Settle.
+
+The levels below come from operating points of the whole driver in Settle and in
+Precharge (EN and PRE high, MUTE high, RFIN static), on commit 94da4c2 with
+ngspice-45, on 2026-12-21. Precharge stays within 20 mV of Settle at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node (V), Settle / Precharge
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - REF
+     - 0.6531 / 0.6533
+     - 0.6397 / 0.6368
+     - 0.6614 / 0.6634
+     - 0.5643 / 0.5641
+   * - ICN
+     - 2.5061 / 2.5050
+     - 2.5197 / 2.5187
+     - 2.4982 / 2.4975
+     - 2.6027 / 2.6016
+   * - VCN
+     - 2.0250 / 2.0229
+     - 1.9891 / 1.9869
+     - 2.0575 / 2.0551
+     - 1.9951 / 1.9916
+   * - VCP
+     - 1.0739 / 1.0667
+     - 1.0553 / 1.0612
+     - 1.0922 / 1.0735
+     - 1.1348 / 1.1202
+   * - VDD current (mA)
+     - 0.145 / 1.336
+     - 0.130 / 1.181
+     - 0.163 / 1.516
+     - 0.167 / 1.514
+
+VCN's rise early in PRE was held against the hand value I / C at tt. I is
+(VDD - VCN) over the feed RFN, 4,260 ohm from its 16.3 squares of rppd and its
+heads, and C is the VCN node's 6.81 pF, read as Im(Y)/(2 pi f) at 10 MHz in an
+AC run of the same netlist with VCN held at 0.5 V. From 0.2 V to 0.8 V VCN rose
+at 0.0931 V/ns against 0.0965 V/ns by hand, a ratio of 0.965 (row vcn_rise, 0.7
+to 1.4). The hand value leaves out the feed switch MFNS, about 575 ohm at
+mid-rise, with which the ratio would read 1.095.
+
+EN low opens every static path. power_down holds the HV pMOS that feeds
+reference_resistor and the VBP input leg from VDD (VDDB), and clamps REF, VCN and
+VDDLG to VSS and VCP to VDD. The op-amp's second stage is held off, and the gate
+device's gate is pulled down through its rppd. The VDDLG clamp is weak (1 um by
+2 um), because it fights the gate device for the 10 ns that the device takes to
+turn off. Without it the pre-driver and the detector floated in Off, and ngspice
+found no operating point of that state at ff_cold. The level
+shifter's latches hold no current. In an operating point with EN low at ff_hot,
+the 57 devices with a terminal on VDD or VDDL add up to the supply current within
+0.002 %, 108.1 nA with PRE low and 110.8 nA with PRE high, from
+``python3 benches/shutdown_dc.py --corner ff_hot`` on commit dc68ca3. The largest
+are the last two inverters of the internal-mute buffer (47.0 and 19.1 nA, the
+leakage of their off nMOS), the level shifter's input inverters (7.2 nA each),
+the gate device (6.3 nA) and each MP1 (2.9 nA).
+
+The planted fault no_fast_charge leaves the four sections out. At ss_hot the
+burst then never comes within 0.5 dB of its final value before TX_EN falls, and
+VCN is still at 4 mV when PRE ends, because REF and ICN have not come up. The
+fault is an own test that runs the enable bench at ss_hot to 230 ns through
+``signoff sim`` and must print the wake row as missed (Burst Driver
+Architecture, section 3.6).
+
+13 Carrier-Loss Protection
+==========================
+
+carrier_detector runs from VDDLG. Each level of each RFIN input has a sense node
+that a 1 um LV pMOS recharges while the input sits at that level, and that four
+fingers of bias_mirror's device (5 uA from REF) drain. While the carrier
+runs, every node is recharged each period. When an input rests at one level, the
+node of the other level falls below the threshold of a NAND4 within about nine
+carrier periods and raises LOSS, which the level shifter adds to the internal
+mute: the drives park, RB is clamped to VDD and the bleeders turn on. A hold node
+stretches LOSS after the carrier returns. The hold node is clamped to VSS while
+EN is low, because REF's fall at power-down otherwise coupled it to -0.4 V and
+put 1.60 V across its charging pMOS at ff_cold.
+
+The detect and release times below come from tests/test_detector.py, 15 ns runs
+of the detector alone with an ideal 10 uA into a copy of the mirror diode, at the
+corner's VDDL, on commit 33111c8. LOSS stayed at 0 V while both inputs ran. ff_cold
+and ff_hot were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input at rest
+     - Detect at tt (ns)
+     - Release at tt (ns)
+     - Detect at ss_hot (ns)
+     - Release at ss_hot (ns)
+   * - RFIN_P high
+     - 3.73
+     - 4.27
+     - 3.75
+     - 4.40
+   * - RFIN_P low
+     - 3.67
+     - 4.37
+     - 3.68
+     - 4.45
+   * - RFIN_N high
+     - 3.81
+     - 4.37
+     - 3.87
+     - 4.46
+   * - RFIN_N low
+     - 3.83
+     - 4.31
+     - 3.87
+     - 4.43
+
+Detection takes about 9 carrier periods. Each sense node is drained by four
+fingers of bias_mirror's device, 1.25 uA each, because the reference diode has
+eight. With one finger detection took 16 to 17 periods.
+
+The protection costs 0.05 points of total efficiency at ss_hot: the pout bench
+gave 31.25 % with the detector left out (LOSS tied to VSS) and 31.21 % with it,
+both on commit 33111c8 with signoff 1.6c, 2026-12-21. The detector draws about
+36 uW from VDDLG there, nearly all of it in its sinks.
+
+The plan holds the mute after the carrier returns until VBP has settled again.
+VBP follows DREP's mean through its slow op-amp (section 4), moves by up to 1 V
+in a 150 ns stop and takes hundreds of ns to come back, longer than the bench's
+50 ns restart. The mute is therefore released within a few ns of the carrier's
+return, and the MP1 gates, which reach VBP only through the 300 kohm hand-over,
+moved by at most 6 mV over a stop. This departure stays listed as
+plan:case:loss_hold.
+
+14 Pout after the Wake Cells
+============================
+
+The drives now take MUTE through the level shifter's buffered MUTEI instead of
+the MUTE pin, so they release at another moment against the RB clamp. In the pout
+windows at ss_hot the MP1 gates' high level sits about 40 mV below VDD, against
+about 20 mV with the pin. MP1 conducts a little harder, and at ss_hot Pout rose by 0.13 dB and the efficiency by 0.43 points against a copy
+whose drives take the MUTE pin directly (30.79 % against 31.23 %). The fast-charge replicas add
+about 1.8 pF of gate to VCN and to VCP, worth 0.07 points there (31.16 % without
+them). Over microseconds the gates move to VBP through the hand-over, so part of
+the gain belongs to the bench's short run (plan:case:vbp_duty). These comparison
+runs were made on commit 94da4c2.
+
+The figures below come from ``signoff run signoff/burst_driver.toml`` in
+.ci/run on a clean clone of commit 33111c8, signoff 1.6c, 2026-12-21, on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Pout (dBm)
+     - at least 10
+     - 12.38
+     - 10.94
+     - 13.14
+     - 12.63
+   * - Total efficiency (%)
+     - at least 30
+     - 34.28
+     - 31.21
+     - 34.07
+     - 31.14
+   * - H2 (dBc)
+     - at most -25
+     - -74.0
+     - -62.7
+     - -69.4
+     - -68.6
+   * - LV stress (V)
+     - at most 1.5
+     - 1.392
+     - 1.348
+     - 1.479
+     - 1.437
+   * - HV stress (V)
+     - at most 3.6
+     - 3.470
+     - 3.478
+     - 3.445
+     - 3.474
+
+Over the 40 mismatch samples of h2_mismatch at tt in the same run, H2 ranged from
+-62.8 to -37.5 dBc.
+
+15 Wake and Disable
+===================
+
+benches/enable.sp runs one burst from Off, with EN, PRE and MUTE from sources
+timed as the sequencer will make them: TX_EN rises at t = 0 just after a clock
+edge, EN and PRE rise at 25 ns, PRE falls at 100 ns, MUTE falls at 125 ns, TX_EN
+falls at 220 ns, MUTE rises at 225 ns and EN falls at 250 ns. The run ends at
+300 ns. benches/enable.py first runs the pout deck at the same corner and takes
+the fundamental of the load voltage over its second window as the final value.
+The burst's envelope is the fundamental over each carrier period. wake_ns is the
+end of the first period from which every period until TX_EN falls lies within
+0.5 dB of the final value, and disable_ns the time from TX_EN falling to the
+envelope staying 20 dB below it. The stress figures cover the whole burst.
+
+The figures below come from ``signoff sim signoff/burst_driver.toml enable
+--schematic --samples 0 -j 1`` at each corner on commit 6964b6f, signoff 1.6c,
+2026-12-21. The deck gives every node 1 Tohm to ground, because ngspice found no
+operating point of the Off state at ff_cold without it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - wake_ns
+     - at most 200
+     - 126.7
+     - 127.1
+     - 126.3
+     - 126.3
+   * - disable_ns
+     -
+     - 6.7
+     - 6.7
+     - 6.7
+     - 6.7
+   * - LV stress (V)
+     - at most 1.5
+     - 1.414
+     - 1.410
+     - 1.522
+     - 1.486
+   * - HV stress (V)
+     - at most 3.6
+     - 3.543
+     - 3.531
+     - 3.567
+     - 3.570
+   * - Output at 200 ns against the final value (dB)
+     -
+     - -0.13
+     - -0.39
+     - -0.07
+     - -0.08
+   * - VCN, VCP at the end of PRE (V)
+     -
+     - 2.023, 1.098
+     - 1.986, 1.124
+     - 2.055, 1.091
+     - 1.991, 1.139
+   * - VDDLG peak (V)
+     -
+     - 1.206
+     - 1.146
+     - 1.266
+     - 1.268
+   * - VCN rise against I / C
+     - 0.7 to 1.4 at tt
+     - 1.036
+     - 0.965
+     - 1.101
+     - 1.023
+
+The output comes within 0.5 dB of its final value one to three periods after
+MUTE falls at 125 ns, and the wake time is set by the sequencer's timing. At
+ss_hot the burst sits 0.39 dB below the pout run at 200 ns, because VBP is still
+moving (section 4). The worst LV and HV stress at tt, ff_cold and ff_hot falls
+just after MUTE rises at 225 ns, and at ss_hot when EN rises.
+
+The LV stress row is missed at ff_cold when MUTE rises at 225 ns. The drives stop,
+VDDLG and VSS ring, and the inner nodes of the pre-driver's NAND2 and NOR2 float
+once MUTE has turned their MUTE device off. On commit 94da4c2 the Vds of the RFIN
+nMOS in side A's NAND2 reached 1.533 V, its inner node 0.13 V below VSS while
+VDDLG stood 1.41 V above VSS. On commit 6964b6f the worst device is the RFIN pMOS
+of side A's NOR2, at 1.522 V. Damping decap_vddl by 3 ohm moved the figure by
+7 mV. Swapping the inputs of the NAND2 and NOR2, so that the inner node stays on a
+rail, raised it to 1.67 V, and a slower rise of MUTEI moved the worst device to
+MP1 (1.53 to 1.56 V), where the cascode no longer holds XP once the output rings
+low. Each trial was a 17 ns run of the pout deck with MUTE rising again after 25
+periods, at ff_cold, on commit 94da4c2. The row stays listed with its figure.
+
+16 Carrier Stop
+===============
+
+benches/carrier_stop.sp starts as the pout bench, stops the carrier after 40
+periods with RFIN_P and RFIN_N at opposite levels for 150 ns, and restarts it in
+its old phase for 50 ns. Each stop level is run at each corner. The project's own
+rows hold the stress to the specification's limits, the mean VDD current over
+the last 50 ns of the stop to 1.1 times the Settle operating point's, and the
+output over the last 8 periods to within 0.5 dB of the steady output before the
+stop.
+
+The figures below come from ``signoff run signoff/burst_driver.toml`` in .ci/run
+on a clean clone of commit 33111c8, signoff 1.6c, 2026-12-21. Each cell gives
+RFIN_P low and RFIN_P high during the stop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - LV stress (V, limit 1.5)
+     - 1.440 / 1.441
+     - 1.435 / 1.435
+     - 1.480 / 1.480
+     - 1.437 / 1.437
+   * - HV stress (V, limit 3.6)
+     - 3.557 / 3.551
+     - 3.533 / 3.529
+     - 3.578 / 3.571
+     - 3.590 / 3.586
+   * - VDD current, Settle (mA)
+     - 0.145
+     - 0.130
+     - 0.163
+     - 0.167
+   * - VDD current, end of stop, over Settle (limit 1.1)
+     - 1.019 / 1.036
+     - 1.039 / 1.055
+     - 1.000 / 1.017
+     - 0.999 / 1.015
+   * - Output at the end against steady (dB, limit 0.5)
+     - 0.023 / 0.008
+     - 0.032 / 0.026
+     - 0.019 / 0.010
+     - 0.024 / 0.013
+
+The carrier-loss mute holds the stopped driver at its Settle current. The MP1
+gates, behind the 300 kohm hand-over, moved by at most 5 mV over a stop while VBP
+moved by up to 1 V. The HV stress at ff_hot lies 10 mV inside its limit.
+
+
+17 Shutdown
+===========
+
+benches/shutdown.sp holds EN low and MUTE high with the carrier running, first
+with PRE low and then with PRE high, each from its own operating point. The mean
+currents from VDD and VDDL are taken over 10 carrier periods after the first
+nanosecond. At the slow and typical corners the leakage is a few nA, less than
+the charge that the running carrier still moves through the supplies, so a mean
+can come out negative. supply_ua is therefore the sum of the magnitudes of the
+two means, the larger of the two PRE states, which is never below the current
+drawn. The deck gives every node 1 Tohm to ground, because with EN low much of
+the block floats and ngspice found no operating point with PRE high at ff_cold
+without it. The shunts draw about 1 nA at most. The figures below come from
+``signoff sim signoff/burst_driver.toml shutdown --schematic --samples 0`` on
+commit b74acf9, signoff 1.6c, 2026-12-21, where power_down also clamps VDDLG to
+VSS while EN is low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (uA)
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - PRE low, VDD / VDDL
+     - -0.0008 / -0.0012
+     - -0.0007 / -0.0003
+     - -0.0033 / 0.0572
+     - -0.0032 / 0.0693
+   * - PRE high, VDD / VDDL
+     - -0.0008 / -0.0011
+     - -0.0007 / -0.0002
+     - -0.0033 / 0.0571
+     - -0.0032 / 0.0721
+   * - supply_ua (limit 2)
+     - 0.0020
+     - 0.0009
+     - 0.060
+     - 0.075
+
+The DC leakage at ff_hot is 0.11 uA (section 12). The bench's transient means
+lie below it, because the running carrier still moves charge through the block
+over the short window.
+
+18 Simulation Cost and Step Limit
+=================================
+
+The enable, carrier_stop and shutdown decks run at the 3 ps step limit of the
+pout bench (section 6.1). The carrier_stop deck was run again at 1 ps at ff_cold
+with RFIN_P low during the stop, the corner where its LV row is tightest, on commit
+0da61ac. LV stress moved by 0.00004 V, HV stress by 0.00004 V, the stopped
+current's ratio by 0.00002 and the restart gap by 0.0001 dB, against tenths of
+their margins of 0.0007 V, 0.0035 V, 0.010 and 0.048 dB. The HV row of the same
+bench is tightest at ff_hot, 10 mV inside on commit 33111c8, where no 1 ps run
+was made. The enable deck was run at 1 ps at ff_hot and ff_cold on commit
+67a8564, and both runs stopped with "timestep too small" when EN falls at 250 ns,
+which the 3 ps runs pass. Its step limit is therefore not confirmed, and it stays
+listed as plan:step:enable.
+
+The simulated time of one CI run is given below. The rows follow the table of the
+Burst Driver Architecture, section 3.6, which counts 4,211 ns, and the issue that
+asked for these benches counted 4,349 ns. A carrier_stop run is 216.7 ns, 40
+periods of Transmit, 150 ns stopped and 50 ns restarted. The own-test fault
+no_fast_charge runs its burst once on a clean copy and once on the faulted copy,
+each with the pout run that gives the final value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Count
+     - ns each
+     - ns
+   * - pout at 4 corners
+     - 4
+     - 16.7
+     - 67
+   * - pout, mismatch samples
+     - 40
+     - 16.7
+     - 667
+   * - enable with its pout run, 4 corners
+     - 4
+     - 316.7
+     - 1,267
+   * - carrier_stop, 4 corners, each stop level
+     - 8
+     - 216.7
+     - 1,733
+   * - shutdown, PRE low and high, 4 corners
+     - 8
+     - 5.2
+     - 41
+   * - fault half_width_nmos (spec:h2)
+     - 4
+     - 16.7
+     - 67
+   * - fault no_fast_charge, ss_hot, clean and faulted copy
+     - 2
+     - 246.7
+     - 493
+   * - Total
+     -
+     -
+     - 4,335
+
+The enable runs of commit 6964b6f took 552 to 565 s of ngspice CPU time for their
+300 ns, 1.84 to 1.88 core-s/ns, and their pout runs 37 to 40 s for 16.7 ns, with
+ten simulations sharing the eight cores. A run on a lighter machine gave 1.0 to
+1.3 core-s/ns for the same deck. At 1.85 core-s/ns the 4,335 ns of a CI run take
+about 134 core-minutes, 67 minutes of simulation alone on 2 cores, past the
+60 minutes that CI may take there (Burst Driver Architecture, section 3.6).
+
+``.ci/run`` on a clean clone of commit 33111c8, held to six cores with taskset,
+took 39.7 minutes with the spec group at 1,415 s and the faults at 818 s, while
+other simulations shared the machine. That run ended in SIGNOFF FAIL on three
+items that the next commits mended: the shutdown bench's operating point at
+ff_cold, the half-width fault that is now caught, and the missed LV row of the
+burst without its own pending row. A run on two cores was started and stopped after 45 minutes,
+still in its spec group, so no two-core time was measured. The CI time on two
+cores stays listed as plan:ci:two_cores.
+
+19 Open Items
 =============
 
 - The layouts of predriver, replica_bias, level_shifter, gate_clamp and
@@ -1057,9 +1550,15 @@ between two runs of the study on the stacks drawn before.
 - The dead time is not short at ss_hot and longer at ff_hot, as finding S4 of
   the design review asks, and the falling edge keeps under 1 ps at the fast
   corners (section 3).
-- The gate device is not driven from EN yet, and its turn-on over a few ns
-  (finding S3) is not built. The fast charge, the power-down path, and EN and
-  PRE in the level shifter come with the next cells.
+- The LV stress of a burst is missed at ff_cold when MUTE rises (section 15).
+- The carrier-loss mute is released within a few ns of the carrier's return, not
+  once VBP has settled again (section 13).
+- The enable bench's 3 ps step is not held against 1 ps (section 18).
+- The level shifter leaks more than its line in the shutdown budget at ff_hot,
+  and the gate device's gate follows VDDLG at the carrier by about half
+  (sections 12 and 3).
+- The EN, PRE and MUTE sources stand in for the burst sequencer, and they step
+  at the same instant as a carrier edge in every case.
 - The outputs rest near VDD in Settle, because the pMOS bleeders source more
   than the nMOS bleeders sink.
 - The rppd bodies of gate_bias_resistor and reference_resistor sit on node 0,
