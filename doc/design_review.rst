@@ -95,7 +95,7 @@ architecture.
      - PRE was not gated with EN, so EN low with PRE high drew about 1 mA.
      - minor
      - PRE is gated with EN inside the block (section 2.5).
-     - shutdown bench with PRE high at every corner, at most 0.33 uA (Burst Driver Circuit, section 17)
+     - shutdown bench with PRE high at every corner, at most 0.075 uA (Burst Driver Circuit, section 17)
    * - 13
      - The pre-driver limits its input, so a drive-amplitude sweep or a two-tone input gives no back-off.
      - minor

@@ -1466,8 +1466,9 @@ with RFIN_P low during the stop, the corner where its LV row is tightest, on com
 0da61ac. LV stress moved by 0.00004 V, HV stress by 0.00004 V, the stopped
 current's ratio by 0.00002 and the restart gap by 0.0001 dB, against tenths of
 their margins of 0.0007 V, 0.0035 V, 0.010 and 0.048 dB. The HV row of the same
-bench is tightest at ff_hot, 10 mV inside on commit 33111c8, where no 1 ps run
-was made. The enable deck was run at 1 ps at ff_hot and ff_cold on commit
+bench is tightest at ff_hot, 10 mV inside. A 1 ps run there with RFIN_P low on
+commit 6964b6f read 3.59000 V against 3.58998 V at 3 ps on commit 86dbb72, whose
+netlist is the same, against a tenth of the margin of 0.001 V. The enable deck was run at 1 ps at ff_hot and ff_cold on commit
 67a8564, and both runs stopped with "timestep too small" when EN falls at 250 ns,
 which the 3 ps runs pass. Its step limit is therefore not confirmed, and it stays
 listed as plan:step:enable.
