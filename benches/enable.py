@@ -9,6 +9,7 @@ import math
 import os
 import re
 import resource
+import shutil
 import sys
 import tomllib
 
@@ -25,6 +26,7 @@ from canstack.measure import envelope, passive, power, stack, stress, timing, wa
 POUT_DECK   = os.path.join(ROOT, "benches", "pout.sp")
 ENABLE_DECK = os.path.join(ROOT, "benches", "enable.sp")
 NETWORK     = os.path.join(ROOT, "benches", "load_network.sp")
+LIBRARY     = os.path.join(ROOT, "build", "cosim", "burst_sequencer.so")
 SIZES       = os.path.join(ROOT, "driver", "sizes.toml")
 POUT_WAVES  = "pout.data"
 RAW         = "enable.raw"
@@ -34,17 +36,22 @@ OUTPUT      = "rfout"
 F0     = pout_bench.F0
 PERIOD = pout_bench.PERIOD
 
-# sequencer edges of the deck, s
-TX_ON    = 0.0
+# clock and TX_EN of the deck, s
+CLOCK_PERIOD = 25e-9
+CLOCK_FIRST  = 25e-9
+RESET_OFF    = 5e-9
+TX_ON        = 0.0
+TX_OFF       = 220e-9
+TSTOP        = 300e-9
+STIMULUS     = {"clock_period": CLOCK_PERIOD, "clock_first": CLOCK_FIRST, "reset_off": RESET_OFF,
+                "tx_on": TX_ON, "tx_off": TX_OFF, "tstop": TSTOP}
+
+# the sequencer's edges for that stimulus, s
 EN_ON    = 25e-9
 PRE_OFF  = 100e-9
 MUTE_OFF = 125e-9
-TX_OFF   = 220e-9
 MUTE_ON  = 225e-9
 EN_OFF   = 250e-9
-TSTOP    = 300e-9
-EDGES    = {"en_on": EN_ON, "pre_off": PRE_OFF, "mute_off": MUTE_OFF, "mute_on": MUTE_ON,
-            "en_off": EN_OFF, "tstop": TSTOP}
 
 BAND_DB   = 0.5     # Burst Driver Architecture, section 3.3
 DROP_DB   = 20.0
@@ -56,7 +63,8 @@ FAILING_NS = 999.0
 
 BIAS    = ("xdut.vcn", "xdut.vcp")
 GATED   = "xdut.vddlg"
-PROBES  = (OUTPUT, "vss") + BIAS + (GATED,)
+LOGIC   = ("en", "pre", "mute")
+PROBES  = (OUTPUT, "vss") + BIAS + (GATED,) + LOGIC
 
 TIME_DIRECTIONS   = {"wake_ns": "max", "disable_ns": "max"}
 STRESS_DIRECTIONS = {"lv_stress_v": "max", "hv_stress_v": "max"}
@@ -124,11 +132,11 @@ def number(text):
     return float(match.group(1)) * SUFFIX[match.group(2)]
 
 
-def deck_edges(deck):
-    """Plain-number .param values of DECK that name sequencer edges."""
+def deck_stimulus(deck):
+    """Plain-number .param values of DECK that set the sequencer's clock and TX_EN."""
     values = {}
     for name, text in PARAM.findall(deck):
-        if name.lower() in EDGES:
+        if name.lower() in STIMULUS:
             values[name.lower()] = number(text)
     return values
 
@@ -439,6 +447,12 @@ def pout_run(folder, header, netlist):
 
 
 def enable_run(folder, header, netlist, found, stop):
+    # d_cosim loads the sequencer from the run folder
+    os.makedirs(folder, exist_ok=True)
+    try:
+        shutil.copy(LIBRARY, os.path.join(folder, os.path.basename(LIBRARY)))
+    except OSError as error:
+        raise SimulationError(f"no sequencer library ({error}); make cosim builds it")
     deck = read(ENABLE_DECK)
     names = sorted(set(stress.vectors(found)) | set(PROBES) | {FEED})
     deck = with_saves(with_stop(rooted_includes(deck), stop), names)

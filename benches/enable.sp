@@ -3,13 +3,14 @@
 * benches/enable.sp
 * Wake, disable and stress over one burst
 * ------------------------------------------------------------------------------
-* The driver starts from the Off operating point: EN and PRE low, MUTE high. EN,
-* PRE and MUTE step as the burst sequencer makes them from a 40 MHz clock
-* (Burst Driver Architecture, section 2.6). TX_EN rises at t = 0 just after a
-* clock edge, the worst phase, so EN and PRE rise at the next edge. PRE lasts
-* three cycles and MUTE falls one cycle after it. TX_EN falls at 220 ns, MUTE
-* rises at the next edge and EN falls one cycle later. TX_EN itself is not a pin
-* of the block and has no source here.
+* The driver starts from the Off operating point: EN and PRE low, MUTE high. The
+* burst sequencer (rtl/burst_sequencer.v) runs in d_cosim from its Verilator
+* build, which benches/enable.py copies into the run folder, and drives EN, PRE
+* and MUTE through bridges at VDDL levels (Burst Driver Architecture, section
+* 2.6). Its 40 MHz clock first rises at 25 ns. TX_EN rises at t = 0, just after
+* the clock edge that would have fallen there, the worst phase, and falls at
+* 220 ns. A clock cycle holds exactly 60 carrier periods, so every sequencer
+* edge falls on a rising edge of RFIN_N.
 *
 * The load network, the bond wires and the logic levels are those of the pout
 * bench. RFIN runs from t = 0. The waveforms are written as a binary raw file
@@ -25,15 +26,14 @@
 .param period   = {1/f0}
 .param edge     = 30p
 
-* Sequencer edges on the 25 ns cycle of the 40 MHz clock. A cycle holds exactly
-* 60 carrier periods, so each of these edges falls on a rising edge of RFIN_N.
-.param en_on    = 25n
-.param pre_off  = 100n
-.param mute_off = 125n
-.param mute_on  = 225n
-.param en_off   = 250n
-.param tstop    = 300n
-.csparam tstop  = {tstop}
+* Sequencer clock and TX_EN
+.param clock_period = 25n
+.param clock_first  = 25n
+.param reset_off    = 5n
+.param tx_on        = 0
+.param tx_off       = 220n
+.param tstop        = 300n
+.csparam tstop      = {tstop}
 
 * ------------------------------------------------------------------------------
 * Supplies through bond wires
@@ -49,12 +49,32 @@ XBVSS  0       VSS bond_wire
 * ------------------------------------------------------------------------------
 VRFP   RFIN_P VSS PULSE(0 {vddl} {period/2 - edge/2} {edge} {edge} {period/2 - edge} {period})
 VRFN   RFIN_N VSS PULSE({vddl} 0 {period/2 - edge/2} {edge} {edge} {period/2 - edge} {period})
-VEN    EN     VSS PWL(0 0 {en_on - edge/2} 0 {en_on + edge/2} {vddl}
-+                     {en_off - edge/2} {vddl} {en_off + edge/2} 0)
-VPRE   PRE    VSS PWL(0 0 {en_on - edge/2} 0 {en_on + edge/2} {vddl}
-+                     {pre_off - edge/2} {vddl} {pre_off + edge/2} 0)
-VMUTE  MUTE   VSS PWL(0 {vddl} {mute_off - edge/2} {vddl} {mute_off + edge/2} 0
-+                     {mute_on - edge/2} 0 {mute_on + edge/2} {vddl})
+
+* ------------------------------------------------------------------------------
+* Burst sequencer
+* ------------------------------------------------------------------------------
+VCLK   CLK    VSS PULSE(0 {vddl} {clock_first - edge/2} {edge} {edge} {clock_period/2 - edge}
++                       {clock_period})
+VRST   RST_N  VSS PWL(0 0 {reset_off} 0 {reset_off + edge} {vddl})
+VTX    TX_EN  VSS PWL(0 0 {tx_on} 0 {tx_on + edge} {vddl} {tx_off} {vddl} {tx_off + edge} 0)
+
+ALOGIC [CLK RST_N TX_EN] [dclk drst_n dtx_en] logic_in
+ASEQ   [dclk drst_n dtx_en] [den dpre dmute] sequencer
+ADRIVE [den dpre dmute_held] [EN PRE MUTE] logic_out
+
+* XSPICE starts every digital node at zero and d_cosim reports the sequencer's
+* first outputs one output delay later, so the Off operating point would see
+* MUTE low. MUTE is therefore held high while the reset is asserted, as the
+* sequencer's own reset holds it.
+ARESET drst_n dreset reset_sense
+AHOLD  [dmute dreset] dmute_held hold
+
+.model sequencer   d_cosim(simulation = "./burst_sequencer.so" delay = 1p)
+.model logic_in    adc_bridge(in_low = {vddl/2} in_high = {vddl/2} rise_delay = 1p fall_delay = 1p)
+.model logic_out   dac_bridge(out_low = 0 out_high = {vddl} out_undef = {vddl/2}
++                             t_rise = {edge} t_fall = {edge})
+.model reset_sense d_inverter(rise_delay = 1p fall_delay = 1p)
+.model hold        d_or(rise_delay = 1p fall_delay = 1p)
 
 * ------------------------------------------------------------------------------
 * Driver and load

@@ -48,6 +48,16 @@ def period_end_after(moment):
 # Synthetic runs
 # ------------------------------------------------------------------------------
 
+def logic(time, rise, fall, high=1.2, edge=30e-12):
+    """A VDDL-level signal high from RISE to FALL, either of which may be None, with ramped edges."""
+    level = np.zeros_like(time) if rise is not None else np.full_like(time, high)
+    if rise is not None:
+        level = np.clip((time - rise) / edge, 0.0, 1.0) * high
+    if fall is not None:
+        level = level * np.clip((fall + edge - time) / edge, 0.0, 1.0)
+    return level
+
+
 def burst(on=140.1e-9, off=226.1e-9, level=FINAL, dips=(), stop=bench.TSTOP):
     """Output carrier on from ON to OFF at LEVEL, with (start, stop, dB) dips, and the probed nodes."""
     time = np.arange(int(round(stop / STEP)) + 1) * STEP
@@ -66,6 +76,9 @@ def burst(on=140.1e-9, off=226.1e-9, level=FINAL, dips=(), stop=bench.TSTOP):
         "xdut.vcn":   vss + 1.0 + 1e7 * time,
         "xdut.vcp":   vss + 2.5 - 2e6 * time,
         "xdut.vddlg": vss + 1.2,
+        "en":         logic(time, bench.EN_ON, bench.EN_OFF),
+        "pre":        logic(time, bench.EN_ON, bench.PRE_OFF),
+        "mute":       logic(time, None, bench.MUTE_OFF) + logic(time, bench.MUTE_ON, None),
     }
 
 
@@ -340,19 +353,19 @@ def test_pout_run_without_output_fails_wake_not_stress(tmp_path, monkeypatch):
 # Decks and simulation failures
 # ------------------------------------------------------------------------------
 
-def test_deck_edges_match_the_post_script():
+def test_deck_stimulus_matches_the_post_script():
     with open(bench.ENABLE_DECK) as handle:
-        edges = bench.deck_edges(handle.read())
-    assert set(edges) == set(bench.EDGES)
-    for name, value in bench.EDGES.items():
-        assert edges[name] == pytest.approx(value, rel=1e-12), name
+        stimulus = bench.deck_stimulus(handle.read())
+    assert set(stimulus) == set(bench.STIMULUS)
+    for name, value in bench.STIMULUS.items():
+        assert stimulus[name] == pytest.approx(value, rel=1e-12, abs=1e-18), name
 
 
 def test_stop_and_saves_replace_one_line():
     with open(bench.ENABLE_DECK) as handle:
         deck = handle.read()
     changed = bench.with_saves(bench.with_stop(deck, 230e-9), ["rfout", "xdut.vcn"])
-    assert bench.deck_edges(changed)["tstop"] == pytest.approx(230e-9)
+    assert bench.deck_stimulus(changed)["tstop"] == pytest.approx(230e-9)
     assert ".save v(rfout) v(xdut.vcn)\n" in changed
     assert "nointernals" not in changed
     with pytest.raises(bench.SimulationError):
