@@ -88,6 +88,11 @@ def test_icarus_gives_the_bench_edges(icarus):
         assert same(signals[name].edges, logic.edges, 1e-18)
 
 
+def test_relative_folder(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    assert sequence.run_icarus("run", SOURCES, STIMULUS) == TEXT
+
+
 def test_testbench_stops_on_a_missing_plusarg(icarus):
     program = os.path.join(icarus[0], sequence.TOP + ".vvp")
     arguments = [argument for argument in sequence.plusargs(STIMULUS) if "stop_ps" not in argument]

@@ -81,6 +81,7 @@ def run_icarus(folder, sources, stimulus, top=TOP, timeout=TIMEOUT):
     for path in sources:
         if not os.path.isfile(path):
             raise SequenceError(f"Verilog source not found: {path}")
+    folder = os.path.abspath(folder)
     os.makedirs(folder, exist_ok=True)
     program = os.path.join(folder, top + ".vvp")
     if os.path.exists(program):
