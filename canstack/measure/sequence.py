@@ -58,7 +58,7 @@ def plusargs(stimulus):
     return arguments
 
 
-def _tool(command, folder, timeout):
+def _tool(command, folder, log, timeout):
     try:
         result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
                                 timeout=timeout)
@@ -67,12 +67,14 @@ def _tool(command, folder, timeout):
     except subprocess.TimeoutExpired:
         raise SequenceError(f"{command[0]} ran past {timeout} s")
     output = result.stdout + result.stderr
+    with open(os.path.join(folder, log), "w") as handle:
+        handle.write(output)
     if result.returncode != 0:
         lines = [line.strip() for line in output.splitlines() if line.strip()]
         detail = next((line for line in lines if FAILURE.search(line)),
                       lines[-1] if lines else "no output")
         raise SequenceError(f"{command[0]} failed with exit code {result.returncode}: {detail}")
-    return result.stdout, output
+    return result.stdout
 
 
 def run_icarus(folder, sources, stimulus, top=TOP, timeout=TIMEOUT):
@@ -89,10 +91,9 @@ def run_icarus(folder, sources, stimulus, top=TOP, timeout=TIMEOUT):
 
     # compile and run
     sources = [os.path.abspath(path) for path in sources]
-    _, compiled = _tool(["iverilog", "-g2012", "-s", top, "-o", program] + sources, folder, timeout)
-    text, ran = _tool(["vvp", "-n", program] + arguments, folder, timeout)
-    with open(os.path.join(folder, top + ".log"), "w") as handle:
-        handle.write(compiled + ran)
+    _tool(["iverilog", "-g2012", "-s", top, "-o", program] + sources, folder,
+          top + "_compile.log", timeout)
+    text = _tool(["vvp", "-n", program] + arguments, folder, top + "_run.log", timeout)
 
     lines = text.splitlines()
     if not lines or not END.match(lines[-1]):
