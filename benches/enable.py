@@ -21,12 +21,14 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import pout as pout_bench  # noqa: E402
 from canstack import kit  # noqa: E402
-from canstack.measure import envelope, passive, power, stack, stress, timing, waveform  # noqa: E402
+from canstack.measure import envelope, passive, power, sequence, stack, stress, timing, waveform  # noqa: E402
 
 POUT_DECK   = os.path.join(ROOT, "benches", "pout.sp")
 ENABLE_DECK = os.path.join(ROOT, "benches", "enable.sp")
 NETWORK     = os.path.join(ROOT, "benches", "load_network.sp")
 LIBRARY     = os.path.join(ROOT, "build", "cosim", "burst_sequencer.so")
+SEQUENCER   = os.path.join(ROOT, "rtl", "burst_sequencer.v")
+REPLAY      = os.path.join(ROOT, "benches", "enable_sequence.v")
 SIZES       = os.path.join(ROOT, "driver", "sizes.toml")
 POUT_WAVES  = "pout.data"
 RAW         = "enable.raw"
@@ -69,6 +71,7 @@ PROBES  = (OUTPUT, "vss") + BIAS + (GATED,) + LOGIC
 TIME_DIRECTIONS   = {"wake_ns": "max", "disable_ns": "max"}
 STRESS_DIRECTIONS = {"lv_stress_v": "max", "hv_stress_v": "max"}
 RISE_DIRECTIONS   = {"vcn_rise_ratio": "max"}
+SEQUENCE_DIRECTIONS = {"sequence_gap_ns": "max"}
 
 # VCN's rise early in PRE, on the fast feed alone: the interval ends well below
 # the gated VDDL plus a threshold, where the fast replica starts to conduct
@@ -358,16 +361,48 @@ def with_feed(table, raw):
 
 
 # ------------------------------------------------------------------------------
+# Sequencer edges against Icarus
+# ------------------------------------------------------------------------------
+
+def icarus_edges(folder, stop):
+    """EN, PRE and MUTE of an Icarus run of the sequencer under the deck's clock and TX_EN, or the error."""
+    stimulus = {"period": CLOCK_PERIOD, "clock": CLOCK_FIRST, "reset": RESET_OFF,
+                "tx_on": TX_ON, "tx_off": TX_OFF, "stop": stop}
+    try:
+        text = sequence.run_icarus(folder, [SEQUENCER, REPLAY], stimulus)
+        return sequence.parse_icarus(text)[0]
+    except sequence.SequenceError as error:
+        return error
+
+
+def logic_high(header):
+    """The corner's VDDL from the .param lines of HEADER, the bridges' high level."""
+    try:
+        values = {name.lower(): text for name, text in PARAM.findall(read(header))}
+        return number(values["vddl"])
+    except (OSError, KeyError, ValueError) as error:
+        return sequence.SequenceError(f"no VDDL in the corner's header: {error!r}")
+
+
+def sequence_figures(table, expected, high):
+    """The largest gap in ns between the pins' edges and EXPECTED, the Icarus run's."""
+    measured = {name: sequence.read_logic(table["time"], table[name], high) for name in sequence.SIGNALS}
+    return {"sequence_gap_ns": 1e9 * sequence.compare(expected, measured, CLOCK_PERIOD, CLOCK_FIRST)}
+
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
-def measure(raw, found, final, stop, rise=None):
+def measure(raw, found, final, stop, rise=None, edges=None):
     """Lines of figures from the enable waveforms RAW.
 
     FINAL is the output amplitude of the pout run, or the error that left it
     without one. RISE is the fast feed's hand resistance and VCN's capacitance,
     or the error that left it without them; without RISE the VCN rise is not
-    measured.
+    measured. EDGES is the Icarus run's edges and the bridges' high level, or
+    the error that left it without them; without EDGES the pins' edges are not
+    compared.
     """
     directions = dict(TIME_DIRECTIONS)
     if stop < TSTOP:
@@ -379,6 +414,8 @@ def measure(raw, found, final, stop, rise=None):
         failing = failing_times(directions) | power.failing(STRESS_DIRECTIONS)
         if rise is not None:
             failing |= power.failing(RISE_DIRECTIONS)
+        if edges is not None:
+            failing |= failing_times(SEQUENCE_DIRECTIONS)
         return [power.lines(failing, reason=error)]
 
     # wake and disable against the pout run's final value
@@ -411,6 +448,15 @@ def measure(raw, found, final, stop, rise=None):
             text.append(power.lines(rise_figures(with_feed(table, raw), *rise)))
         except waveform.WaveformError as error:
             text.append(power.lines(power.failing(RISE_DIRECTIONS), reason=error))
+
+    # the pins' edges against Icarus
+    if isinstance(edges, Exception):
+        text.append(power.lines(failing_times(SEQUENCE_DIRECTIONS), reason=edges))
+    elif edges is not None:
+        try:
+            text.append(power.lines(sequence_figures(table, *edges)))
+        except sequence.SequenceError as error:
+            text.append(power.lines(failing_times(SEQUENCE_DIRECTIONS), reason=error))
 
     # diagnostics
     try:
@@ -540,8 +586,10 @@ def main(argv=None):
         sys.exit(f"enable: {error}")
 
     raw = os.path.join(enable_folder, RAW)
+    expected, high = icarus_edges(os.path.join(folder, "sequence"), stop), logic_high(header)
+    edges = next((item for item in (expected, high) if isinstance(item, Exception)), (expected, high))
     try:
-        text = measure(raw, found, final, stop, rise)
+        text = measure(raw, found, final, stop, rise, edges)
     finally:
         remove(raw)
     runs["enable_sim_ns"] = stop * 1e9
