@@ -13,7 +13,7 @@ MIRRORS := bias_mirror
 
 .PHONY: all install cells pout test unit rules signoff pending clean
 
-all: install cells pout
+all: install cells pout cosim
 
 install:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -33,7 +33,7 @@ pout: cells
 # Checks
 # ------------------------------------------------------------------------------
 
-test: unit cells rules signoff pending
+test: tools unit cells rules rtl synth cosim signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q
@@ -50,6 +50,56 @@ pending:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Burst sequencer
+# ------------------------------------------------------------------------------
+
+SEQUENCER    := rtl/burst_sequencer.v
+SEQUENCER_TB := tests/rtl/burst_sequencer_tb.v
+RTL_TOOLS    := iverilog vvp verilator yosys ngspice g++
+
+.PHONY: tools rtl synth cosim
+
+tools:
+	@missing=""; \
+	for tool in $(RTL_TOOLS); do \
+	    command -v $$tool >/dev/null 2>&1 || missing="$$missing $$tool"; \
+	done; \
+	if [ -n "$$missing" ]; then \
+	    echo "missing tools:$$missing" >&2; \
+	    exit 1; \
+	fi
+
+# vvp exits 0 on an early $finish, so only the testbench's last line is a pass
+rtl: tools
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o build/rtl/burst_sequencer_tb.vvp $(SEQUENCER_TB) $(SEQUENCER)
+	vvp -n build/rtl/burst_sequencer_tb.vvp > build/rtl/burst_sequencer_tb.log 2>&1 \
+	    || { cat build/rtl/burst_sequencer_tb.log; exit 1; }
+	@tail -n 1 build/rtl/burst_sequencer_tb.log \
+	    | grep -x 'burst_sequencer_tb: [0-9]* checks passed' \
+	    || { cat build/rtl/burst_sequencer_tb.log; echo "rtl: the testbench printed no pass line" >&2; exit 1; }
+
+synth: tools
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log \
+	    -p 'read_verilog $(SEQUENCER)' \
+	    -p 'synth -top burst_sequencer' \
+	    -p 'check -assert' \
+	    -p 'select -assert-none t:$$_DLATCH*' \
+	    -p 'tee -o build/rtl/synth_stat.txt stat'
+
+cosim: build/cosim/burst_sequencer.so
+
+# vlnggen stops on an inputs.h in its folder, and ngspice exits 0 when the
+# build fails, so the folder starts empty and the library itself is checked
+build/cosim/burst_sequencer.so: $(SEQUENCER) | tools
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen $(abspath $(SEQUENCER)) > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	@test -f $@ || { cat build/cosim/vlnggen.log; echo "cosim: vlnggen made no $@" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Sizing study, outside CI
