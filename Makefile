@@ -41,7 +41,7 @@ unit:
 rules: cells
 	$(PYTHON) -m rules.check --rings $(RINGED:%=build/gds/%.gds) --dummies $(MIRRORS:%=build/gds/%.gds)
 
-signoff: cells
+signoff: cells cosim
 	$(SIGNOFF) run $(CONFIG)
 
 pending:

@@ -386,7 +386,8 @@ def logic_high(header):
 
 def sequence_figures(table, expected, high):
     """The largest gap in ns between the pins' edges and EXPECTED, the Icarus run's."""
-    measured = {name: sequence.read_logic(table["time"], table[name], high) for name in sequence.SIGNALS}
+    measured = {name: sequence.read_logic(table["time"], table[name] - table["vss"], high)
+                for name in sequence.SIGNALS}
     return {"sequence_gap_ns": 1e9 * sequence.compare(expected, measured, CLOCK_PERIOD, CLOCK_FIRST)}
 
 

@@ -58,9 +58,10 @@ VCLK   CLK    VSS PULSE(0 {vddl} {clock_first - edge/2} {edge} {edge} {clock_per
 VRST   RST_N  VSS PWL(0 0 {reset_off} 0 {reset_off + edge} {vddl})
 VTX    TX_EN  VSS PWL(0 0 {tx_on} 0 {tx_on + edge} {vddl} {tx_off} {vddl} {tx_off + edge} 0)
 
-ALOGIC [CLK RST_N TX_EN] [dclk drst_n dtx_en] logic_in
+* Both bridges take their levels against VSS, as the pout bench's logic sources do
+ALOGIC [%vd(CLK VSS) %vd(RST_N VSS) %vd(TX_EN VSS)] [dclk drst_n dtx_en] logic_in
 ASEQ   [dclk drst_n dtx_en] [den dpre dmute] sequencer
-ADRIVE [den dpre dmute_held] [EN PRE MUTE] logic_out
+ADRIVE [den dpre dmute_held] [%vd(EN VSS) %vd(PRE VSS) %vd(MUTE VSS)] logic_out
 
 * XSPICE starts every digital node at zero and d_cosim reports the sequencer's
 * first outputs one output delay later, so the Off operating point would see
@@ -88,6 +89,10 @@ RLOAD  RFOUT 0 50
 .save nointernals
 
 .control
+* With any XSPICE device ngspice lowers trtol from 7 to 1 for the whole circuit,
+* which is a tighter step control than the pout bench's. xtrtol keeps the default.
+set xtrtol=7
+
 * 3 ps as in the pout bench, not yet held against 1 ps over a whole burst
 tran 1p $&tstop 0 3p
 

@@ -1266,10 +1266,11 @@ Over the 40 mismatch samples of h2_mismatch at tt in the same run, H2 ranged fro
 15 Wake and Disable
 ===================
 
-benches/enable.sp runs one burst from Off, with EN, PRE and MUTE from sources
-timed as the sequencer will make them: TX_EN rises at t = 0 just after a clock
-edge, EN and PRE rise at 25 ns, PRE falls at 100 ns, MUTE falls at 125 ns, TX_EN
-falls at 220 ns, MUTE rises at 225 ns and EN falls at 250 ns. The run ends at
+benches/enable.sp runs one burst from Off, with EN, PRE and MUTE from the burst
+sequencer in d_cosim (Burst Sequencer, section 5). TX_EN rises at t = 0 just
+after a clock edge, the worst phase, and falls at 220 ns. EN and PRE rise at
+25 ns, PRE falls at 100 ns, MUTE falls at 125 ns, MUTE rises at 225 ns and EN
+falls at 250 ns, each 17 ps later at the pins. The run ends at
 300 ns. benches/enable.py first runs the pout deck at the same corner and takes
 the fundamental of the load voltage over its second window as the final value.
 The burst's envelope is the fundamental over each carrier period. wake_ns is the
@@ -1558,8 +1559,9 @@ cores stays listed as plan:ci:two_cores.
 - The level shifter leaks more than its line in the shutdown budget at ff_hot,
   and the gate device's gate follows VDDLG at the carrier by about half
   (sections 12 and 3).
-- The EN, PRE and MUTE sources stand in for the burst sequencer, and they step
-  at the same instant as a carrier edge in every case.
+- The sequencer's clock is aligned with the carrier in the enable bench, so EN,
+  PRE and MUTE step 17 ps after a rising edge of RFIN_N in every case. Other
+  phases of the clock against the carrier were not run.
 - The outputs rest near VDD in Settle, because the pMOS bleeders source more
   than the nMOS bleeders sink.
 - The rppd bodies of gate_bias_resistor and reference_resistor sit on node 0,
@@ -1567,4 +1569,5 @@ cores stays listed as plan:ci:two_cores.
 - The pout run costs 1.0 to 1.3 core-s per simulated ns on the schematic at
   the 3 ps step limit (section 6.1), more than the 1 core-s/ns that the CI
   budget gives the extracted driver (Burst Driver Architecture, section 3.6).
-- The half-width fault is missed by 0.3 dB at ss_hot (section 10).
+- The half-width fault is caught at ss_hot by 0.65 dB, only since the wake
+  cells, and which change moved it was not isolated (section 10).

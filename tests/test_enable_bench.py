@@ -442,3 +442,102 @@ def test_stop_from_the_tstop_parameter():
     for value in ("200n", "230 ns", ""):
         with pytest.raises(SystemExit):
             bench.arguments([], {"SIGNOFF_TSTOP": value})
+
+
+# ------------------------------------------------------------------------------
+# Sequencer edges at the pins
+# ------------------------------------------------------------------------------
+
+def expected_edges(shift=0.0):
+    """The sequencer's edges for the deck's stimulus, with MUTE's rise moved by SHIFT."""
+    Logic = bench.sequence.Logic
+    return {
+        "en":   Logic(0, [(bench.EN_ON, True), (bench.EN_OFF, False)]),
+        "pre":  Logic(0, [(bench.EN_ON, True), (bench.PRE_OFF, False)]),
+        "mute": Logic(1, [(bench.MUTE_OFF, False), (bench.MUTE_ON + shift, True)]),
+    }
+
+
+def run_edges(tmp_path, table, edges):
+    lines = bench.measure(write_raw(tmp_path / "enable.raw", table), devices(), FINAL, bench.TSTOP,
+                          edges=edges)
+    return figures(lines), "\n".join(lines)
+
+
+def test_pins_match_the_icarus_edges(tmp_path):
+    values, _ = run_edges(tmp_path, burst(), (expected_edges(), 1.2))
+    assert values["sequence_gap_ns"] == pytest.approx(0.015, abs=0.002)
+    assert values["wake_ns"] < 200
+
+
+@pytest.mark.parametrize("shift, caught", [(-12.4e-9, False), (-12.6e-9, True), (25e-9, True)])
+def test_a_pin_on_another_clock_edge_fails(tmp_path, shift, caught):
+    values, text = run_edges(tmp_path, burst(), (expected_edges(shift), 1.2))
+    if caught:
+        assert values["sequence_gap_ns"] == bench.FAILING_NS
+        assert "mute" in text
+    else:
+        assert values["sequence_gap_ns"] == pytest.approx(12.4, abs=0.02)
+
+
+def test_swapped_en_and_mute_fail(tmp_path):
+    table = burst()
+    time = table["time"]
+    table["en"] = logic(time, bench.EN_ON, bench.MUTE_ON)
+    table["mute"] = logic(time, None, bench.MUTE_OFF) + logic(time, bench.EN_OFF, None)
+    values, _ = run_edges(tmp_path, table, (expected_edges(), 1.2))
+    assert values["sequence_gap_ns"] == bench.FAILING_NS
+    assert values["wake_ns"] < 200
+
+
+def test_no_icarus_run_fails_only_the_edges(tmp_path):
+    error = bench.sequence.SequenceError("vvp not found")
+    values, text = run_edges(tmp_path, burst(), error)
+    assert values["sequence_gap_ns"] == bench.FAILING_NS
+    assert "vvp not found" in text
+    assert values["wake_ns"] < 200
+
+
+def test_unreadable_run_fails_the_edges_too(tmp_path):
+    table = burst()
+    del table["en"]
+    values, _ = run_edges(tmp_path, table, (expected_edges(), 1.2))
+    assert values["sequence_gap_ns"] == bench.FAILING_NS
+    assert values["wake_ns"] == bench.FAILING_NS
+
+
+def test_icarus_run_gives_the_edges_of_the_post_script(tmp_path):
+    edges = bench.icarus_edges(tmp_path / "sequence", bench.TSTOP)
+    assert not isinstance(edges, Exception), edges
+    for name, logic_edges in expected_edges().items():
+        assert edges[name].start == logic_edges.start, name
+        assert [rising for _, rising in edges[name].edges] == [r for _, r in logic_edges.edges], name
+        assert [time for time, _ in edges[name].edges] == pytest.approx(
+            [time for time, _ in logic_edges.edges], abs=1e-15), name
+
+
+def test_icarus_run_stopped_early_drops_the_last_edge(tmp_path):
+    edges = bench.icarus_edges(tmp_path / "sequence", 230e-9)
+    assert [time for time, _ in edges["en"].edges] == pytest.approx([bench.EN_ON], abs=1e-15)
+
+
+def test_logic_high_from_the_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.param vdd=3.3\n.param vddl=1.14\n")
+    assert bench.logic_high(str(header)) == pytest.approx(1.14)
+    header.write_text("* corner\n.param vdd=3.3\n")
+    assert isinstance(bench.logic_high(str(header)), bench.sequence.SequenceError)
+    header.write_text("* corner\n.param vddl={1.2*x}\n")
+    assert isinstance(bench.logic_high(str(header)), bench.sequence.SequenceError)
+    assert isinstance(bench.logic_high(str(tmp_path / "missing.spice")), bench.sequence.SequenceError)
+
+
+def test_cosim_library_that_fails_to_load_is_a_failure():
+    line = "Instance: aseq   Message: d_cosim failed to load simulation binary ./burst_sequencer.so."
+    assert bench.log_failures(f"{line}\nNo. of Data Rows : 10\n") == [line]
+
+
+def test_missing_cosim_library_stops_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "LIBRARY", str(tmp_path / "missing.so"))
+    with pytest.raises(bench.SimulationError, match="make cosim"):
+        bench.enable_run(str(tmp_path / "enable"), "header", "netlist", [], bench.TSTOP)

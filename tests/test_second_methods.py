@@ -108,6 +108,9 @@ def run_table(slope, top=1.9, start=enable.EN_ON + 1e-9, feed=True):
         "xdut.vcn":   vcn,
         "xdut.vcp":   3.3 - vcn,
         "xdut.vddlg": np.full_like(time, 1.2),
+        "en":         np.full_like(time, 1.2),
+        "pre":        np.full_like(time, 1.2),
+        "mute":       np.full_like(time, 1.2),
     }
     if feed:
         table[enable.FEED] = np.full_like(time, 3.25)
