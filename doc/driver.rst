@@ -1279,7 +1279,7 @@ end of the first period from which every period until TX_EN falls lies within
 envelope staying 20 dB below it. The stress figures cover the whole burst.
 
 The figures below come from ``signoff sim signoff/burst_driver.toml enable
---schematic --samples 0 -j 1`` at each corner on commit 6964b6f, signoff 1.6c,
+--schematic --samples 0 -j 1`` at each corner on commit a0df5ec, signoff 1.6c,
 2026-12-21. The deck gives every node 1 Tohm to ground, because ngspice found no
 operating point of the Off state at ff_cold without it.
 
@@ -1306,16 +1306,16 @@ operating point of the Off state at ff_cold without it.
      - 6.7
    * - LV stress (V)
      - at most 1.5
-     - 1.414
+     - 1.420
      - 1.410
-     - 1.522
+     - 1.548
      - 1.486
    * - HV stress (V)
      - at most 3.6
      - 3.543
      - 3.531
+     - 3.560
      - 3.567
-     - 3.570
    * - Output at 200 ns against the final value (dB)
      -
      - -0.13
@@ -1340,6 +1340,12 @@ operating point of the Off state at ff_cold without it.
      - 0.965
      - 1.101
      - 1.023
+   * - sequence_gap_ns
+     - under 12.5
+     - 0.020
+     - 0.020
+     - 0.020
+     - 0.020
 
 The output comes within 0.5 dB of its final value one to three periods after
 MUTE falls at 125 ns, and the wake time is set by the sequencer's timing. At
@@ -1347,17 +1353,36 @@ ss_hot the burst sits 0.39 dB below the pout run at 200 ns, because VBP is still
 moving (section 4). The worst LV and HV stress at tt, ff_cold and ff_hot falls
 just after MUTE rises at 225 ns, and at ss_hot when EN rises.
 
+Before the sequencer, timed sources stepped EN, PRE and MUTE at the clock edges
+themselves (commit 2daefc1, the same driver). The wake and disable times were the
+same to the printed digit at every corner, and the stress figures at tt, ss_hot
+and ff_hot moved by at most 7 mV (Burst Sequencer, section 5). At ff_cold the LV
+figure rose from 1.522 V to 1.548 V and the worst device moved from side A's NOR2
+to side A's NAND2, both on the ringing after MUTE rises. Moving the edges by
+17 ps changed the figure by 26 mV, so it is not a settled margin.
+
 The LV stress row is missed at ff_cold when MUTE rises at 225 ns. The drives stop,
 VDDLG and VSS ring, and the inner nodes of the pre-driver's NAND2 and NOR2 float
 once MUTE has turned their MUTE device off. On commit 94da4c2 the Vds of the RFIN
 nMOS in side A's NAND2 reached 1.533 V, its inner node 0.13 V below VSS while
-VDDLG stood 1.41 V above VSS. On commit 6964b6f the worst device is the RFIN pMOS
-of side A's NOR2, at 1.522 V. Damping decap_vddl by 3 ohm moved the figure by
+VDDLG stood 1.41 V above VSS. On commit 6964b6f the worst device was the RFIN pMOS
+of side A's NOR2, at 1.522 V, and on commit a0df5ec the NAND2's nMOS at 1.548 V.
+Damping decap_vddl by 3 ohm moved the figure by
 7 mV. Swapping the inputs of the NAND2 and NOR2, so that the inner node stays on a
 rail, raised it to 1.67 V, and a slower rise of MUTEI moved the worst device to
 MP1 (1.53 to 1.56 V), where the cascode no longer holds XP once the output rings
 low. Each trial was a 17 ns run of the pout deck with MUTE rising again after 25
 periods, at ff_cold, on commit 94da4c2. The row stays listed with its figure.
+
+The bench drives EN, PRE and MUTE against VSS, as the pout bench does. A run with
+the bridges against the bench's ground instead, as for a sequencer whose ground is
+the board's, raised the LV figure to 1.507 V at tt, 1.651 V at ff_cold and
+1.541 V at ff_hot (1.410 V at ss_hot). In each case the worst device was the
+MUTE pMOS of the level shifter's NOR3 (MNRP2), whose bulk sits on VDDL, with
+the ring of VDDL against the board ground on top of VDDL itself across its gate
+and bulk just after MUTE falls. These runs were made on commit 15a567a with
+trtol kept at 7 as in commit a0df5ec, and the case is listed as
+plan:case:logic_ground.
 
 16 Carrier Stop
 ===============
@@ -1472,7 +1497,14 @@ commit 6964b6f read 3.59000 V against 3.58998 V at 3 ps on commit 86dbb72, whose
 netlist is the same, against a tenth of the margin of 0.001 V. The enable deck was run at 1 ps at ff_hot and ff_cold on commit
 67a8564, and both runs stopped with "timestep too small" when EN falls at 250 ns,
 which the 3 ps runs pass. Its step limit is therefore not confirmed, and it stays
-listed as plan:step:enable.
+listed as plan:step:enable. With the sequencer's XSPICE devices in the deck,
+ngspice lowers its truncation error tolerance trtol from 7 to 1 unless told
+otherwise. Runs at tt and ff_cold with the bridges against the bench's ground
+(section 15), once at trtol 1 on commit 4124d35 and once at 7 on commit 15a567a
+with the line of a0df5ec, gave the same wake and HV figures and LV figures
+within 1.6 mV (1.5060 and 1.5073 V at tt, 1.6523 and 1.6507 V at ff_cold). The
+bench keeps trtol at 7. This tightens the step control, not the 3 ps limit, so
+it does not confirm the step.
 
 The simulated time of one CI run is given below. The rows follow the table of the
 Burst Driver Architecture, section 3.6, which counts 4,211 ns, and the issue that

@@ -155,7 +155,7 @@ and 1, 4, 2) through the same cases:
   take every change of mode at least ten times.
 
 Both invariants are checked at both clock edges throughout, and any output edge
-away from a rising clock edge or a reset fails. On commit COMMIT with Icarus
+away from a rising clock edge or a reset fails. On commit 15a567a with Icarus
 Verilog 13.0 the run passed 889,916 checks in about 7 s. Eleven altered copies
 of the RTL (a PRE one cycle long, a synchronous reset, a Ramp-down one cycle
 short and eight more) each failed it in a trial that is not part of the
@@ -194,7 +194,63 @@ pair must round to the same clock edge. sequence_gap_ns is the largest time
 between a pair, and a mismatch prints 999. The project's own row sequencer_edges
 holds it under half a clock period at every corner.
 
-FIGURES
+The figures below compare the enable bench through d_cosim (``signoff sim
+signoff/burst_driver.toml enable --schematic --samples 0 -j 1`` on commit
+a0df5ec, signoff 1.6c, 2026-12-21) with the same bench driven by sources timed
+to the clock edges (the enable runs of ``.ci/run`` on a clean clone of commit
+2daefc1, the same driver). Each cell gives the co-simulation first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - wake_ns
+     - at most 200
+     - 126.7, 126.7
+     - 127.1, 127.1
+     - 126.3, 126.3
+     - 126.3, 126.3
+   * - disable_ns
+     -
+     - 6.7, 6.7
+     - 6.7, 6.7
+     - 6.7, 6.7
+     - 6.7, 6.7
+   * - LV stress (V)
+     - at most 1.5
+     - 1.420, 1.414
+     - 1.410, 1.410
+     - 1.548, 1.522
+     - 1.486, 1.486
+   * - HV stress (V)
+     - at most 3.6
+     - 3.543, 3.543
+     - 3.531, 3.531
+     - 3.560, 3.566
+     - 3.567, 3.570
+   * - sequence_gap_ns
+     - under 12.5
+     - 0.020
+     - 0.020
+     - 0.020
+     - 0.020
+
+The wake times agree to the printed digit, because the output envelope is read
+per carrier period and every edge moved by 17 ps only. The LV figure at
+ff_cold is set by the ringing after MUTE rises, which the 17 ps moved by 26 mV
+(Burst Driver Circuit, section 15). The co-simulated burst took 539 to 557 s of
+ngspice time at the four corners, with eight simulations on eight cores, against
+601 to 622 s for the timed sources within a CI run, so d_cosim adds no
+measurable cost.
+
+The own-test fault no_fast_charge runs the same co-simulated bench at ss_hot to
+230 ns. On a patched copy of commit a0df5ec its wake row read 999 (missed) and
+sequence_gap_ns 0.020.
 
 6 Open Items
 ============
@@ -203,6 +259,11 @@ FIGURES
   counter and give a long Settle.
 - A start from flip-flops at zero was run only in the Verilator build. Icarus
   starts them unknown, so its testbench asserts the reset at 1 ns.
+- The bench's clock is aligned with the carrier, so the sequencer's edges fall
+  17 ps after a rising edge of RFIN_N. Other phases were not run.
+- The bench drives the pins against VSS. Against the board's ground the LV row
+  is missed at tt as well (plan:case:logic_ground, Burst Driver Circuit,
+  section 15).
 - CI installs Debian's Icarus Verilog, Yosys and Verilator only on a machine that
   lacks them. Debian's Icarus 12 and Yosys 0.52 passed the testbench and the
   synthesis in a trial, and Debian's Verilator was not tried with vlnggen.
