@@ -20,6 +20,8 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import pout as pout_bench  # noqa: E402
+from runs import (PARAM, SimulationError, log_failures, number, read, replace_once,  # noqa: E402,F401
+                  rooted_includes, simulate, with_saves, with_stop)
 from canstack import kit  # noqa: E402
 from canstack.measure import envelope, passive, power, sequence, stack, stress, timing, waveform  # noqa: E402
 
@@ -79,61 +81,10 @@ FEED          = "xdut.xbias.fns"
 RISE          = (0.2, 0.8)      # V
 CAP_FREQUENCY = 10e6            # Hz
 
-# ngspice notes these on its way to an operating point, which it then finds
-STEPPING = re.compile(r"(dynamic|true|spice3|last) gmin step(ping)? failed|klu refactor failed",
-                      re.IGNORECASE)
-FAILED   = re.compile(r"failed|aborted|timestep too small", re.IGNORECASE)
-SOURCE   = re.compile(r"source stepping failed", re.IGNORECASE)
-RESCUED  = re.compile(r"transient op finished successfully", re.IGNORECASE)
-PARAM    = re.compile(r"^\.param\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
-SUFFIX   = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
-class SimulationError(Exception):
-    pass
-
 
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------
-
-def read(path):
-    with open(path) as handle:
-        return handle.read()
-
-
-def rooted_includes(deck):
-    """DECK with each relative .include made absolute from the project's root."""
-    def absolute(match):
-        path = match.group(2)
-        return match.group(1) + (path if os.path.isabs(path) else os.path.join(ROOT, path))
-    return re.sub(r"^(\.include[ \t]+)(\S+)[ \t]*$", absolute, deck, flags=re.IGNORECASE | re.MULTILINE)
-
-
-def replace_once(deck, pattern, text, what):
-    found = re.findall(pattern, deck, flags=re.IGNORECASE | re.MULTILINE)
-    if len(found) != 1:
-        raise SimulationError(f"the deck holds {len(found)} {what} lines, not one")
-    return re.sub(pattern, lambda _: text, deck, flags=re.IGNORECASE | re.MULTILINE)
-
-
-def with_stop(deck, stop):
-    return replace_once(deck, r"^\.param[ \t]+tstop[ \t]*=.*$", f".param tstop    = {stop * 1e9:.6g}n",
-                        ".param tstop")
-
-
-def with_saves(deck, names):
-    """DECK saving only the node voltages NAMES, in place of every circuit node."""
-    saves = " ".join(f"v({name})" for name in names)
-    return replace_once(deck, r"^\.save[ \t]+nointernals[ \t]*$", f".save {saves}", ".save nointernals")
-
-
-def number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnum]?)", text.strip().lower())
-    if not match:
-        raise ValueError(f"not a plain number: {text!r}")
-    return float(match.group(1)) * SUFFIX[match.group(2)]
-
 
 def deck_stimulus(deck):
     """Plain-number .param values of DECK that set the sequencer's clock and TX_EN."""
@@ -142,40 +93,6 @@ def deck_stimulus(deck):
         if name.lower() in STIMULUS:
             values[name.lower()] = number(text)
     return values
-
-
-def log_failures(text):
-    """Lines of an ngspice log that report a failure, its stepping notes aside.
-
-    Source stepping that fails counts only when no transient operating point
-    follows it, which is how ngspice found the Off state at ff_cold.
-    """
-    lines = text.splitlines()
-    failures = []
-    for index, line in enumerate(lines):
-        if not FAILED.search(line) or STEPPING.search(line):
-            continue
-        if SOURCE.search(line) and any(RESCUED.search(later) for later in lines[index + 1:]):
-            continue
-        failures.append(line.strip())
-    return failures
-
-
-def simulate(deck, folder, name):
-    """Runs DECK in FOLDER and returns the core-seconds that ngspice took."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    # a burst takes minutes at the ff corners; the bench's own minutes in the
-    # configuration bound it, not a time-out here
-    try:
-        output = stack.run(deck, folder, name, timeout=None)
-    except (stack.MeasureError, kit.KitError) as error:
-        raise SimulationError(str(error))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    failures = log_failures(output)
-    if failures:
-        raise SimulationError(f"ngspice reports a failure on {name}.sp: {failures[0]}")
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 # ------------------------------------------------------------------------------
