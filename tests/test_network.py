@@ -20,6 +20,8 @@ F0        = 2.4e9
 Q         = 10.0
 AGREE     = 0.01    # relative, nodal analysis against ngspice and design targets
 CASES     = {"class_f": (400.0, 20e-9), "linear": (300.0, 28e-9)}
+CHOSEN    = (250.0, 15.3e-9, "class_f")   # chosen point of the sizing study, M = 2
+ESTIMATE  = 6 - 126j   # ohm a side at f0, Design Review of the Burst Driver Plan, finding 27
 
 
 def close(value, reference, tolerance=AGREE):
@@ -79,6 +81,31 @@ def test_modes_apart(built):
 
     # so that a bench with its modes swapped misses the 2 f0 agreement
     assert abs(built.z_odd(2 * built.f0)) > 5 * abs(built.z_even(2 * built.f0))
+
+
+def test_even_mode_hand_formula(built):
+    # Each side drives its series path, one primary half and the centre tap, which
+    # carries the current of both sides. The halves' fluxes cancel, so each half
+    # shows only its leakage and its own resistance, and the secondary is idle:
+    #   Ze = Zs + R_LPP + j w LPP (1 - k) + 2 (RCT || 1 / (j w CCT))
+    #   Zs = (R_LSP + j w LSP) || 1 / (j w C3P) + 1 / (j w CSP), no C3P in the linear set
+    parts = {e.name: e for e in built.elements}
+    for frequency in (built.f0, 3 * built.f0):
+        omega = 2 * math.pi * frequency
+        series = parts["LSP"].resistance + 1j * omega * parts["LSP"].value
+        if "C3P" in parts:
+            series = 1 / (1 / series + 1j * omega * parts["C3P"].value)
+        series += 1 / (1j * omega * parts["CSP"].value)
+        half = parts["LPP"].resistance + 1j * omega * parts["LPP"].value * (1 - network.K_HALVES)
+        centre = 1 / (1 / parts["RCT"].value + 1j * omega * parts["CCT"].value)
+        assert close(built.z_even(frequency), series + half + 2 * centre, 1e-6)
+
+
+def test_even_f0_near_review_estimate():
+    # The estimate is rounded to the ohm. A factor of 2 in either part misses by 3 ohm or more.
+    impedance = network.Network(*CHOSEN).z_even(F0)
+    assert abs(impedance.real - ESTIMATE.real) <= 1.0
+    assert abs(impedance.imag - ESTIMATE.imag) <= 2.0
 
 
 # ------------------------------------------------------------------------------
