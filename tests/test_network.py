@@ -47,11 +47,22 @@ def simulated(built, tmp_path_factory):
 def test_ac_agrees_with_nodal(built, simulated):
     f0 = built.f0
     pairs = {"z_odd_f0":   built.z_odd(f0),
+             "z_even_f0":  built.z_even(f0),
              "z_even_2f0": built.z_even(2 * f0),
              "z_odd_3f0":  built.z_odd(3 * f0),
+             "z_even_3f0": built.z_even(3 * f0),
              "transfer":   built.transfer()}
     for name, reference in pairs.items():
         assert close(simulated[name], reference), (name, simulated[name], reference)
+
+
+def test_agreement_misses_gross_errors(built):
+    # 1 % of the magnitude is under half the smaller part of every even-mode figure here
+    for frequency in (built.f0, 3 * built.f0):
+        z = built.z_even(frequency)
+        for wrong in (complex(2 * z.real, z.imag), complex(z.real / 2, z.imag),
+                      complex(z.real, 2 * z.imag), complex(z.real, z.imag / 2), z.conjugate()):
+            assert not close(wrong, z), (frequency, wrong, z)
 
 
 def test_odd_admittance_at_f0(built, simulated):

@@ -309,8 +309,9 @@ def deck_text(network, generator, comment_lines=()):
 # AC run of the written network
 # ------------------------------------------------------------------------------
 
-AC_FIGURES = ("zodd_f0_re", "zodd_f0_im", "zeven_2f0_re", "zeven_2f0_im", "zodd_3f0_re",
-              "zodd_3f0_im", "transfer_f0")
+AC_FIGURES = ("zodd_f0_re", "zodd_f0_im", "zeven_f0_re", "zeven_f0_im", "zeven_2f0_re",
+              "zeven_2f0_im", "zodd_3f0_re", "zodd_3f0_im", "zeven_3f0_re", "zeven_3f0_im",
+              "transfer_f0")
 
 
 def ac_run(network_text, deck_path, folder):
@@ -322,8 +323,10 @@ def ac_run(network_text, deck_path, folder):
         output = ngspice.run(handle.read(), folder, "network_ac")
     values = ngspice.figures(output, AC_FIGURES)
     return {"z_odd_f0": complex(values["zodd_f0_re"], values["zodd_f0_im"]),
+            "z_even_f0": complex(values["zeven_f0_re"], values["zeven_f0_im"]),
             "z_even_2f0": complex(values["zeven_2f0_re"], values["zeven_2f0_im"]),
             "z_odd_3f0": complex(values["zodd_3f0_re"], values["zodd_3f0_im"]),
+            "z_even_3f0": complex(values["zeven_3f0_re"], values["zeven_3f0_im"]),
             "transfer": values["transfer_f0"]}
 
 
