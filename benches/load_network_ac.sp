@@ -26,17 +26,25 @@ let zeven = (v(even_p) + v(even_n)) / 2
 let share = mag(v(odd_rf)) * mag(v(odd_rf)) / 50 / real(v(odd_p) - v(odd_n))
 let zodd_f0_re   = real(zodd[0])
 let zodd_f0_im   = imag(zodd[0])
+let zeven_f0_re  = real(zeven[0])
+let zeven_f0_im  = imag(zeven[0])
 let zeven_2f0_re = real(zeven[1])
 let zeven_2f0_im = imag(zeven[1])
 let zodd_3f0_re  = real(zodd[2])
 let zodd_3f0_im  = imag(zodd[2])
+let zeven_3f0_re = real(zeven[2])
+let zeven_3f0_im = imag(zeven[2])
 let transfer_f0  = real(share[0])
 echo "zodd_f0_re = $&zodd_f0_re"
 echo "zodd_f0_im = $&zodd_f0_im"
+echo "zeven_f0_re = $&zeven_f0_re"
+echo "zeven_f0_im = $&zeven_f0_im"
 echo "zeven_2f0_re = $&zeven_2f0_re"
 echo "zeven_2f0_im = $&zeven_2f0_im"
 echo "zodd_3f0_re = $&zodd_3f0_re"
 echo "zodd_3f0_im = $&zodd_3f0_im"
+echo "zeven_3f0_re = $&zeven_3f0_re"
+echo "zeven_3f0_im = $&zeven_3f0_im"
 echo "transfer_f0 = $&transfer_f0"
 .endc
 .end
