@@ -1,0 +1,233 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# benches/sweep.py
+# Outphasing sweep: inputs, run and figures
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import resource
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import runs  # noqa: E402
+from canstack.measure import outphase, phase, power, stack, waveform  # noqa: E402
+
+DECK   = os.path.join(ROOT, "benches", "sweep.sp")
+RAW    = "sweep.raw"
+INPUTS = "rfin.sp"
+LOAD   = power.Load(50.0, "rfout")
+SOURCES = [power.Source(name, f"{name}#branch", plus, minus) for name, plus, minus in (
+    ("vvdd", "vddpad", None), ("vvddl", "vddlpad", None), ("vrfp", "rfin_p", "vss"),
+    ("vrfn", "rfin_n", "vss"), ("ven", "en", "vss"), ("vpre", "pre", "vss"), ("vmute", "mute", "vss"))]
+SIDES  = {"a": ("outp", "vsidea#branch"), "b": ("outn", "vsideb#branch")}
+INPUT_NODES = ("rfin_p", "rfin_n")
+
+PARAMETERS = ("f0", "edge", "first_periods", "steps", "step_periods", "ramp_periods",
+              "window_periods")
+
+DIRECTIONS = {"am_pm_deg": "max", "am_pm_check_deg": "max", "backoff_range_db": "min"}
+
+
+class SweepError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Deck values and inputs
+# ------------------------------------------------------------------------------
+
+def settings(deck):
+    """The sweep's plain-number values and its angles in degrees, from DECK."""
+    values = runs.plain_params(deck)
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise SweepError(f"the deck sets no plain value of {', '.join(missing)}")
+    steps = values["steps"]
+    if not (steps >= 2 and steps == int(steps)):
+        raise SweepError(f"steps must be a whole number of two or more, not {steps}")
+    angles = []
+    for index in range(int(steps)):
+        name = f"angle_{index}"
+        if name not in values:
+            raise SweepError(f"the deck gives {int(steps)} steps but no {name}")
+        angles.append(values[name])
+    extra = [name for name in values if name.startswith("angle_") and
+             not (name[6:].isdigit() and int(name[6:]) < steps)]
+    if extra:
+        raise SweepError(f"angles beyond the {int(steps)} steps: {', '.join(sorted(extra))}")
+    if angles[0] != 0:
+        raise SweepError(f"the first step must be saturation, angle 0, not {angles[0]}")
+    for name in ("first_periods", "step_periods", "ramp_periods", "window_periods"):
+        if not (values[name] > 0 and values[name] == int(values[name])):
+            raise SweepError(f"{name} must be a whole number of periods, not {values[name]}")
+    if values["window_periods"] + values["ramp_periods"] > values["step_periods"]:
+        raise SweepError("the window and the ramp do not fit in a step")
+    return values, angles
+
+
+def inputs(values, angles):
+    """PWL lines of RFIN_P and RFIN_N for the whole run."""
+    frequency = values["f0"]
+    period = 1 / frequency
+    offset = values["first_periods"] * period
+    stop = offset + values["steps"] * values["step_periods"] * period + 10e-12
+    step_phase, step_angle = outphase.sweep(frequency, np.radians(angles),
+                                            int(values["step_periods"]), values["ramp_periods"])
+    pair = outphase.edges(frequency, lambda time: step_phase(time - offset),
+                          lambda time: step_angle(time - offset), 0.0, stop)
+    return "\n".join(outphase.pwl(name, node.upper(), "VSS", edges, "{vddl}", values["edge"])
+                     for name, node, edges in zip(("VRFP", "VRFN"), INPUT_NODES, pair))
+
+
+def windows(values):
+    """Start of each step's window, in s."""
+    period = 1 / values["f0"]
+    return [(values["first_periods"] + (index + 1) * values["step_periods"]
+             - values["window_periods"]) * period for index in range(int(values["steps"]))]
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def step_figures(table, values, start):
+    """Pout, efficiency, each side's power and current, the even-mode current and the phase."""
+    frequency = values["f0"]
+    count = int(values["window_periods"])
+    stop = start + count / frequency
+    window = power.window(table, LOAD, SOURCES, start, frequency, count, power.NGSPICE_SIGN)
+    time = table["time"]
+    figures = {
+        "pout_dbm": waveform.dbm(window.pout_fft),
+        "efficiency_pct": window.efficiency_fft,
+        "p_vdd_mw": 1e3 * window.sources_fft["vvdd"],
+        "p_vddl_mw": 1e3 * window.sources_fft["vvddl"],
+    }
+
+    # each side into the network, and their sum, which flows into the centre tap
+    currents = {}
+    for side, (node, current) in SIDES.items():
+        amperes = power.vector(table, current)
+        figures[f"p_side_{side}_mw"] = 1e3 * waveform.mean(time, power.vector(table, node) * amperes,
+                                                           start, stop)
+        currents[side] = amperes
+        figures[f"i_side_{side}_ma"] = 1e3 * abs(waveform.harmonic(time, amperes, frequency, 1, start, stop))
+    figures["i_even_ma"] = 1e3 * abs(waveform.harmonic(time, currents["a"] + currents["b"], frequency, 1,
+                                                       start, stop))
+
+    # output phase against the inputs' mean phase
+    figures["phase_deg"] = output_phase(table, frequency, start, count)
+    return figures
+
+
+def output_phase(table, frequency, start, count):
+    """Phase of the output's fundamental against the mean phase of RFIN_P and RFIN_N, in degrees."""
+    time = table["time"]
+    vss = power.vector(table, "vss")
+    lead = phase.fundamental(time, power.vector(table, "rfin_p") - vss, frequency, start, count)
+    lag = phase.fundamental(time, power.vector(table, "rfin_n") - vss, frequency, start, count)
+    reference = phase.mean_of_pair(lead, lag)
+    return phase.against(phase.fundamental(time, power.vector(table, "rfout"), frequency, start, count),
+                         reference)
+
+
+def crossing_check(text, values, phases):
+    """The output's phase change from the first to the last window, from ngspice's zero crossings.
+
+    A rising zero crossing of A cos(2 pi f t + p) lies where 2 pi f t + p = -pi/2,
+    so the change of p is -2 pi f times the change of the crossing time.
+    """
+    try:
+        found = stack.figures(text, ["cross_first", "cross_last"])
+    except stack.MeasureError as error:
+        raise SweepError(f"no zero crossings from the deck: {error}")
+    shift = -360.0 * values["f0"] * (found["cross_last"] - found["cross_first"])
+    crossings = phase.wrap(shift)
+    return crossings, abs(phase.wrap(crossings - (phases[-1] - phases[0])))
+
+
+def measure(table, values, angles, log_text):
+    lines = []
+    phases = []
+    reference = None
+    for index, (start, angle) in enumerate(zip(windows(values), angles)):
+        figures = step_figures(table, values, start)
+        if reference is None:
+            reference = figures["pout_dbm"]
+        figures["backoff_db"] = reference - figures["pout_dbm"]
+        phases.append(figures.pop("phase_deg"))
+        figures["phase_deg"] = phase.wrap(phases[-1] - phases[0])
+        lines.append(f"step {index}: angle {angle:g} deg, " +
+                     ", ".join(f"{name} {value:.5g}" for name, value in figures.items()))
+        last = figures
+    summary = {
+        "am_pm_deg": phase.largest_change(phases),
+        "backoff_range_db": last["backoff_db"],
+    }
+    crossings, gap = crossing_check(log_text, values, phases)
+    summary["am_pm_crossing_deg"] = crossings
+    summary["am_pm_check_deg"] = gap
+    return lines, summary
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def run(folder, header, netlist):
+    deck = runs.read(DECK)
+    values, angles = settings(deck)
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, INPUTS)
+    with open(path, "w") as handle:
+        handle.write("* rfin.sp, written by benches/sweep.py from benches/sweep.sp\n")
+        handle.write(inputs(values, angles) + "\n")
+    deck = runs.replace_once(deck, r"^\.include[ \t]+rfin\.sp[ \t]*$", f".include {path}", ".include rfin.sp")
+    deck = stack.with_includes(runs.rooted_includes(deck), [header, netlist])
+    core = runs.simulate(deck, folder, "sweep")
+    return values, angles, core
+
+
+def main():
+    try:
+        folder, header, netlist = (os.environ[key] for key in
+                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        sys.exit(f"sweep: {missing} is not set, run under signoff")
+
+    try:
+        values, angles, core = run(folder, header, netlist)
+    except (SweepError, outphase.OutphaseError, runs.SimulationError, OSError) as error:
+        sys.exit(f"sweep: {error}")
+
+    raw = os.path.join(folder, RAW)
+    names = power.names(LOAD, SOURCES) + [node for node, _ in SIDES.values()] + \
+        [current for _, current in SIDES.values()] + ["vss"]
+    try:
+        table = waveform.read_raw(raw, sorted(set(names)))
+        lines, summary = measure(table, values, angles, runs.read(os.path.join(folder, "sweep.log")))
+        text = lines + [power.lines(summary)]
+    except (SweepError, waveform.WaveformError, phase.PhaseError, OSError) as error:
+        text = [power.lines(power.failing(DIRECTIONS), reason=error)]
+    finally:
+        try:
+            os.remove(raw)
+        except OSError:
+            pass
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    period = 1 / values["f0"]
+    simulated = (values["first_periods"] + values["steps"] * values["step_periods"]) * period
+    text.append(power.lines({"sweep_core_s": core, "sweep_sim_ns": 1e9 * simulated,
+                             "post_cpu_s": own.ru_utime + own.ru_stime}))
+    print("\n".join(text))
+
+
+if __name__ == "__main__":
+    main()

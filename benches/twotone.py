@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# benches/twotone.py
+# Two-tone test: inputs, run and figures
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import resource
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import runs  # noqa: E402
+from canstack.measure import imd, outphase, power, stack, waveform  # noqa: E402
+
+DECK    = os.path.join(ROOT, "benches", "twotone.sp")
+RAW     = "twotone.raw"
+INPUTS  = "rfin.sp"
+LOAD    = power.Load(50.0, "rfout")
+SOURCES = [power.Source(name, f"{name}#branch", plus, minus) for name, plus, minus in (
+    ("vvdd", "vddpad", None), ("vvddl", "vddlpad", None), ("vrfp", "rfin_p", "vss"),
+    ("vrfn", "rfin_n", "vss"), ("ven", "en", "vss"), ("vpre", "pre", "vss"), ("vmute", "mute", "vss"))]
+
+PARAMETERS = ("f0", "edge", "tone_spacing", "backoff_db", "saturated_periods", "settle", "repeat",
+              "repeats")
+SATURATED_WINDOW = 8      # periods at the end of the saturated stretch
+RAMP             = 1.0    # periods over which the angle rises to the first envelope peak
+
+DIRECTIONS = {"imd3_dbc": "max", "imd3_check_db": "max"}
+
+
+class TwoToneError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Deck values and inputs
+# ------------------------------------------------------------------------------
+
+def settings(deck):
+    """The two-tone test's plain-number values from DECK."""
+    values = runs.plain_params(deck)
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise TwoToneError(f"the deck sets no plain value of {', '.join(missing)}")
+    for name in ("saturated_periods", "repeats"):
+        if not (values[name] >= 1 and values[name] == int(values[name])):
+            raise TwoToneError(f"{name} must be a whole number, not {values[name]}")
+    if values["saturated_periods"] < 24 + SATURATED_WINDOW:
+        raise TwoToneError("the saturated stretch ends before its window can settle")
+    for name in ("settle", "repeat"):
+        periods = values[name] * values["f0"]
+        if not (periods > 0 and abs(periods - round(periods)) < 1e-6):
+            raise TwoToneError(f"{name} must hold a whole number of carrier periods")
+    return values
+
+
+def tones_start(values):
+    return values["saturated_periods"] / values["f0"]
+
+
+def inputs(values):
+    """PWL lines of RFIN_P and RFIN_N: antiphase, a ramp to the first envelope peak, then the tones."""
+    frequency = values["f0"]
+    start = tones_start(values)
+    ramp = RAMP / frequency
+    tone_phase, tone_angle = outphase.two_tone(values["tone_spacing"], values["backoff_db"])
+    first = float(tone_angle(np.zeros(1))[0])
+
+    def angle(time):
+        time = np.asarray(time, dtype=float)
+        rising = first * np.clip((time - (start - ramp)) / ramp, 0.0, 1.0)
+        return np.where(time < start, rising, tone_angle(time - start))
+
+    def signal_phase(time):
+        time = np.asarray(time, dtype=float)
+        return np.where(time < start, 0.0, tone_phase(time - start))
+
+    stop = start + values["settle"] + values["repeats"] * values["repeat"] + 10e-12
+    pair = outphase.edges(frequency, signal_phase, angle, 0.0, stop)
+    return "\n".join(outphase.pwl(name, node, "VSS", edges, "{vddl}", values["edge"])
+                     for name, node, edges in zip(("VRFP", "VRFN"), ("RFIN_P", "RFIN_N"), pair))
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def measure(table, values):
+    frequency = values["f0"]
+    period = 1 / frequency
+
+    # saturated Pout of the corner, at the end of the antiphase stretch
+    saturated = power.window(table, LOAD, SOURCES, tones_start(values) - SATURATED_WINDOW * period,
+                             frequency, SATURATED_WINDOW, power.NGSPICE_SIGN)
+
+    # whole repeats of the two-tone signal after settling
+    start = tones_start(values) + values["settle"]
+    duration = values["repeats"] * values["repeat"]
+    average = power.window(table, LOAD, SOURCES, start, frequency, round(duration * frequency),
+                           power.NGSPICE_SIGN)
+    tones = (frequency - values["tone_spacing"] / 2, frequency + values["tone_spacing"] / 2)
+    time, volts = table["time"], power.vector(table, LOAD.plus)
+    spectrum = imd.two_tone_fft(time, volts, tones, start, duration)
+    projected = imd.two_tone_projection(time, volts, tones, start, duration)
+
+    return {
+        "imd3_dbc":           spectrum.imd3_dbc,
+        "imd3_low_dbc":       spectrum.low_dbc,
+        "imd3_high_dbc":      spectrum.high_dbc,
+        "imd3_time_dbc":      projected.imd3_dbc,
+        "imd3_check_db":      abs(spectrum.imd3_dbc - projected.imd3_dbc),
+        "backoff_db":         10 * math.log10(saturated.pout_fft / average.pout_fft),
+        "pout_saturated_dbm": waveform.dbm(saturated.pout_fft),
+        "pout_average_dbm":   waveform.dbm(average.pout_fft),
+        "efficiency_pct":     average.efficiency_fft,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+def run(folder, header, netlist):
+    deck = runs.read(DECK)
+    values = settings(deck)
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, INPUTS)
+    with open(path, "w") as handle:
+        handle.write("* rfin.sp, written by benches/twotone.py from benches/twotone.sp\n")
+        handle.write(inputs(values) + "\n")
+    deck = runs.replace_once(deck, r"^\.include[ \t]+rfin\.sp[ \t]*$", f".include {path}", ".include rfin.sp")
+    deck = stack.with_includes(runs.rooted_includes(deck), [header, netlist])
+    return values, runs.simulate(deck, folder, "twotone")
+
+
+def main():
+    try:
+        folder, header, netlist = (os.environ[key] for key in
+                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        sys.exit(f"twotone: {missing} is not set, run under signoff")
+
+    try:
+        values, core = run(folder, header, netlist)
+    except (TwoToneError, outphase.OutphaseError, runs.SimulationError, OSError) as error:
+        sys.exit(f"twotone: {error}")
+
+    raw = os.path.join(folder, RAW)
+    try:
+        table = waveform.read_raw(raw, sorted(set(power.names(LOAD, SOURCES) + ["vss"])))
+        text = [power.lines(measure(table, values))]
+    except (waveform.WaveformError, imd.ImdError) as error:
+        text = [power.lines(power.failing(DIRECTIONS), reason=error)]
+    finally:
+        try:
+            os.remove(raw)
+        except OSError:
+            pass
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    simulated = tones_start(values) + values["settle"] + values["repeats"] * values["repeat"]
+    text.append(power.lines({"twotone_core_s": core, "twotone_sim_ns": 1e9 * simulated,
+                             "post_cpu_s": own.ru_utime + own.ru_stime}))
+    print("\n".join(text))
+
+
+if __name__ == "__main__":
+    main()
