@@ -364,6 +364,19 @@ def test_bad_drive_fails(frequency, phase_of, angle_of, start, stop):
         outphase.edges(frequency, phase_of, angle_of, start, stop)
 
 
+def narrow_dip(time):
+    # 1 rad deep and 1 ps wide, 2 ps after RFIN_P's first rise, between two grid points
+    return -np.maximum(0.0, 1 - np.abs(np.asarray(time) - PERIOD / 2 - 2e-12) / 0.5e-12)
+
+
+@pytest.mark.xfail(strict=True, reason="the total phase is checked for a rise only on a grid "
+                   "of 64 points a period, so a dip narrower than a grid step, which sets "
+                   "RFIN_P back across its edge, is not refused")
+def test_phase_dip_between_grid_points_fails():
+    with pytest.raises(OutphaseError):
+        outphase.edges(F0, narrow_dip, constant(0), 0, 4 * PERIOD)
+
+
 def test_angle_of_exactly_pi_passes():
     rfin_p, rfin_n = outphase.edges(F0, constant(0), constant(math.pi), 0, 4 * PERIOD)
     assert np.allclose(rfin_p.times, rfin_n.times, atol=0.01 * PS, rtol=0)

@@ -98,6 +98,10 @@ def edges(frequency, phase, angle, start, stop):
     RFIN_P rises at (k + 1/2) / f and falls at k / f, and RFIN_N is its inverse, as
     the PULSE sources of the pout bench. A crossing exactly at START is not an edge,
     and the level there is the one that follows.
+
+    Each total phase must rise between every two points of a grid of GRID points a
+    period, or OutphaseError is raised. A jump upwards is allowed (the two-tone
+    phase steps), but a dip narrower than a grid step is not seen.
     """
     frequency = _finite("the carrier frequency", frequency)
     start = _finite("the start", start)
