@@ -129,27 +129,36 @@ def step_figures(table, values, start):
 def output_phase(table, frequency, start, count):
     """Phase of the output's fundamental against the mean phase of RFIN_P and RFIN_N, in degrees."""
     time = table["time"]
+    stop = start + count / frequency
     vss = power.vector(table, "vss")
-    lead = phase.fundamental(time, power.vector(table, "rfin_p") - vss, frequency, start, count)
-    lag = phase.fundamental(time, power.vector(table, "rfin_n") - vss, frequency, start, count)
-    reference = phase.mean_of_pair(lead, lag)
-    return phase.against(phase.fundamental(time, power.vector(table, "rfout"), frequency, start, count),
-                         reference)
+    lead = phase.phase_deg(time, power.vector(table, "rfin_p") - vss, frequency, start, stop)
+    lag = phase.phase_deg(time, power.vector(table, "rfin_n") - vss, frequency, start, stop)
+    reference = lead + phase.wrap(lag - 180.0 - lead) / 2
+    output = phase.phase_deg(time, power.vector(table, "rfout"), frequency, start, stop)
+    return phase.wrap(output - reference)
 
 
 def crossing_check(text, values, phases):
-    """The output's phase change from the first to the last window, from ngspice's zero crossings.
+    """The phase change to the step that sets am_pm_deg, from ngspice's zero crossings of the
+    output's fundamental, and its distance from the same change by projection.
 
     A rising zero crossing of A cos(2 pi f t + p) lies where 2 pi f t + p = -pi/2,
-    so the change of p is -2 pi f times the change of the crossing time.
+    so p = -360 f t - 90 degrees.
     """
+    names = [f"cross_{index}" for index in range(len(phases))]
     try:
-        found = stack.figures(text, ["cross_first", "cross_last"])
+        found = stack.figures(text, names)
     except stack.MeasureError as error:
         raise SweepError(f"no zero crossings from the deck: {error}")
-    shift = -360.0 * values["f0"] * (found["cross_last"] - found["cross_first"])
-    crossings = phase.wrap(shift)
-    return crossings, abs(phase.wrap(crossings - (phases[-1] - phases[0])))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SweepError(f"the deck printed no {', '.join(missing)}")
+    crossings = [phase.wrap(-360.0 * values["f0"] * found[name] - 90.0) for name in names]
+    changes = [abs(phase.wrap(value - phases[0])) for value in phases]
+    step = int(np.argmax(changes))
+    by_crossing = phase.wrap(crossings[step] - crossings[0])
+    by_projection = phase.wrap(phases[step] - phases[0])
+    return step, by_crossing, abs(phase.wrap(by_crossing - by_projection))
 
 
 def measure(table, values, angles, log_text):
@@ -167,11 +176,12 @@ def measure(table, values, angles, log_text):
                      ", ".join(f"{name} {value:.5g}" for name, value in figures.items()))
         last = figures
     summary = {
-        "am_pm_deg": phase.largest_change(phases),
+        "am_pm_deg": phase.am_pm(phases),
         "backoff_range_db": last["backoff_db"],
     }
-    crossings, gap = crossing_check(log_text, values, phases)
-    summary["am_pm_crossing_deg"] = crossings
+    step, by_crossing, gap = crossing_check(log_text, values, phases)
+    summary["am_pm_step"] = step
+    summary["am_pm_crossing_deg"] = by_crossing
     summary["am_pm_check_deg"] = gap
     return lines, summary
 
@@ -208,12 +218,12 @@ def main():
 
     raw = os.path.join(folder, RAW)
     names = power.names(LOAD, SOURCES) + [node for node, _ in SIDES.values()] + \
-        [current for _, current in SIDES.values()] + ["vss"]
+        [current for _, current in SIDES.values()] + ["vss"] + list(INPUT_NODES)
     try:
         table = waveform.read_raw(raw, sorted(set(names)))
         lines, summary = measure(table, values, angles, runs.read(os.path.join(folder, "sweep.log")))
         text = lines + [power.lines(summary)]
-    except (SweepError, waveform.WaveformError, phase.PhaseError, OSError) as error:
+    except (SweepError, waveform.WaveformError, OSError) as error:
         text = [power.lines(power.failing(DIRECTIONS), reason=error)]
     finally:
         try:

@@ -26,12 +26,12 @@ SOURCES = [power.Source(name, f"{name}#branch", plus, minus) for name, plus, min
     ("vvdd", "vddpad", None), ("vvddl", "vddlpad", None), ("vrfp", "rfin_p", "vss"),
     ("vrfn", "rfin_n", "vss"), ("ven", "en", "vss"), ("vpre", "pre", "vss"), ("vmute", "mute", "vss"))]
 
-PARAMETERS = ("f0", "edge", "tone_spacing", "backoff_db", "saturated_periods", "settle", "repeat",
-              "repeats")
+PARAMETERS = ("f0", "edge", "tone_spacing", "backoff_db", "envelope_peak", "saturated_periods",
+              "settle", "repeat", "repeats")
 SATURATED_WINDOW = 8      # periods at the end of the saturated stretch
 RAMP             = 1.0    # periods over which the angle rises to the first envelope peak
 
-DIRECTIONS = {"imd3_dbc": "max", "imd3_check_db": "max"}
+DIRECTIONS = {"imd3_dbc": "max", "imd3_check_db": "max", "backoff_db": "min"}
 
 
 class TwoToneError(Exception):
@@ -51,6 +51,8 @@ def settings(deck):
     for name in ("saturated_periods", "repeats"):
         if not (values[name] >= 1 and values[name] == int(values[name])):
             raise TwoToneError(f"{name} must be a whole number, not {values[name]}")
+    if not 0 < values["envelope_peak"] <= 1:
+        raise TwoToneError(f"envelope_peak must lie in (0, 1], not {values['envelope_peak']}")
     if values["saturated_periods"] < 24 + SATURATED_WINDOW:
         raise TwoToneError("the saturated stretch ends before its window can settle")
     for name in ("settle", "repeat"):
@@ -69,7 +71,9 @@ def inputs(values):
     frequency = values["f0"]
     start = tones_start(values)
     ramp = RAMP / frequency
-    tone_phase, tone_angle = outphase.two_tone(values["tone_spacing"], values["backoff_db"])
+    # the envelope peak as the back-off that the cos law would give it
+    ideal_db = -10 * math.log10(values["envelope_peak"] ** 2 / 2)
+    tone_phase, tone_angle = outphase.two_tone(values["tone_spacing"], ideal_db)
     first = float(tone_angle(np.zeros(1))[0])
 
     def angle(time):
@@ -91,6 +95,11 @@ def inputs(values):
 # Figures
 # ------------------------------------------------------------------------------
 
+def product_dbc(product, lines):
+    """One product over the mean power of the two tones, in dB."""
+    return waveform.dbc(abs(product), math.sqrt(lines.tone_power))
+
+
 def measure(table, values):
     frequency = values["f0"]
     period = 1 / frequency
@@ -104,18 +113,19 @@ def measure(table, values):
     duration = values["repeats"] * values["repeat"]
     average = power.window(table, LOAD, SOURCES, start, frequency, round(duration * frequency),
                            power.NGSPICE_SIGN)
-    tones = (frequency - values["tone_spacing"] / 2, frequency + values["tone_spacing"] / 2)
+    low, high = frequency - values["tone_spacing"] / 2, frequency + values["tone_spacing"] / 2
     time, volts = table["time"], power.vector(table, LOAD.plus)
-    spectrum = imd.two_tone_fft(time, volts, tones, start, duration)
-    projected = imd.two_tone_projection(time, volts, tones, start, duration)
+    spectrum = imd.imd3_fft(time, volts, low, high, start, start + duration)
+    projected = imd.imd3_time(time, volts, low, high, start, start + duration)
 
     return {
         "imd3_dbc":           spectrum.imd3_dbc,
-        "imd3_low_dbc":       spectrum.low_dbc,
-        "imd3_high_dbc":      spectrum.high_dbc,
+        "imd3_low_dbc":       product_dbc(spectrum.product_low, spectrum),
+        "imd3_high_dbc":      product_dbc(spectrum.product_high, spectrum),
         "imd3_time_dbc":      projected.imd3_dbc,
         "imd3_check_db":      abs(spectrum.imd3_dbc - projected.imd3_dbc),
         "backoff_db":         10 * math.log10(saturated.pout_fft / average.pout_fft),
+        "backoff_target_db":  values["backoff_db"],
         "pout_saturated_dbm": waveform.dbm(saturated.pout_fft),
         "pout_average_dbm":   waveform.dbm(average.pout_fft),
         "efficiency_pct":     average.efficiency_fft,
@@ -155,7 +165,7 @@ def main():
     try:
         table = waveform.read_raw(raw, sorted(set(power.names(LOAD, SOURCES) + ["vss"])))
         text = [power.lines(measure(table, values))]
-    except (waveform.WaveformError, imd.ImdError) as error:
+    except waveform.WaveformError as error:
         text = [power.lines(power.failing(DIRECTIONS), reason=error)]
     finally:
         try:

@@ -26,6 +26,7 @@
 .param release           = {12*period}
 .param tone_spacing      = 25e6
 .param backoff_db        = 4
+.param envelope_peak     = 0.750
 .param saturated_periods = 40
 .param settle            = 20n
 .param repeat            = 80n
