@@ -1,7 +1,7 @@
 * pout.sp, burst_driver in Transmit into the bench load
 * ------------------------------------------------------------------------------
 * benches/pout.sp
-* Output power, efficiency, harmonics and stress in Transmit
+* Output power, efficiency, harmonics, stress and dead time in Transmit
 * ------------------------------------------------------------------------------
 * The driver starts from the Settle operating point: MUTE high, so the drives are
 * parked, RB is clamped to VDD and the bleeders are on. RFIN runs from t = 0, and
@@ -12,7 +12,8 @@
 *
 * The load network and the bond wires are those of benches/load_network.sp,
 * written by the sizing study. EN is held high and PRE low, so the block stays in
-* Settle until MUTE falls. Every source's power counts in the efficiency.
+* Settle until MUTE falls. The power of every source that feeds the driver
+* counts in the efficiency.
 * The logic inputs swing from VSS to VDDL above it with 30 ps edges, RFIN_P and
 * RFIN_N in antiphase, as from logic on the same die. Referred to the bench
 * ground, they would add the bounce of VSS on its bond wire to every gate.
@@ -52,6 +53,20 @@ VMUTE  MUTE   VSS PWL(0 {vddl} {release - edge/2} {vddl} {release + edge/2} 0)
 XDUT   VDD VDDL VSS RFIN_P RFIN_N EN PRE MUTE OUTP OUTN burst_driver
 XNET   OUTP OUTN RFOUT load_network
 RLOAD  RFOUT 0 50
+
+* ------------------------------------------------------------------------------
+* Switch thresholds
+* ------------------------------------------------------------------------------
+* One finger of MN1 and one of MP1 (driver/sizes.toml), each diode-connected at
+* 100 nA times W/L from a bench supply of its own, so that no driver supply
+* carries the current. Their gate-source voltages are the constant-current
+* thresholds at the corner, against which benches/pout.py reads the dead times.
+VTHN   THNSUP 0      {vdd}
+ITHN   THNSUP THN    {100n*10/0.13}
+XMTHN  THN    THN    0      0      sg13_lv_nmos w=10u l=0.13u ng=1
+VTHP   THPSUP 0      {vdd}
+XMTHP  THP    THP    THPSUP THPSUP sg13_lv_pmos w=7.5u l=0.13u ng=1
+ITHP   THP    0      {100n*7.5/0.13}
 
 * circuit nodes and branch currents only, for the stress of every device
 .save nointernals
