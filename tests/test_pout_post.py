@@ -128,3 +128,4 @@ def test_missing_waveforms_print_failing_values(tmp_path, monkeypatch, capsys):
     assert float(figures["lv_stress_v"]) > 1.5
     assert float(figures["hv_stress_v"]) > 3.6
     assert float(figures["window_gap_db"]) > 0.05
+    assert float(figures["dead_min_ps"]) < -90
