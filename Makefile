@@ -130,3 +130,17 @@ speed: cells
 pout-stacks: cells
 	$(SIGNOFF) extract $(CONFIG) stack_n stack_p
 	$(PYTHON) benches/pout_stacks.py
+
+# ------------------------------------------------------------------------------
+# Mismatch runs, outside CI
+# ------------------------------------------------------------------------------
+# The pout bench over MC_SAMPLES mismatch samples at tt and MC_CORNER_SAMPLES at
+# ff_cold and ff_hot, MC_JOBS simulations at once, summarised from build/mc.
+
+MC_SAMPLES        ?= 300
+MC_CORNER_SAMPLES ?= 40
+MC_JOBS           ?= $(shell nproc)
+
+.PHONY: mc
+mc: cells
+	$(PYTHON) benches/mc.py --jobs $(MC_JOBS) tt=$(MC_SAMPLES) ff_cold=$(MC_CORNER_SAMPLES) ff_hot=$(MC_CORNER_SAMPLES)
