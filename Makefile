@@ -136,6 +136,8 @@ pout-stacks: cells
 # ------------------------------------------------------------------------------
 # The pout bench over MC_SAMPLES mismatch samples at tt and MC_CORNER_SAMPLES at
 # ff_cold and ff_hot, MC_JOBS simulations at once, summarised from build/mc.
+# One run took 35 s at tt and 40 to 50 s at ff_cold and ff_hot on one core, so
+# the whole set takes about half an hour on 8 free cores.
 
 MC_SAMPLES        ?= 300
 MC_CORNER_SAMPLES ?= 40
