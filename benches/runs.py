@@ -13,7 +13,7 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
 from canstack import kit  # noqa: E402
-from canstack.measure import stack  # noqa: E402
+from canstack.measure import power, stack  # noqa: E402
 
 # ngspice notes these on its way to an operating point, which it then finds
 STEPPING = re.compile(r"(dynamic|true|spice3|last) gmin step(ping)? failed|klu refactor failed",
@@ -114,3 +114,44 @@ def plain_params(deck):
         except ValueError:
             continue
     return values
+
+
+# ------------------------------------------------------------------------------
+# Benches with generated inputs
+# ------------------------------------------------------------------------------
+
+INPUTS  = "rfin.sp"
+LOAD    = power.Load(50.0, "rfout")
+SOURCES = [power.Source(name, f"{name}#branch", plus, minus) for name, plus, minus in (
+    ("vvdd", "vddpad", None), ("vvddl", "vddlpad", None), ("vrfp", "rfin_p", "vss"),
+    ("vrfn", "rfin_n", "vss"), ("ven", "en", "vss"), ("vpre", "pre", "vss"), ("vmute", "mute", "vss"))]
+
+
+def signoff_files(bench):
+    """The run folder, corner header and netlist that signoff gives a command bench."""
+    try:
+        return tuple(os.environ[key] for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+    except KeyError as missing:
+        sys.exit(f"{bench}: {missing} is not set, run under signoff")
+
+
+def run_with_inputs(deck, folder, header, netlist, inputs, name, generator):
+    """Writes INPUTS as rfin.sp in FOLDER, includes it where DECK includes rfin.sp, and runs DECK.
+
+    Returns the core-seconds of the run. GENERATOR names the script for the
+    generated file's first line.
+    """
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, INPUTS)
+    with open(path, "w") as handle:
+        handle.write(f"* {INPUTS}, written by {generator}\n{inputs}\n")
+    deck = replace_once(deck, r"^\.include[ \t]+rfin\.sp[ \t]*$", f".include {path}", ".include rfin.sp")
+    return simulate(stack.with_includes(rooted_includes(deck), [header, netlist]), folder, name)
+
+
+def remove(path):
+    try:
+        os.remove(path)
+    except OSError:
+        pass
+

@@ -4,7 +4,6 @@
 # Outphasing sweep: inputs, run and figures
 # ------------------------------------------------------------------------------
 
-import math
 import os
 import resource
 import sys
@@ -20,11 +19,8 @@ from canstack.measure import outphase, phase, power, stack, waveform  # noqa: E4
 
 DECK   = os.path.join(ROOT, "benches", "sweep.sp")
 RAW    = "sweep.raw"
-INPUTS = "rfin.sp"
-LOAD   = power.Load(50.0, "rfout")
-SOURCES = [power.Source(name, f"{name}#branch", plus, minus) for name, plus, minus in (
-    ("vvdd", "vddpad", None), ("vvddl", "vddlpad", None), ("vrfp", "rfin_p", "vss"),
-    ("vrfn", "rfin_n", "vss"), ("ven", "en", "vss"), ("vpre", "pre", "vss"), ("vmute", "mute", "vss"))]
+LOAD   = runs.LOAD
+SOURCES = runs.SOURCES
 SIDES  = {"a": ("outp", "vsidea#branch"), "b": ("outn", "vsideb#branch")}
 INPUT_NODES = ("rfin_p", "rfin_n")
 
@@ -193,24 +189,13 @@ def measure(table, values, angles, log_text):
 def run(folder, header, netlist):
     deck = runs.read(DECK)
     values, angles = settings(deck)
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, INPUTS)
-    with open(path, "w") as handle:
-        handle.write("* rfin.sp, written by benches/sweep.py from benches/sweep.sp\n")
-        handle.write(inputs(values, angles) + "\n")
-    deck = runs.replace_once(deck, r"^\.include[ \t]+rfin\.sp[ \t]*$", f".include {path}", ".include rfin.sp")
-    deck = stack.with_includes(runs.rooted_includes(deck), [header, netlist])
-    core = runs.simulate(deck, folder, "sweep")
+    core = runs.run_with_inputs(deck, folder, header, netlist, inputs(values, angles), "sweep",
+                                "benches/sweep.py from benches/sweep.sp")
     return values, angles, core
 
 
 def main():
-    try:
-        folder, header, netlist = (os.environ[key] for key in
-                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as missing:
-        sys.exit(f"sweep: {missing} is not set, run under signoff")
-
+    folder, header, netlist = runs.signoff_files("sweep")
     try:
         values, angles, core = run(folder, header, netlist)
     except (SweepError, outphase.OutphaseError, runs.SimulationError, OSError) as error:
@@ -226,10 +211,7 @@ def main():
     except (SweepError, waveform.WaveformError, OSError) as error:
         text = [power.lines(power.failing(DIRECTIONS), reason=error)]
     finally:
-        try:
-            os.remove(raw)
-        except OSError:
-            pass
+        runs.remove(raw)
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     period = 1 / values["f0"]

@@ -16,15 +16,12 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import runs  # noqa: E402
-from canstack.measure import imd, outphase, power, stack, waveform  # noqa: E402
+from canstack.measure import imd, outphase, power, waveform  # noqa: E402
 
 DECK    = os.path.join(ROOT, "benches", "twotone.sp")
 RAW     = "twotone.raw"
-INPUTS  = "rfin.sp"
-LOAD    = power.Load(50.0, "rfout")
-SOURCES = [power.Source(name, f"{name}#branch", plus, minus) for name, plus, minus in (
-    ("vvdd", "vddpad", None), ("vvddl", "vddlpad", None), ("vrfp", "rfin_p", "vss"),
-    ("vrfn", "rfin_n", "vss"), ("ven", "en", "vss"), ("vpre", "pre", "vss"), ("vmute", "mute", "vss"))]
+LOAD    = runs.LOAD
+SOURCES = runs.SOURCES
 
 PARAMETERS = ("f0", "edge", "tone_spacing", "backoff_db", "envelope_peak", "saturated_periods",
               "settle", "repeat", "repeats")
@@ -139,23 +136,13 @@ def measure(table, values):
 def run(folder, header, netlist):
     deck = runs.read(DECK)
     values = settings(deck)
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, INPUTS)
-    with open(path, "w") as handle:
-        handle.write("* rfin.sp, written by benches/twotone.py from benches/twotone.sp\n")
-        handle.write(inputs(values) + "\n")
-    deck = runs.replace_once(deck, r"^\.include[ \t]+rfin\.sp[ \t]*$", f".include {path}", ".include rfin.sp")
-    deck = stack.with_includes(runs.rooted_includes(deck), [header, netlist])
-    return values, runs.simulate(deck, folder, "twotone")
+    core = runs.run_with_inputs(deck, folder, header, netlist, inputs(values), "twotone",
+                                "benches/twotone.py from benches/twotone.sp")
+    return values, core
 
 
 def main():
-    try:
-        folder, header, netlist = (os.environ[key] for key in
-                                   ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
-    except KeyError as missing:
-        sys.exit(f"twotone: {missing} is not set, run under signoff")
-
+    folder, header, netlist = runs.signoff_files("twotone")
     try:
         values, core = run(folder, header, netlist)
     except (TwoToneError, outphase.OutphaseError, runs.SimulationError, OSError) as error:
@@ -168,10 +155,7 @@ def main():
     except waveform.WaveformError as error:
         text = [power.lines(power.failing(DIRECTIONS), reason=error)]
     finally:
-        try:
-            os.remove(raw)
-        except OSError:
-            pass
+        runs.remove(raw)
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     simulated = tones_start(values) + values["settle"] + values["repeats"] * values["repeat"]
