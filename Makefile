@@ -146,3 +146,17 @@ MC_JOBS           ?= $(shell nproc)
 .PHONY: mc
 mc: cells
 	$(PYTHON) benches/mc.py --jobs $(MC_JOBS) tt=$(MC_SAMPLES) ff_cold=$(MC_CORNER_SAMPLES) ff_hot=$(MC_CORNER_SAMPLES)
+
+# ------------------------------------------------------------------------------
+# Outphasing sweep plot, outside CI
+# ------------------------------------------------------------------------------
+# Runs the sweep bench at tt and draws doc/driver/sweep.png, named after the
+# commit, the signoff version and the date.
+
+.PHONY: sweep-plot
+sweep-plot: cells
+	$(PYTHON) -m pip install --quiet -e '.[sizing]'
+	rm -rf build/sweep_plot
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --schematic --samples 0 -j 1 --out build/sweep_plot
+	$(PYTHON) benches/sweep_plot.py build/sweep_plot/spec/sweep/tt/command.log \
+	    --run "commit $$(git rev-parse --short HEAD), $$($(SIGNOFF) --version), $$(date +%F)"

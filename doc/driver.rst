@@ -342,6 +342,50 @@ end of the run, release included. The deck also prints ngspice's own average of
 VDD's power over the second window, which the post script holds against its own
 (supply_check_pct).
 
+The post script also prints the dead time of each side at both edges, from the
+switch gates' crossings of their thresholds. The rising-edge dead time runs from
+the MP1 gate rising through VDD less the pMOS threshold (MP1 turning off) to the
+MN1 gate rising through the nMOS threshold, and the falling-edge one from the MN1
+gate falling through its threshold to the MP1 gate falling through its own. A
+negative dead time is an overlap. The thresholds are those of the corner, read
+from one diode-connected finger of each switch in the deck, fed with 100 nA
+times W/L from a bench supply of its own that the efficiency does not count. The
+figures below come from ``signoff sim signoff/burst_driver.toml pout --schematic
+--samples 0 -j 1`` at each corner on commit 3d06832, signoff 1.6c, 2026-12-21,
+as the least over the two windows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - nMOS, pMOS threshold (V)
+     - 0.373, 0.412
+     - 0.388, 0.438
+     - 0.367, 0.396
+     - 0.277, 0.298
+   * - Side A rise, fall (ps)
+     - -24.5, -23.0
+     - -22.2, -19.1
+     - -16.5, -21.6
+     - -31.3, -38.2
+   * - Side B rise, fall (ps)
+     - -24.5, -23.1
+     - -21.9, -18.9
+     - -16.3, -21.5
+     - -31.0, -38.0
+
+MN1 and MP1 overlap at their thresholds on both edges at every corner. At mid
+levels the same edges read a few ps of dead time (section 3), because each gate
+crosses its threshold well before the middle of its swing, and the pre-driver's
+skew was sized at mid levels. ngspice's own measure statements on one side A
+transition at tt gave -24.370 and -22.990 ps against -24.370 and -22.985 ps from
+the post script, and a 1 ps step moved the least dead time by 0.001 ps at tt and
+0.018 ps at ff_cold. The overlap is on the pending list (plan:case:dead_time_overlap).
+
 6.1 Step Limit
 --------------
 
@@ -1511,7 +1555,10 @@ Burst Driver Architecture, section 3.6, which counts 4,211 ns, and the issue tha
 asked for these benches counted 4,349 ns. A carrier_stop run is 216.7 ns, 40
 periods of Transmit, 150 ns stopped and 50 ns restarted. The own-test fault
 no_fast_charge runs its burst once on a clean copy and once on the faulted copy,
-each with the pout run that gives the final value.
+each with the pout run that gives the final value. The sweep and the two-tone run
+are 8.3 ns and 16.7 ns longer than the architecture's 60 and 100 ns, because the
+sweep starts its seven steps of 20 periods after 24 periods, and the two-tone run
+takes its saturated reference from its first 40 periods.
 
 .. list-table::
    :header-rows: 1
@@ -1548,10 +1595,18 @@ each with the pout run that gives the final value.
      - 2
      - 246.7
      - 493
+   * - sweep, tt (section 20)
+     - 1
+     - 68.3
+     - 68
+   * - twotone, tt (section 21)
+     - 1
+     - 116.7
+     - 117
    * - Total
      -
      -
-     - 4,335
+     - 4,520
 
 The enable runs of commit 6964b6f took 552 to 565 s of ngspice CPU time for their
 300 ns, 1.84 to 1.88 core-s/ns, and their pout runs 37 to 40 s for 16.7 ns, with
@@ -1569,7 +1624,192 @@ burst without its own pending row. A run on two cores was started and stopped af
 still in its spec group, so no two-core time was measured. The CI time on two
 cores stays listed as plan:ci:two_cores.
 
-19 Open Items
+20 Outphasing Sweep
+===================
+
+Back-off is made by outphasing, because the pre-driver limits its input (design
+review, finding 13). benches/sweep.sp holds the driver in Transmit at tt and
+steps the outphasing angle through seven values from 0 to 165 degrees, each for
+20 carrier periods, reached by a ramp of 2 periods and measured over its last 8.
+RFIN_P leads and RFIN_N lags antiphase by half the angle each, so the inputs'
+mean phase is the phase reference. benches/sweep.py writes the two inputs as PWL
+sources from the values in the deck (canstack/measure/outphase.py), runs the deck
+and prints each step's figures. A zero-volt source in each output reads that
+side's current into the network, so each side's power and the even-mode
+current, the sum of the two, which flows into the balun's centre tap, are read at
+the pins. The sides share VDD inside the block, so only the supply power of both
+is read. am_pm_deg is the largest change of the output fundamental's phase
+against the reference from the saturated step.
+
+The figures below come from ``signoff sim signoff/burst_driver.toml sweep
+--corner tt --schematic --samples 0 -j 1`` on commit 8019d9b, signoff 1.6c,
+2026-12-21. Phase is the change from the first step. The currents are amplitudes
+at f0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Angle (deg)
+     - Back-off (dB)
+     - Pout (dBm)
+     - Efficiency (%)
+     - VDD power (mW)
+     - Side A, B power (mW)
+     - Side A, B current (mA)
+     - Even-mode current (mA)
+     - Phase (deg)
+   * - 0
+     - 0
+     - 12.38
+     - 34.3
+     - 41.4
+     - 11.02, 11.03
+     - 19.5, 19.5
+     - 0.0
+     - 0
+   * - 60
+     - 0.82
+     - 11.56
+     - 27.6
+     - 42.9
+     - 4.59, 14.01
+     - 12.6, 22.8
+     - 10.4
+     - -6.2
+   * - 90
+     - 1.93
+     - 10.46
+     - 20.2
+     - 46.1
+     - 2.04, 12.63
+     - 8.2, 22.7
+     - 14.7
+     - -13.0
+   * - 120
+     - 3.95
+     - 8.44
+     - 11.7
+     - 51.1
+     - 0.79, 8.85
+     - 3.0, 21.1
+     - 18.1
+     - -15.6
+   * - 140
+     - 6.72
+     - 5.67
+     - 5.9
+     - 53.6
+     - 0.44, 5.41
+     - 1.9, 18.8
+     - 20.2
+     - -11.5
+   * - 155
+     - 9.91
+     - 2.48
+     - 2.8
+     - 54.3
+     - -0.02, 3.89
+     - 5.4, 16.8
+     - 22.1
+     - -8.4
+   * - 165
+     - 13.15
+     - -0.77
+     - 1.3
+     - 54.4
+     - -0.15, 3.26
+     - 8.0, 15.5
+     - 23.5
+     - -7.7
+
+.. figure:: driver/sweep.png
+
+   Pout, total efficiency and the output phase change against back-off, from the
+   run above (``make sweep-plot`` redraws it).
+
+am_pm_deg is 15.6 degrees, at 3.9 dB of back-off, against the stretch row's
+5 degrees, so the row is missed. The back-off is far from the cos law, 3.9 dB at
+120 degrees against the 6.0 dB of cos(60 degrees). Both follow from the even
+mode. Outphasing turns part of the drive into a common-mode signal, and the
+balun's centre tap presents the even mode with 6.09 - j126.3 ohm a side at f0
+(the network's AC run against its nodal analysis, tests/test_network.py), set
+mostly by the centre-tap capacitor. The even-mode current grows to 23.5 mA, more
+than a side's current at saturation, and it adds to side B's current and takes
+from side A's. At 120 degrees side A carries 3.0 mA and side B 21.1 mA, as design
+review finding 27 estimated (2.3 and 23.5 mA at 4 dB), and from 155 degrees side
+A takes power back. The output is then set by side B alone, and its phase
+against the inputs' mean moves. The VDD power rises by 13 mW over the sweep,
+because the even-mode current flows through both stacks and the centre-tap
+capacitor, so the efficiency falls faster than Pout. The design is not changed
+for the stretch rows here. A centre tap that shorts the even mode at f0 as well
+as at 2 f0 is the direction that the figures point to, and is left to the plan.
+
+The phase change is held against a second method. The deck passes the output
+through two ideal tanks at f0 (Q = 5, fed by transconductances, so they load
+nothing), which take H2 at the load, up to -6 dBc in the sweep, down by 35 dB.
+ngspice's own measure statements give the first rising zero crossing of the
+filtered output in each window. From the saturated step to the step that sets
+am_pm_deg the crossings give a change of -15.66 degrees against -15.61 degrees
+by projection, 0.05 degrees apart (am_pm_check_deg, a stretch row of 0.5
+degrees). Without the tanks the output's own crossings were up to 26 degrees
+off, because of H2. The sweep runs 68.3 ns and took 194 to 211 s of ngspice
+time in two runs, 2.8 to 3.1 core-s/ns, with other simulations on the machine.
+
+21 Two-Tone Test
+================
+
+benches/twotone.sp feeds two tones 25 MHz apart about 2.4 GHz (2.3875 and
+2.4125 GHz) as their outphasing pair. Each input's edges follow the signal's
+phase plus or minus half the outphasing angle, the angle is 2 arccos of the
+normalised envelope, and a zero of the envelope becomes a phase step of 180
+degrees. benches/twotone.py writes the pair as PWL sources from the values in the
+deck. The inputs stay in antiphase for the first 40 periods, whose last 8 give
+the saturated Pout of the same run, then rise over one period to the first
+envelope peak, settle for 20 ns and are measured over one whole 80 ns repeat of
+the signal. imd3_dbc is the larger of the two third-order products (2.3625 and
+2.4375 GHz) against the mean power of the two tones.
+
+The envelope is scaled so that the average Pout lies 4 dB below the saturated
+Pout. The cos law would give a peak of 0.892, which gave 3.0 dB at tt, because
+the outphased driver compresses less than the law (section 20). Averaging the
+sweep's Pout against angle over the envelope gave a peak of 0.763, which gave
+3.90 dB, and 0.750 gives 4.01 dB. The deck carries 0.750, and the project's own
+stretch row twotone_backoff holds the achieved back-off within 3.8 to 4.2 dB.
+
+The figures below come from ``signoff sim signoff/burst_driver.toml twotone
+--corner tt --schematic --samples 0 -j 1`` on commit 8019d9b, signoff 1.6c,
+2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - imd3_dbc (row at most -30)
+     - -23.0
+   * - Lower and upper product (dBc)
+     - -25.5, -23.0
+   * - Same by projection (dBc)
+     - -23.0
+   * - Achieved back-off (dB)
+     - 4.01
+   * - Saturated and average Pout (dBm)
+     - 12.36, 8.36
+   * - Total efficiency over the repeat (%)
+     - 11.6
+
+The IMD3 row is missed by 7 dB. The driver's Pout against outphasing angle
+departs from the cos law, and the output phase moves by up to 15.6 degrees with
+the angle (section 20), so the envelope is distorted in both amplitude and
+phase. The phase term makes the two products unequal, the upper one 2.5 dB
+worse. Both come from the even-mode load of section 20, and the design is not
+changed for them here. The products by projection on sine and cosine over the
+raw points agree with the FFT within 0.0012 dB (imd3_check_db, a stretch row of
+0.5 dB). Both methods were held against the closed form of a cubic
+nonlinearity within 0.3 dB in the unit tests, and a 40 ns window fails them.
+The run is 116.7 ns and took 275 to 351 s of ngspice time, 2.4 to 3.0 core-s/ns.
+
+23 Open Items
 =============
 
 - The layouts of predriver, replica_bias, level_shifter, gate_clamp and
@@ -1603,3 +1843,9 @@ cores stays listed as plan:ci:two_cores.
   budget gives the extracted driver (Burst Driver Architecture, section 3.6).
 - The half-width fault is caught at ss_hot by 0.65 dB, only since the wake
   cells, and which change moved it was not isolated (section 10).
+- The AM-PM and IMD3 stretch rows are missed, 15.6 degrees and -23.0 dBc at tt,
+  from the even-mode load that outphasing drives (sections 20 and 21).
+- MN1 and MP1 overlap at their thresholds on both edges at every corner
+  (section 6).
+- The sides share VDD, so the sweep reads each side's power at its output and
+  the supply power of both sides together only (section 20).
