@@ -1809,6 +1809,58 @@ raw points agree with the FFT within 0.0012 dB (imd3_check_db, a stretch row of
 nonlinearity within 0.3 dB in the unit tests, and a 40 ns window fails them.
 The run is 116.7 ns and took 275 to 351 s of ngspice time, 2.4 to 3.0 core-s/ns.
 
+22 Mismatch
+===========
+
+``make mc`` runs the pout bench over mismatch samples outside CI, one ngspice
+thread a run: 300 samples at tt, and 40 at ff_cold and at ff_hot, where design
+review case D5 asks for the dead time and the efficiency over mismatch. signoff
+draws the kit's mismatch at the corner it is given. benches/mc.py reads each
+sample's figures and prints the statistics below. They come from ``make mc
+MC_JOBS=6`` on a clean clone of commit 3d06832, signoff 1.6c, 2026-12-21, which
+took 42 minutes of wall time with six simulations at once (1,970 s for the 300
+samples at tt, 265 s and 294 s for the two sets of 40) and 14,700 s of CPU time.
+The dead times are the least over each set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 300
+     - ff_cold, 40
+     - ff_hot, 40
+   * - H2 mean, sigma (dBc, dB)
+     - -49.0, 6.1
+     - -50.1, 5.5
+     - -48.5, 5.9
+   * - H2 worst (dBc, row at most -25)
+     - -35.0
+     - -39.7
+     - -38.5
+   * - Pout least (dBm), spread (dB)
+     - 12.34, 0.08
+     - 13.12, 0.04
+     - 12.61, 0.05
+   * - Efficiency least (%), spread (points)
+     - 33.81, 0.87
+     - 33.75, 0.76
+     - 30.85, 0.73
+   * - Side A rise, fall (ps)
+     - -29.3, -27.6
+     - -19.3, -24.6
+     - -35.1, -41.8
+   * - Side B rise, fall (ps)
+     - -29.3, -27.9
+     - -19.2, -25.1
+     - -34.7, -42.3
+
+Every sample of every set holds the H2 row, and the efficiency stays above 30 %
+at ff_hot, the least by 0.85 points against 1.14 points for the nominal run.
+Every sample overlaps at the switch thresholds on both edges (section 6), the
+worst by 42.3 ps at ff_hot, so case D5 has its figures and stays listed as the
+overlap of plan:case:dead_time_overlap. The diode-connected fingers that give
+the thresholds draw their own mismatch, not the switches', about 4 mV at tt.
+
 23 Open Items
 =============
 
@@ -1845,7 +1897,7 @@ The run is 116.7 ns and took 275 to 351 s of ngspice time, 2.4 to 3.0 core-s/ns.
   cells, and which change moved it was not isolated (section 10).
 - The AM-PM and IMD3 stretch rows are missed, 15.6 degrees and -23.0 dBc at tt,
   from the even-mode load that outphasing drives (sections 20 and 21).
-- MN1 and MP1 overlap at their thresholds on both edges at every corner
-  (section 6).
+- MN1 and MP1 overlap at their thresholds on both edges at every corner and in
+  every mismatch sample (sections 6 and 22).
 - The sides share VDD, so the sweep reads each side's power at its output and
   the supply power of both sides together only (section 20).
