@@ -20,8 +20,8 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import pout as pout_bench  # noqa: E402
-from runs import (PARAM, SimulationError, log_failures, number, read, replace_once,  # noqa: E402,F401
-                  rooted_includes, simulate, with_saves, with_stop)
+from runs import (PARAM, SimulationError, log_failures, number, read, remove,  # noqa: E402,F401
+                  replace_once, rooted_includes, simulate, with_saves, with_stop)
 from canstack import kit  # noqa: E402
 from canstack.measure import envelope, passive, power, sequence, stack, stress, timing, waveform  # noqa: E402
 
@@ -454,13 +454,6 @@ def rise_run(folder, header, netlist):
         return rise_inputs(header, cap_run(folder, header, netlist))
     except (SimulationError, stack.MeasureError, OSError) as error:
         return waveform.WaveformError(f"no capacitance of VCN: {error}")
-
-
-def remove(path):
-    try:
-        os.remove(path)
-    except OSError:
-        pass
 
 
 def arguments(argv, environment=os.environ):

@@ -116,6 +116,15 @@ def plain_params(deck):
     return values
 
 
+def required_params(deck, names, error):
+    """The plain-number .param values of DECK, raising ERROR unless each of NAMES is one."""
+    values = plain_params(deck)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise error(f"the deck sets no plain value of {', '.join(missing)}")
+    return values
+
+
 # ------------------------------------------------------------------------------
 # Benches with generated inputs
 # ------------------------------------------------------------------------------

@@ -40,10 +40,7 @@ class SweepError(Exception):
 
 def settings(deck):
     """The sweep's plain-number values and its angles in degrees, from DECK."""
-    values = runs.plain_params(deck)
-    missing = [name for name in PARAMETERS if name not in values]
-    if missing:
-        raise SweepError(f"the deck sets no plain value of {', '.join(missing)}")
+    values = runs.required_params(deck, PARAMETERS, SweepError)
     steps = values["steps"]
     if not (steps >= 2 and steps == int(steps)):
         raise SweepError(f"steps must be a whole number of two or more, not {steps}")

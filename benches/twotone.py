@@ -41,10 +41,7 @@ class TwoToneError(Exception):
 
 def settings(deck):
     """The two-tone test's plain-number values from DECK."""
-    values = runs.plain_params(deck)
-    missing = [name for name in PARAMETERS if name not in values]
-    if missing:
-        raise TwoToneError(f"the deck sets no plain value of {', '.join(missing)}")
+    values = runs.required_params(deck, PARAMETERS, TwoToneError)
     for name in ("saturated_periods", "repeats"):
         if not (values[name] >= 1 and values[name] == int(values[name])):
             raise TwoToneError(f"{name} must be a whole number, not {values[name]}")
