@@ -459,3 +459,23 @@ document. No requirement was eased.
      - The mute is released within a few ns of the carrier's return. The gates reach VBP only through 300 kohm and moved by at most 6 mV over a stop.
      - carrier_stop bench restart_gap and gpa_end_drop_v; plan:case:loss_hold
 
+9 Input Drive
+=============
+
+The case below came up in runs under the pout bench's conditions with kit buffers
+in place of the ideal RFIN sources, made outside CI. No requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - I1
+     - No RFIN drive was stated. From sg13g2_buf_4 the driver stays muted, and from sg13g2_buf_8 H2 over mismatch fails its row at ss_hot.
+     - serious
+     - Burst Driver Circuit, section 2, states the least drive, as from sg13g2_buf_16.
+     - none in CI

@@ -87,7 +87,11 @@ below.
      - common ground
    * - RFIN_P, RFIN_N
      - input
-     - carrier of stacks A and B
+     - carrier of stacks A and B, 0 V to VDDL, each driven at least as strongly
+       as from a sg13g2_buf_16 on VDDL. RFIN_P also feeds the VBP replica, so it
+       loads its driver more than RFIN_N. Driven from a sg13g2_buf_4 the driver
+       gives no output, and from a sg13g2_buf_8 H2 over mismatch fails the
+       specification's row at ss_hot.
    * - EN
      - input
      - turns the gate device, the bias supply and the bias nodes on; mutes while low
@@ -328,7 +332,9 @@ RFIN_P and RFIN_N run in antiphase from t = 0 with 30 ps edges, and MUTE falls
 after 12 periods (5 ns). Two windows of 8 periods follow from 24 periods (10 ns)
 to 40 periods (16.7 ns). The logic inputs are referred to VSS, as from logic on
 the same die. Referred to the bench ground instead, they put the 0.3 V bounce
-of VSS on every gate and gave 28.6 % at tt in place of 33.2 %.
+of VSS on every gate and gave 28.6 % at tt in place of 33.2 %. The RFIN sources
+of every bench in this document are ideal voltage sources, so the edges at those
+pins do not slow with the input load of section 2.
 
 benches/pout.py reads the waveforms that the deck writes with wrdata and computes
 the figures with canstack/measure. Pout, the harmonics and the power of every
